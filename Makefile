@@ -1,0 +1,60 @@
+SPEED ?= slow
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/imacal.toml
+BUILD := build
+
+speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(error SPEED must be slow or fast)))
+
+RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
+COSIM := $(BUILD)/logic/imacal_cosim.vvp
+
+.PHONY: all build typ corners layout extract sndr logic test check clean
+
+all: build
+
+# BUILD FROM SOURCE
+build: $(COSIM)
+
+$(COSIM): $(RTL) benches/imacal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -I rtl -s imacal_cosim -o $@ benches/imacal_cosim.sv $(filter %.sv,$(RTL))
+
+# WHOLE CIRCUIT AT TYPICAL
+typ: build
+	@echo "whole circuit at tt, $(SPEED) mode, schematic with estimated wire loads"
+	$(SIGNOFF) sim $(CONFIG) levels --corner tt --at speed=$(speed_bit)
+	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit)
+
+# EVERY CORNER
+corners: build
+	@echo "every bench at every corner, schematic with estimated wire loads"
+	$(SIGNOFF) run $(CONFIG) --only spec
+
+# NOT BUILT YET
+layout extract:
+	@echo "$@: the drawn buffer does not exist yet; it is listed in signoff/pending" >&2
+	@exit 1
+
+sndr:
+	@echo "sndr: the real-number model does not exist yet; it is listed in signoff/pending" >&2
+	@exit 1
+
+logic: build
+	$(PYTHON) -m pytest -q tests/test_modulator.py
+
+# TESTS AND SIGN-OFF
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

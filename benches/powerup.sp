@@ -1,0 +1,64 @@
+powerup: supplies in either order, gated phase overlap and reference current
+
+* order 0 raises AVDD first with DVDD at 0 V for 100 us; order 1 raises DVDD first.
+.param first=10u
+.param second=110u
+vavdd avdd 0 pwl(0 0 {order < 0.5 ? 0 : 100u} 0 {order < 0.5 ? first : second} {vdd})
+vdvdd dvdd 0 pwl(0 0 {order < 0.5 ? 100u : 0} 0 {order < 0.5 ? second : first} {dvdd})
+
+* REFERENCES
+vrefp refp 0 2.7
+vrefn refn 0 0.3
+vcm cmsource 0 1.5
+rrefp refp vrefppin 20
+rrefn refn vrefn 20
+rcm cmsource vcm 20
+crefp vrefppin 0 100n
+crefn vrefn 0 100n
+ccm vcm 0 100n
+vsense vrefppin vrefp 0
+
+* LOGIC HELD IN RESET
+xdrvph1 ph1 0 dvdd 0 sg13g2_buf_2
+xdrvph2 ph2 0 dvdd 0 sg13g2_buf_2
+xdrvspeed speed 0 dvdd 0 sg13g2_buf_2
+xdrv0 t0 0 dvdd 0 sg13g2_buf_2
+xdrv1 t1 0 dvdd 0 sg13g2_buf_2
+xdrv2 t2 0 dvdd 0 sg13g2_buf_2
+xdrv3 t3 0 dvdd 0 sg13g2_buf_2
+xdrv4 t4 0 dvdd 0 sg13g2_buf_2
+xdrv5 t5 0 dvdd 0 sg13g2_buf_2
+xdrv6 t6 0 dvdd 0 sg13g2_buf_2
+xdrv7 t7 0 dvdd 0 sg13g2_buf_2
+
+* CIRCUIT AND PIN LOAD
+xcore avdd 0 dvdd vrefp vrefn vcm ph1 ph2 t0 t1 t2 t3 t4 t5 t6 t7 speed out imacal_core
+rload out loadmid 10k
+vloadmid loadmid 0 1.65
+cload out 0 100p
+.include $ROOT/spice/imacal_core.sp
+
+* Worst power-up state: both phase shifters and half of the bit shifters lean high.
+.ic v(xcore.xshiftph1.nodeb)=0.5 v(xcore.xshiftph2.nodeb)=0.5
+.ic v(xcore.xshift0.nodeb)=0.5 v(xcore.xshift1.nodeb)=0.5 v(xcore.xshift2.nodeb)=0.5 v(xcore.xshift3.nodeb)=0.5
+.ic v(xcore.xshift4.node)=0.5 v(xcore.xshift5.node)=0.5 v(xcore.xshift6.node)=0.5 v(xcore.xshift7.node)=0.5
+.options method=gear reltol=1e-4
+.tran 10n 200u uic
+.save v(avdd) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.xswitches.p1top) v(xcore.xswitches.p2top) i(vsense)
+
+.control
+run
+linearize
+let up = v(avdd) gt 1.0
+let both = up * (v(xcore.xswitches.p1top) gt v(avdd)/2) * (v(xcore.xswitches.p2top) gt v(avdd)/2)
+let shifted = up * (v(xcore.ph1_h) gt v(avdd)/2) * (v(xcore.ph2_h) gt v(avdd)/2)
+let step = time[1] - time[0]
+let overlap_ns = mean(both) * length(both) * step * 1e9
+let shifted_ns = mean(shifted) * length(shifted) * step * 1e9
+let single = (time ge 20u) * (time lt 100u)
+let iref_ua = 1e6 * mean(single * abs(i(vsense))) / mean(single)
+echo "overlap_ns = $&overlap_ns"
+echo "shifted_both_high_ns = $&shifted_ns"
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,65 @@
+settle: fast-mode charge transfer, all eight units from VREFN to VREFP
+
+* SUPPLIES AND REFERENCES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vhalf half 0 {dvdd/2}
+vrefp refp 0 2.7
+vrefn refn 0 0.3
+vcm cmsource 0 1.5
+rrefp refp vrefp 20
+rrefn refn vrefn 20
+rcm cmsource vcm 20
+crefp vrefp 0 100n
+crefn vrefn 0 100n
+ccm vcm 0 100n
+
+* LOGIC STIMULUS
+* Fast frames of eight 48.83 ns slots: PH1 in slots 1 and 2, PH2 in slots 4 to 7.
+* Every unit holds VREFN for four frames, then VREFP from the fifth frame on.
+vph1 ph1src 0 pulse(0 {dvdd} 48.83n 0.2n 0.2n 97.46n 390.625n)
+vph2 ph2src 0 pulse(0 {dvdd} 195.31n 0.2n 0.2n 195.11n 390.625n)
+vbits bitsrc 0 pwl(0 0 1562.3n 0 1562.5n {dvdd})
+vspeed speedsrc 0 {dvdd}
+xdrvph1 ph1 ph1src dvdd 0 sg13g2_buf_2
+xdrvph2 ph2 ph2src dvdd 0 sg13g2_buf_2
+xdrvspeed speed speedsrc dvdd 0 sg13g2_buf_2
+xdrv0 t0 bitsrc dvdd 0 sg13g2_buf_2
+xdrv1 t1 bitsrc dvdd 0 sg13g2_buf_2
+xdrv2 t2 bitsrc dvdd 0 sg13g2_buf_2
+xdrv3 t3 bitsrc dvdd 0 sg13g2_buf_2
+xdrv4 t4 bitsrc dvdd 0 sg13g2_buf_2
+xdrv5 t5 bitsrc dvdd 0 sg13g2_buf_2
+xdrv6 t6 bitsrc dvdd 0 sg13g2_buf_2
+xdrv7 t7 bitsrc dvdd 0 sg13g2_buf_2
+
+* CIRCUIT AND LOAD
+xcore avdd 0 dvdd vrefp vrefn vcm ph1 ph2 t0 t1 t2 t3 t4 t5 t6 t7 speed out imacal_core
+rload out mid 10k
+vmid mid 0 1.65
+cload out 0 100p
+
+.include $ROOT/spice/imacal_core.sp
+.ic v(xcore.vo)=0.3 v(xcore.vg)=1.5 v(out)=0.3
+.save v(xcore.vo) v(ph2) v(half) i(vavdd)
+* Switch nodes float while every switch is open, so the operating point needs a shunt.
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+tran 0.1n 1953n
+let edge = v(ph2) - v(half)
+meas tran tedge when edge=0 rise=5
+meas tran vfinal find v(xcore.vo) at=1952n
+let error = abs(v(xcore.vo) - vfinal)
+meas tran tlast when error=1.2m cross=last from=1760n to=1952n
+let settle_ns = (tlast - tedge) * 1e9
+echo "settle_ns = $&settle_ns"
+let dvo = deriv(v(xcore.vo))
+meas tran slewmax max dvo from=1760n to=1952n
+let slew_v_us = slewmax / 1e6
+echo "slew_v_us = $&slew_v_us"
+meas tran vstart find v(xcore.vo) at=1562n
+let step_v = vfinal - vstart
+echo "step_v = $&step_v"
+.endc
+.end

@@ -1,0 +1,65 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+RECORD = "thd_out.txt"
+HARMONICS = range(2, 10)
+LEAKAGE_LIMIT_DB = -60.0
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Time and value columns of a wrdata file, checked for a uniform time step."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 64 or data.shape[1] < 2:
+        raise RecordError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, too few")
+    time, value = data[:, 0], data[:, 1]
+    if not numpy.all(numpy.isfinite(data[:, :2])):
+        raise RecordError(f"{path} holds values that are not finite")
+    step = numpy.diff(time)
+    if step.min() <= 0 or step.max() - step.min() > 1e-6 * step.mean():
+        raise RecordError(f"{path} has no uniform time step")
+    return time, value
+
+
+def thd_dbc(value):
+    """Harmonics 2 to 9 against the fundamental, for a record of whole periods."""
+    spectrum = numpy.abs(numpy.fft.rfft(value - numpy.mean(value)))
+    fundamental = int(numpy.argmax(spectrum[1:])) + 1
+    if fundamental * max(HARMONICS) >= len(value) // 2:
+        raise RecordError("the ninth harmonic lies above half the sample rate")
+
+    # A record of whole periods leaves nothing beside the fundamental.
+    beside = max(spectrum[fundamental - 1] if fundamental > 1 else 0.0, spectrum[fundamental + 1])
+    if 20 * numpy.log10(beside / spectrum[fundamental] + 1e-300) > LEAKAGE_LIMIT_DB:
+        raise RecordError("the record is not a whole number of periods")
+
+    harmonic_power = sum(spectrum[fundamental * order] ** 2 for order in HARMONICS)
+    return 10 * numpy.log10(harmonic_power / spectrum[fundamental] ** 2 + 1e-300)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        _, value = read_record(Path(folder) / RECORD)
+        result = thd_dbc(value)
+    except RecordError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"thd_dbc = {result:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+.subckt imacal_lvlshift dvdd avdd avss in out outb
+
+* input inverter on dvdd
+xinvp inb in dvdd dvdd sg13_hv_pmos w=1.0u l=0.45u ; sized so inb rises within 1 ns at dvdd 1.08 V
+xinvn inb in avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
+
+* cross-coupled stage on avdd
+xpulln1 node in avss avss sg13_hv_nmos w=4u l=0.45u ng=2 ; 1.08 V gate must beat the latch PMOS at 3.6 V, slow N against fast P
+xpulln2 nodeb inb avss avss sg13_hv_nmos w=4u l=0.45u ng=2 ; mirror of xpulln1
+xlatch1 node nodeb avdd avdd sg13_hv_pmos w=0.3u l=1.0u ; weak and long so the NMOS wins by a factor of ten
+xlatch2 nodeb node avdd avdd sg13_hv_pmos w=0.3u l=1.0u ; mirror of xlatch1
+
+* output inverters on avdd
+xoutp out node avdd avdd sg13_hv_pmos w=2u l=0.45u ; drives about 50 fF of gate load in 1 ns
+xoutn out node avss avss sg13_hv_nmos w=1u l=0.45u ; half of xoutp for equal edges
+xoutbp outb nodeb avdd avdd sg13_hv_pmos w=2u l=0.45u ; same as xoutp
+xoutbn outb nodeb avss avss sg13_hv_nmos w=1u l=0.45u ; same as xoutn
+
+* wire loads
+xwire1 node avss cparasitic c=3f ; estimated wire load
+xwire2 nodeb avss cparasitic c=3f ; estimated wire load
+xwire3 inb avss cparasitic c=2f ; estimated wire load
+.ends imacal_lvlshift

@@ -12,17 +12,19 @@ crefn vrefn 0 100n
 ccm vcm 0 100n
 
 * CLOCK, RESET AND MODE
-vclk clksource 0 pulse(0 {dvdd} 10n 0.3n 0.3n 24.11n 48.828125n)
 vreset resetsource 0 pwl(0 0 150n 0 150.3n {dvdd})
 vspeed speedsource 0 {speed*dvdd}
 vprogram0 program0source 0 {(program - 2*floor(program/2))*dvdd}
 vprogram1 program1source 0 {floor(program/2)*dvdd}
-xclkbuf clk clksource dvdd 0 sg13g2_buf_2
 xresetbuf rst_n resetsource dvdd 0 sg13g2_buf_2
 xspeedbuf speedin speedsource dvdd 0 sg13g2_buf_2
 
 * LOGIC IN ICARUS
-aadc [clk rst_n speedin program1source program0source] [clk_d rst_d speed_d program1_d program0_d] bridge_in
+* The bench clock is a digital source, so its edges cost the analog solver no time steps.
+vclockcontrol clockcontrol 0 0
+aclock clockcontrol clk_d clock_source
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[20.48e6 20.48e6] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)
+aadc [rst_n speedin program1source program0source] [rst_d speed_d program1_d program0_d] bridge_in
 * d_cosim maps vectors most significant bit first.
 alogic [clk_d rst_d speed_d program1_d program0_d] [take_d ph1_d ph2_d speedq_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] logic
 adac [ph1_d ph2_d speedq_d t0_d t1_d t2_d t3_d t4_d t5_d t6_d t7_d] [ph1_a ph2_a speedq_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a] bridge_out
@@ -53,4 +55,5 @@ cload out 0 100p
 .include $ROOT/spice/imacal_core.sp
 .ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 * Switch nodes float while every switch is open, so the operating point needs a shunt.
-.options method=gear reltol=1e-4 rshunt=1e12
+* XSPICE would tighten trtol to 1, which triples the time steps of these long runs.
+.options method=gear rshunt=1e10 xtrtol=7

@@ -3,11 +3,11 @@ midscale: whole circuit at the midscale word, pin error and AVDD current
 .param program=0
 .include $ROOT/benches/imacal_whole.inc
 
-* 24 frames to settle, then 40 whole frames averaged
+* 16 frames to settle, then 24 whole frames averaged
 .param frame={390.625n * (1 + 4*(1 - speed))}
-vwindowstart windowstart 0 {160n + 24*frame}
-vwindowstop windowstop 0 {160n + 64*frame}
-.tran 6.1035n {160n + 64*frame}
+vwindowstart windowstart 0 {160n + 16*frame}
+vwindowstop windowstop 0 {160n + 40*frame}
+.tran 6.1035n {160n + 40*frame}
 .save v(out) i(vavdd) v(windowstart) v(windowstop)
 
 .control

@@ -43,7 +43,7 @@ cload out 0 100p
 .ic v(xcore.vo)=0.3 v(xcore.vg)=1.5 v(out)=0.3
 .save v(xcore.vo) v(ph2) v(half) i(vavdd)
 * Switch nodes float while every switch is open, so the operating point needs a shunt.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e10
 
 .control
 tran 0.1n 1953n

@@ -43,7 +43,9 @@ let time_us = (last_out-10u)*1e6
 if time_us < 0
   let time_us = 0
 end
+let settled_at_us = last_out*1e6
 echo "time_us = $&time_us"
+echo "settled_at_us = $&settled_at_us"
 echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_buf_ua = $&ib_buf_ua"
 echo "bias_ua = $&bias_ua"

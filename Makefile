@@ -41,7 +41,10 @@ sndr:
 	@exit 1
 
 logic: build
-	$(PYTHON) -m pytest -q tests/test_modulator.py
+	@echo "logic bench: RTL in Icarus against the bit-true model"
+	$(PYTHON) -m imacal.ntf
+	$(PYTHON) tests/logic_bench.py
+	$(PYTHON) -m pytest -q tests/test_modulator.py tests/test_ntf.py tests/test_spectrum.py
 
 # TESTS AND SIGN-OFF
 test: build

@@ -42,7 +42,7 @@ module imacal_cosim (
     else frame <= frame + 1;
   end
 
-  always @* begin
+  always_comb begin
     case (program_select)
       2'd1: din = static_word(frame / FRAMES_PER_WORD);
       2'd2: din = $rtoi($floor(TONE_AMPLITUDE * $sin(6.283185307179586 * frame / FRAMES_PER_TONE) + 0.5));

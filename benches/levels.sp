@@ -1,48 +1,25 @@
 levels: whole circuit, five static words from -0.9 to +0.9 of full scale
 
 .param program=1
-.include $ROOT/benches/imacal_whole.inc
+.include $ROOT/benches/fixtures/supplies.inc
+.include $ROOT/benches/fixtures/logic.inc
+.include $ROOT/benches/fixtures/drivers_kit.inc
+.include $ROOT/benches/fixtures/core.inc
+.ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 
-* Each word is held for 64 frames: 40 to settle, then 24 whole frames averaged with a Hann window.
+* RUN
+* The first frame after reset is a slow one in either mode, then five words of 16 frames each.
 .param frame={390.625n * (1 + 4*(1 - speed))}
-vframe framelength 0 {frame}
-.tran 6.1035n {160n + 320*frame}
-.save v(out) v(framelength)
+.param stop={160n + 1953.125n + 81*frame}
+vstoptime stoptime 0 {stop}
+.tran 6.1035n {stop} 0 48.828n
+.save v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime)
+.save v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7)
 
 .control
 run
-linearize
-let frame = v(framelength)[0]
-let words = vector(5)
-let words[0] = -29491
-let words[1] = -14746
-let words[2] = 0
-let words[3] = 14746
-let words[4] = 29491
-let worst = 0
-let measured = 0
-let index = 0
-while index < 5
-  let start = 160n + (64 * index + 40) * frame
-  let stop = start + 24 * frame
-  unlet level error
-  let hann = (time ge start) * (time lt stop) * (1 - cos(2 * pi * (time - start) / (stop - start)))
-  let level = mean(hann * v(out)) / mean(hann)
-  let ideal = 1.5 + 1.2 * words[index] / 32768
-  let error = (level - ideal) * 1000
-  let word = words[index]
-  echo "word $&word: level $&level V, error $&error mV"
-  let measured = measured + (error eq error)
-  if abs(error) gt worst
-    let worst = abs(error)
-  end
-  let index = index + 1
-end
-* A word that could not be measured leaves no figure, so the row fails.
-if measured eq 5
-  echo "error_mv = $&worst"
-else
-  echo "levels: only $&measured of 5 words measured"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata whole_record.txt v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7)
 .endc
 .end

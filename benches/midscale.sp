@@ -1,26 +1,25 @@
 midscale: whole circuit at the midscale word, pin error and AVDD current
 
 .param program=0
-.include $ROOT/benches/imacal_whole.inc
+.include $ROOT/benches/fixtures/supplies.inc
+.include $ROOT/benches/fixtures/logic.inc
+.include $ROOT/benches/fixtures/drivers_bridge.inc
+.include $ROOT/benches/fixtures/core.inc
+.ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 
-* 16 frames to settle, then 24 whole frames averaged
+* RUN
+* The first frame after reset is a slow one in either mode, then 8 frames settle and 16 are averaged.
 .param frame={390.625n * (1 + 4*(1 - speed))}
-vwindowstart windowstart 0 {160n + 16*frame}
-vwindowstop windowstop 0 {160n + 40*frame}
-.tran 6.1035n {160n + 40*frame}
-.save v(out) i(vavdd) v(windowstart) v(windowstop)
+.param stop={160n + 1953.125n + 25*frame}
+vstoptime stoptime 0 {stop}
+.tran 6.1035n {stop} 0 48.828n
+.save v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime)
+.save v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7)
 
 .control
 run
-linearize
-let start = v(windowstart)[0]
-let stop = v(windowstop)[0]
-let inside = (time ge start) * (time lt stop)
-let hann = inside * (1 - cos(2 * pi * (time - start) / (stop - start)))
-let level = mean(hann * v(out)) / mean(hann)
-let error_mv = (level - 1.5) * 1000
-let idd_ua = -1e6 * mean(inside * i(vavdd)) / mean(inside)
-echo "error_mv = $&error_mv"
-echo "idd_ua = $&idd_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata whole_record.txt v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7)
 .endc
 .end

@@ -3,13 +3,16 @@ powerup: supplies in either order, gated phase overlap and reference current
 * order 0 raises AVDD first with DVDD at 0 V for 100 us; order 1 raises DVDD first.
 .param first=10u
 .param second=110u
-vavdd avdd 0 pwl(0 0 {order < 0.5 ? 0 : 100u} 0 {order < 0.5 ? first : second} {vdd})
+.param avdd_start={order < 0.5 ? 0 : 100u}
+.param avdd_up={order < 0.5 ? first : second}
+vavdd avdd 0 pwl(0 0 {avdd_start} 0 {avdd_up} {vdd})
 vdvdd dvdd 0 pwl(0 0 {order < 0.5 ? 100u : 0} 0 {order < 0.5 ? second : first} {dvdd})
 
 * REFERENCES
-vrefp refp 0 2.7
-vrefn refn 0 0.3
-vcm cmsource 0 1.5
+* In a system the references come from sources on AVDD, so they ramp with it through their pins' impedance.
+vrefp refp 0 pwl(0 0 {avdd_start} 0 {avdd_up} 2.7)
+vrefn refn 0 pwl(0 0 {avdd_start} 0 {avdd_up} 0.3)
+vcm cmsource 0 pwl(0 0 {avdd_start} 0 {avdd_up} 1.5)
 rrefp refp vrefppin 20
 rrefn refn vrefn 20
 rcm cmsource vcm 20
@@ -48,6 +51,12 @@ cload out 0 100p
 
 .control
 run
+* A transient that aborts leaves a short record, which linearize would pad with zeros.
+let reached = time[length(time) - 1]
+if reached lt 199.99u
+  echo "powerup: the transient stopped at $&reached s, short of 200 us; no figure"
+  quit 1
+end
 linearize
 let up = v(avdd) gt 1.0
 let both = up * (v(xcore.xswitches.p1top) gt v(avdd)/2) * (v(xcore.xswitches.p2top) gt v(avdd)/2)

@@ -1,0 +1,95 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from imacal import codes, record  # noqa: E402
+
+RECORD = "whole_record.txt"
+COLUMNS = codes.CODE_COLUMNS + ("v(out)", "i(vavdd)")
+
+# MIDSCALE
+# Frame 0 after reset is a slow frame in either mode; frames 1 to 8 settle from the initial state.
+MIDSCALE_FIRST = 9
+MIDSCALE_FRAMES = 16
+
+# LEVELS
+# The wrapper changes the word every 16 frames and the loop takes it one frame later.
+# Each word is averaged over its last 8 frames, where the DCT has settled to 0.8^9 of the step.
+WORD_FRAMES = 16
+LEVEL_SETTLE = 9
+LEVEL_FRAMES = 8
+
+
+def read(folder):
+    data = record.read(Path(folder) / RECORD, COLUMNS)
+    return data, codes.frame_codes(data)
+
+
+def midscale(data, frames):
+    """Pin error at the midscale word and AVDD current over the same whole frames."""
+    pin = codes.pin_last_slot(data, frames)
+    ideal = codes.ideal_output(frames.codes, codes.VCM)
+    measured, reference = codes.window_means(pin, ideal, MIDSCALE_FIRST, MIDSCALE_FRAMES)
+    last = MIDSCALE_FIRST + MIDSCALE_FRAMES - 1
+    current = codes.interval_means(data.time, data["i(vavdd)"], frames.starts[MIDSCALE_FIRST:MIDSCALE_FIRST + 1],
+                                   frames.ends[last:last + 1])[0]
+    return {
+        "error_mv": 1e3 * (measured - codes.VCM),
+        "ideal_error_mv": 1e3 * (measured - reference),
+        "idd_ua": -1e6 * current,
+        "code_errors": codes.code_errors(frames.codes, 0),
+        "frames": len(frames),
+    }
+
+
+def levels(data, frames):
+    """Largest error of the averaged pin against the ideal DAC output of the codes applied, and the raw one."""
+    pin = codes.pin_last_slot(data, frames)
+    ideal = codes.ideal_output(frames.codes, codes.VCM)
+    worst = 0.0
+    worst_raw = 0.0
+    lines = []
+    for index, word in enumerate(codes.STATIC_WORDS):
+        first = WORD_FRAMES * index + LEVEL_SETTLE
+        measured, reference = codes.window_means(pin, ideal, first, LEVEL_FRAMES)
+        error = 1e3 * (measured - reference)
+        raw = 1e3 * (measured - (codes.VCM + 1.2 * word / 32768))
+        lines.append(f"word {word}: pin {measured:.5f} V, ideal {reference:.5f} V, "
+                     f"error {error:.3f} mV, raw error {raw:.3f} mV")
+        worst = max(worst, abs(error))
+        worst_raw = max(worst_raw, abs(raw))
+    figures = {"error_mv": worst, "raw_error_mv": worst_raw,
+               "code_errors": codes.code_errors(frames.codes, 1), "frames": len(frames)}
+    return figures, lines
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("midscale", "levels"):
+        print("usage: whole_post.py midscale|levels", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        data, frames = read(folder)
+        if argv[1] == "midscale":
+            figures, lines = midscale(data, frames), []
+        else:
+            figures, lines = levels(data, frames)
+    except (ValueError, OSError) as error:
+        print(f"{argv[1]}: {error}; no figure", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -300,7 +300,9 @@ def predicted_sqnr(zeros, poles, amplitude_dbfs):
 
 
 def formula_sqnr(order=ORDER, bits=FORMULA_BITS, osr=OSR):
-    return 10 * np.log10(3 * 2 ** (order + 1) / np.pi ** (2 * order) * 2 ** (2 * bits - 1) * osr ** (2 * order + 1))
+    """Ideal SQNR of an N-bit quantizer in an L-th order loop with pure differentiator zeros."""
+    return (6.02 * bits + 1.76 - 10 * np.log10(np.pi ** (2 * order) / (2 * order + 1))
+            + (2 * order + 1) * 10 * np.log10(osr))
 
 
 def overload_run(loop, overload_word=FULL_SCALE, overload_frames=4096, length=2**16, margin=1.1):
@@ -403,9 +405,8 @@ def report():
     word_limit = 6.02 * 16 + 1.76 + 10 * np.log10(OSR) - 1
     print(f"  in-band limit of the 16-bit word alone = {word_limit:.1f} dB")
     print(f"  ideal_sqnr_db = {sqnr:.1f}  (bit-true loop fed with 16-bit words)")
-    print(f"  formula_sqnr_db = {formula_sqnr():.1f}  (N = {FORMULA_BITS}, k = {ORDER}, OSR = {OSR}; "
-          "'Design of a 16 bit Sigma-Delta DAC for ECAL calibration', section 'Sigma-Delta converter theory')")
-    print("  The same status report tabulates 147 dB for OSR 128, and the specification names 146 dB.")
+    print(f"  formula_sqnr_db = {formula_sqnr():.2f}  (6.02 N + 1.76 - 10 log10(pi^2L / (2L + 1)) "
+          f"+ (2L + 1) 10 log10(OSR), N = {FORMULA_BITS}, L = {ORDER}, OSR = {OSR})")
 
     print("SQNR against amplitude (bit-true, 2^18 frames):")
     best = None

@@ -31,7 +31,19 @@ def test_generated_include_is_current(design):
 
 
 def test_formula_figure():
-    assert ntf.formula_sqnr() == pytest.approx(149.54, abs=0.01)
+    # 9 levels (3 bits), third order, OSR 128: 146 dB, 145.95 dB before rounding
+    assert ntf.formula_sqnr() == pytest.approx(146.0, abs=0.1)
+    assert ntf.formula_sqnr() == pytest.approx(145.95, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ({"order": 1, "bits": 1, "osr": 64}, 7.78 - 5.17 + 54.19),
+    ({"order": 3, "bits": 3, "osr": 64}, 19.82 - 21.38 + 126.43),
+    ({"order": 3, "bits": 4, "osr": 128}, 25.84 - 21.38 + 147.50),
+    ({"order": 2, "bits": 3, "osr": 128}, 19.82 - 12.90 + 105.36),
+])
+def test_formula_terms(arguments, expected):
+    assert ntf.formula_sqnr(**arguments) == pytest.approx(expected, abs=0.02)
 
 
 def test_scaling_by_digits_truncates_like_the_rtl():

@@ -4,7 +4,13 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from imacal import record  # noqa: E402
+
 RECORD = "thd_out.txt"
+POINTS = 4000
+SPAN_SECONDS = 2e-3  # two periods at 1 kHz
 HARMONICS = range(2, 10)
 LEAKAGE_LIMIT_DB = -60.0
 
@@ -13,8 +19,31 @@ class RecordError(Exception):
     pass
 
 
+def read_raw_record(path):
+    """The pin on a uniform grid of whole periods ending at the stop time, from a raw named record."""
+    try:
+        data = record.read(path, ["v(out)"])
+    except record.RecordError as error:
+        raise RecordError(str(error)) from error
+    step = SPAN_SECONDS / POINTS
+    grid = data.stop_time - step * numpy.arange(POINTS - 1, -1, -1)
+    if data.time[0] > grid[0] + 1e-3 * step:
+        raise RecordError(f"{path} starts at {data.time[0]:.9g} s, after the first point of the "
+                          f"analysis grid at {grid[0]:.9g} s")
+    return grid, numpy.interp(grid, data.time, data["v(out)"])
+
+
+def named(path):
+    try:
+        with open(path) as stream:
+            first = stream.readline().split()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+    return bool(first) and first[0].lower() == "time"
+
+
 def read_record(path):
-    """Time and value columns of a wrdata file, checked for a uniform time step."""
+    """Time and value columns of a linearized wrdata file without names, checked for a uniform time step."""
     try:
         data = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -52,7 +81,14 @@ def main():
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        _, value = read_record(Path(folder) / RECORD)
+        path = Path(folder) / RECORD
+        if named(path):
+            _, value = read_raw_record(path)
+        else:
+            # A linearized record without names cannot show that the transient reached its stop time.
+            print(f"{RECORD} has no names line: read as a linearized record, stop time not checked",
+                  file=sys.stderr)
+            _, value = read_record(path)
         result = thd_dbc(value)
     except RecordError as error:
         print(error, file=sys.stderr)

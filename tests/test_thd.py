@@ -95,3 +95,50 @@ def test_garbled_file_fails(tmp_path, text):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
+
+
+# RAW RECORD WITH NAMES
+STOP = 3.9995e-3
+
+
+def raw_record(folder, harmonics, last=STOP, start=1.99e-3, seed=5):
+    """Uneven time points as a transient leaves them, with the names line and the stop column."""
+    rng = numpy.random.default_rng(seed)
+    time = numpy.sort(numpy.concatenate([[start, last], rng.uniform(start, last, 40000)]))
+    value = 1.5 + 1.2 * numpy.sin(2 * numpy.pi * FREQUENCY * time)
+    for order, level in harmonics.items():
+        value += 1.2 * 10 ** (level / 20) * numpy.sin(2 * numpy.pi * order * FREQUENCY * time + 0.3 * order)
+    table = numpy.column_stack([time, value, numpy.full(time.size, STOP)])
+    numpy.savetxt(folder / thd_post.RECORD, table, fmt="%.12e", header="time v(out) v(stoptime)", comments=" ")
+
+
+@pytest.mark.parametrize("level", [-60.0, -66.0])
+def test_raw_record_reads_its_harmonic(tmp_path, level):
+    raw_record(tmp_path, {3: level})
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(level, abs=0.1)
+
+
+def test_raw_record_short_of_its_stop_time_fails(tmp_path):
+    raw_record(tmp_path, {3: -60.0}, last=3.5e-3)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+    assert "short of its stop time" in result.stderr
+
+
+def test_raw_record_starting_late_fails(tmp_path):
+    raw_record(tmp_path, {3: -60.0}, start=2.1e-3)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_raw_record_without_stop_column_fails(tmp_path):
+    time = numpy.linspace(1.99e-3, STOP, 5000)
+    table = numpy.column_stack([time, numpy.sin(2 * numpy.pi * FREQUENCY * time)])
+    numpy.savetxt(tmp_path / thd_post.RECORD, table, fmt="%.12e", header="time v(out)", comments=" ")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout

@@ -50,4 +50,44 @@ module imacal_cosim (
     endcase
   end
 
+  // SEGMENT START
+  // With +first_frame=F the run continues one continuous run from its absolute frame F. After each
+  // reset release, and before the first frame edge, the bit-true state of frame F given by the other
+  // plusargs is written into the logic by hierarchical assignment. The plusargs are plain integers,
+  // because d_cosim passes only numbers through sim_args unchanged.
+  bit load_state;
+  int first_frame;
+  int state_x1;
+  int state_x2;
+  int state_x3;
+  int state_word;
+  int state_pointer;
+
+  initial begin
+    load_state = $value$plusargs("first_frame=%d", first_frame);
+    if (load_state) begin
+      if (!$value$plusargs("x1=%d", state_x1)) $fatal(1, "imacal_cosim: +first_frame without +x1");
+      if (!$value$plusargs("x2=%d", state_x2)) $fatal(1, "imacal_cosim: +first_frame without +x2");
+      if (!$value$plusargs("x3=%d", state_x3)) $fatal(1, "imacal_cosim: +first_frame without +x3");
+      if (!$value$plusargs("word=%d", state_word)) $fatal(1, "imacal_cosim: +first_frame without +word");
+      if (!$value$plusargs("pointer=%d", state_pointer)) $fatal(1, "imacal_cosim: +first_frame without +pointer");
+      if (first_frame < 0 || state_pointer < 0 || state_pointer > 7)
+        $fatal(1, "imacal_cosim: state out of range (first_frame %0d, pointer %0d)", first_frame, state_pointer);
+      $display("imacal_cosim: frame %0d loaded after reset: x1 %0d x2 %0d x3 %0d word %0d pointer %0d",
+               first_frame, state_x1, state_x2, state_x3, state_word, state_pointer);
+    end
+  end
+
+  always @(posedge logic_core.rst_sync_n) begin
+    if (load_state) begin
+      @(negedge clk);
+      logic_core.modulator.x1 = state_x1;
+      logic_core.modulator.x2 = state_x2;
+      logic_core.modulator.x3 = state_x3;
+      logic_core.modulator.word = state_word;
+      logic_core.dwa.pointer = state_pointer;
+      frame = first_frame;
+    end
+  end
+
 endmodule

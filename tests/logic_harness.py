@@ -20,17 +20,19 @@ RTL_FILES = [
         "imacal_logic.sv",
     )
 ]
+WRAPPER = ROOT / "benches" / "imacal_cosim.sv"
 FRAME_SLOTS = {0: 40, 1: 8}
 PH1_SLOTS = {0: range(1, 19), 1: range(1, 3)}
 PH2_SLOTS = {0: range(20, 40), 1: range(4, 8)}
 SPEED_LATENCY_EDGES = 3  # two synchroniser flops, then the frame edge
 
 
-def build(directory, testbench):
+def build(directory, testbench, wrapper=None):
+    """Compile a testbench of tests/ with the RTL, and with the bench wrapper when one is given."""
     directory = Path(directory)
     output = directory / (Path(testbench).stem + ".vvp")
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(output),
-               str(ROOT / "tests" / testbench), *map(str, RTL_FILES)]
+    sources = [ROOT / "tests" / testbench] + ([Path(wrapper)] if wrapper else []) + RTL_FILES
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(output), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not output.exists():
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
@@ -122,6 +124,17 @@ def phase_failures(slots, speed_changes=()):
         if np.any(slots[edge:follow, 3] != slots[edge - 1, 3]):
             failures.append(f"SPEED_Q moved before the frame start at slot {follow}")
     return failures
+
+
+def run_wrapper(vvp, directory, program, frames, plusargs=(), name=None):
+    """THERM per frame of the bench wrapper, from the first DIN_TAKE after reset."""
+    directory = Path(directory)
+    frame_path = directory / f"{name or f'program{program}'}.frames"
+    simulate(vvp, [f"+program={program}", f"+frames={frames}", f"+frame_log={frame_path}", *plusargs])
+    therms = [int(line, 16) for line in frame_path.read_text().split()]
+    if len(therms) != frames:
+        raise RuntimeError(f"{len(therms)} frames logged, {frames} asked for")
+    return np.array(therms)
 
 
 # BENCH CASES

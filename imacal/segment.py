@@ -1,0 +1,114 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from imacal import codes, ntf
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "logic" / "imacal_cosim.vvp"
+
+# TONE RECORD
+TONE_PROGRAM = 2
+FIRST_KEPT = 64  # absolute frame of the first kept frame
+KEPT_FRAMES = 1280
+LEAD_IN = 32  # 0.8^32 = 8e-4 of an error in the DCT state is left
+
+
+@dataclass(frozen=True)
+class Segment:
+    index: int
+    first_frame: int  # absolute frame at the first DIN_TAKE after reset
+    lead_in: int
+    kept: int
+
+    @property
+    def first_kept(self):
+        return self.first_frame + self.lead_in
+
+    @property
+    def frames(self):
+        return self.lead_in + self.kept
+
+
+def plan(count, kept=KEPT_FRAMES, first_kept=FIRST_KEPT, lead_in=LEAD_IN):
+    """Split the kept frames into count segments side by side, each with its own lead-in."""
+    if isinstance(count, bool) or int(count) != count or not 1 <= count <= kept:
+        raise ValueError(f"segment count must be an integer from 1 to {kept}, got {count!r}")
+    if lead_in < 0 or first_kept < lead_in:
+        raise ValueError(f"the first kept frame {first_kept} leaves no room for {lead_in} lead-in frames")
+    bounds = first_kept + np.round(np.linspace(0, kept, int(count) + 1)).astype(int)
+    return [Segment(index, int(start) - lead_in, lead_in, int(stop - start))
+            for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:]))]
+
+
+@dataclass(frozen=True)
+class State:
+    """Registers of the logic and the wrapper at the frame edge that starts first_frame."""
+
+    first_frame: int
+    x1: int
+    x2: int
+    x3: int
+    word: int  # DIN taken in the frame before
+    pointer: int  # DWA pointer
+
+    def plusargs(self):
+        return [f"+first_frame={self.first_frame}", f"+x1={self.x1}", f"+x2={self.x2}", f"+x3={self.x3}",
+                f"+word={self.word}", f"+pointer={self.pointer}"]
+
+
+def state_at(program, first_frame):
+    """Bit-true state of absolute frame first_frame, from one continuous run after reset."""
+    if isinstance(first_frame, bool) or int(first_frame) != first_frame or first_frame < 0:
+        raise ValueError(f"first_frame must be a whole number of frames, got {first_frame!r}")
+    first_frame = int(first_frame)
+    loop = codes.loop()
+    modulator = ntf.Modulator(loop)
+    dwa = ntf.Dwa()
+    steps = first_frame
+    words = codes.program_words(program, steps)
+
+    # The word taken in frame f enters the loop at the edge that starts frame f + 1.
+    word = 0
+    for frame in range(steps):
+        dwa.step(modulator.step(word))
+        word = int(words[frame])
+
+    for value, width in zip(modulator.state, loop.widths):
+        if not -(1 << (width - 1)) <= value < 1 << (width - 1):
+            raise ValueError(f"state {modulator.state} exceeds the register widths {loop.widths}")
+    return State(first_frame, *modulator.state, word, dwa.pointer)
+
+
+def initial_output(program, first_frame, initial=codes.VCM):
+    """Ideal VO before absolute frame first_frame, from VO = initial at reset."""
+    if first_frame == 0:
+        return float(initial)
+    therms = codes.bit_true_therm(program, first_frame)
+    return float(codes.ideal_output(therms, initial)[-1])
+
+
+def initial_conditions(program, first_frame):
+    """Node voltages for the deck's .ic at the start of a segment: VG at its virtual ground."""
+    output = initial_output(program, first_frame)
+    return {"xcore.vo": output, "xcore.vg": codes.VCM, "out": output}
+
+
+def model_line(state, cosim=COSIM, delay="100p"):
+    arguments = " ".join(f'"{argument}"' for argument in [str(cosim), *state.plusargs()])
+    return f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay={delay}"
+
+
+def include_text(segment, program=TONE_PROGRAM, cosim=COSIM):
+    """Deck lines of one segment: its frames, the logic with the loaded state and the DCT state."""
+    state = state_at(program, segment.first_frame)
+    conditions = initial_conditions(program, segment.first_frame)
+    return "\n".join([
+        f"* segment {segment.index}: absolute frames {segment.first_frame} to "
+        f"{segment.first_frame + segment.frames - 1}, kept from {segment.first_kept}",
+        f".param first_frame={segment.first_frame} lead_in={segment.lead_in} kept={segment.kept}",
+        model_line(state, cosim),
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in conditions.items()),
+        "",
+    ])

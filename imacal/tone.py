@@ -1,59 +1,111 @@
-"""In-band SNDR of the whole-circuit tone run, read from ngspice's wrdata file."""
-
+import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from imacal import codes, record, segment
 from imacal.spectrum import sndr_db
 
-FRAME_SECONDS = 390.625e-9
-FRAMES = 1280
+RECORD = "tone_out.txt"
+INCLUDE = "segment.inc"
 TONE_BIN = 1
 BAND_BINS = 5
+COLUMNS = codes.CODE_COLUMNS + ("v(out)",)
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file."""
+class ToneError(ValueError):
+    pass
+
+
+def segment_folder(base, part):
+    return Path(base) / f"segment{part.index}"
+
+
+def measure_segment(data, part, program=segment.TONE_PROGRAM):
+    """Absolute frame indices and pin frame means of a segment's kept frames, and its code errors.
+
+    Code errors are counted over every whole frame of the record, lead-in included.
+    """
+    frames = codes.frame_codes(data)
+    if len(frames) < part.frames:
+        raise ToneError(f"{data.path}: {len(frames)} whole frames, {part.frames} needed "
+                        f"({part.lead_in} lead-in and {part.kept} kept)")
+    errors = codes.code_errors(frames.codes, program, part.first_frame)
+    means = codes.pin_frame_mean(data, frames)[part.lead_in:part.frames]
+    indices = part.first_kept + np.arange(part.kept)
+    return indices, means, errors
+
+
+def join(parts, first_kept=segment.FIRST_KEPT, kept=segment.KEPT_FRAMES):
+    """One record of exactly the kept frames, each once, ordered by absolute frame index."""
+    if not parts:
+        raise ToneError("no segments to join")
+    indices = np.concatenate([np.asarray(part[0]) for part in parts])
+    values = np.concatenate([np.asarray(part[1], dtype=float) for part in parts])
+    if indices.size != values.size:
+        raise ToneError("segment indices and values differ in length")
+    counts = np.bincount(indices - first_kept, minlength=kept) if np.all(indices >= first_kept) else None
+    if counts is None or counts.size != kept:
+        raise ToneError(f"frames outside {first_kept} to {first_kept + kept - 1}")
+    if np.any(counts > 1):
+        raise ToneError(f"frame {first_kept + int(np.flatnonzero(counts > 1)[0])} is kept twice: segments overlap")
+    if np.any(counts == 0):
+        raise ToneError(f"frame {first_kept + int(np.flatnonzero(counts == 0)[0])} is missing: gap between segments")
+    order = np.argsort(indices)
+    return values[order]
+
+
+def tone_sndr(samples):
+    return sndr_db(samples, TONE_BIN, BAND_BINS, window="none")
+
+
+def evaluate(folder, count, program=segment.TONE_PROGRAM):
+    """Read every segment's record under folder and return the figures and one line per segment."""
+    parts = []
+    lines = []
+    errors = 0
+    for part in segment.plan(count):
+        data = record.read(segment_folder(folder, part) / RECORD, COLUMNS)
+        indices, means, part_errors = measure_segment(data, part, program)
+        parts.append((indices, means))
+        errors += part_errors
+        lines.append(f"segment {part.index}: frames {part.first_frame} to {part.first_frame + part.frames - 1}, "
+                     f"kept from {part.first_kept}, {part_errors} code errors")
+    samples = join(parts)
+    return {"sndr_db": tone_sndr(samples), "code_errors": errors, "frames": samples.size}, lines
+
+
+def prepare(folder, count, program=segment.TONE_PROGRAM):
+    """Write each segment's folder with the deck lines that start it at its first frame."""
+    for part in segment.plan(count):
+        path = segment_folder(folder, part)
+        path.mkdir(parents=True, exist_ok=True)
+        (path / INCLUDE).write_text(segment.include_text(part, program))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Prepare or measure the segments of the whole-circuit tone.")
+    parser.add_argument("action", choices=["prepare", "measure"])
+    parser.add_argument("--segments", type=int, required=True)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: not a table of numbers ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise ValueError(f"{path}: needs two columns and two rows, has shape {data.shape}")
-    return data[:, 0], data[:, 1]
-
-
-def frame_means(time, value, frame_seconds, frames):
-    """Mean of a uniformly sampled record over each of the first whole frames."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    steps = np.diff(time)
-    if steps.size == 0 or np.any(steps <= 0):
-        raise ValueError("time must rise")
-    if np.ptp(steps) > 1e-6 * steps.mean():
-        raise ValueError("time steps are not uniform; linearize the record first")
-
-    # Drop the last sample so each sample stands for one step of time.
-    index = np.floor((time[:-1] - time[0]) / frame_seconds + 1e-9).astype(int)
-    if index[-1] + 1 < frames:
-        raise ValueError(f"record holds {index[-1] + 1} frames, {frames} needed")
-    keep = index < frames
-    counts = np.bincount(index[keep], minlength=frames)
-    sums = np.bincount(index[keep], weights=value[:-1][keep], minlength=frames)
-    return sums / counts
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, value = read_wrdata(os.path.join(folder, "tone_out.txt"))
-    samples = frame_means(time, value, FRAME_SECONDS, FRAMES)
-    print(f"sndr_db = {sndr_db(samples, TONE_BIN, BAND_BINS, window='none'):.2f}")
+        if arguments.action == "prepare":
+            prepare(arguments.folder, arguments.segments)
+            return 0
+        figures, lines = evaluate(arguments.folder, arguments.segments)
+    except (OSError, ValueError) as error:
+        print(f"tone: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print(f"sndr_db = {figures['sndr_db']:.2f}")
+    print(f"code_errors = {figures['code_errors']}")
+    print(f"frames = {figures['frames']}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        print(f"tone: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

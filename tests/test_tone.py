@@ -1,58 +1,146 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
-from imacal import tone
+import whole_record
+from imacal import codes, record, segment, tone
+
+ROOT = whole_record.codes.__file__.rsplit("/imacal/", 1)[0]
+COUNT = 4
 
 
-def record(frames, per_frame, function):
-    step = tone.FRAME_SECONDS / per_frame
-    time = np.arange(frames * per_frame + 1) * step
-    return time, function(time)
+def pin_of(frames, harmonic=1e-3):
+    """Pin per absolute frame: a 1 V tone of one period in 1280 frames and a third harmonic."""
+    phase = 2 * np.pi * np.asarray(frames) / segment.KEPT_FRAMES
+    return 1.5 + np.sin(phase) + harmonic * np.sin(3 * phase)
 
 
-def test_frame_means_of_a_ramp():
-    time, value = record(4, 8, lambda t: t / tone.FRAME_SECONDS)
-    means = tone.frame_means(time, value, tone.FRAME_SECONDS, 4)
-    assert means == pytest.approx([0.4375, 1.4375, 2.4375, 3.4375])
+def segment_columns(part, harmonic=1e-3, shift=0, flip=None, frames=None):
+    """Record of one segment; shift starts its codes that many frames late, flip spoils one code."""
+    count = part.frames if frames is None else frames
+    therms = codes.bit_true_therm(2, part.first_frame + shift + count)[part.first_frame + shift:].copy()
+    if flip is not None:
+        therms[flip] ^= 0x01
+    absolute = part.first_frame + np.arange(count)
+    columns, _ = whole_record.make(therms, pin=pin_of(absolute, harmonic))
+    return columns
 
 
-def test_known_sndr_at_the_pin():
-    # Tone of 1 V and a 3rd harmonic of 1 mV: -60 dB of distortion in band.
-    rng = np.random.default_rng(3)
-    n = np.arange(tone.FRAMES)
-    phase = 2 * np.pi * n / tone.FRAMES
-    samples = 1.5 + np.sin(phase) + 1e-3 * np.sin(3 * phase) + 1e-7 * rng.standard_normal(n.size)
-    time = (np.arange(n.size * 4 + 1)) * tone.FRAME_SECONDS / 4
-    value = np.repeat(np.append(samples, samples[-1]), 4)[: time.size]
-    means = tone.frame_means(time, value, tone.FRAME_SECONDS, tone.FRAMES)
-    result = tone.sndr_db(means, tone.TONE_BIN, tone.BAND_BINS, window="none")
-    assert result == pytest.approx(60.0, abs=0.1)
-
-    # Twice the harmonic must read 6 dB worse.
-    doubled = 1.5 + np.sin(phase) + 2e-3 * np.sin(3 * phase)
-    assert tone.sndr_db(doubled, tone.TONE_BIN, tone.BAND_BINS, window="none") == pytest.approx(54.0, abs=0.1)
+def measured(part, **options):
+    data = record.parse(f"segment{part.index}", whole_record.text(segment_columns(part, **options)), tone.COLUMNS)
+    return tone.measure_segment(data, part)
 
 
-def test_short_record_fails():
-    time, value = record(10, 8, np.sin)
-    with pytest.raises(ValueError, match="frames"):
-        tone.frame_means(time, value, tone.FRAME_SECONDS, tone.FRAMES)
+@pytest.fixture(scope="module")
+def parts():
+    return [measured(part) for part in segment.plan(COUNT)]
 
 
-def test_uneven_time_fails():
-    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
-    with pytest.raises(ValueError, match="uniform"):
-        tone.frame_means(time, np.zeros(4), tone.FRAME_SECONDS, 1)
+# KNOWN ANSWERS
+def test_kept_frames_and_their_values(parts):
+    for (indices, means, errors), part in zip(parts, segment.plan(COUNT)):
+        assert list(indices) == list(range(part.first_kept, part.first_kept + part.kept))
+        # The record ramps from one frame's value to the next over one time step
+        assert means == pytest.approx(pin_of(indices), abs=1e-4)
+        assert errors == 0
 
 
-def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(OSError):
-        tone.read_wrdata(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1.5\n1e-9 oops\n")
-    with pytest.raises(ValueError):
-        tone.read_wrdata(garbled)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(ValueError):
-        tone.read_wrdata(empty)
+def test_sndr_of_the_joined_tone(parts):
+    # A third harmonic of 1 mV on 1 V: -60 dB of distortion in band
+    assert tone.tone_sndr(tone.join(parts)) == pytest.approx(60.0, abs=0.1)
+    doubled = [measured(part, harmonic=2e-3) for part in segment.plan(COUNT)]
+    assert tone.tone_sndr(tone.join(doubled)) == pytest.approx(54.0, abs=0.1)
+
+
+def test_join_orders_by_absolute_frame(parts):
+    joined = tone.join(parts)
+    assert joined.size == segment.KEPT_FRAMES
+    assert tone.join(parts[::-1]) == pytest.approx(joined)
+    assert joined == pytest.approx(pin_of(segment.FIRST_KEPT + np.arange(segment.KEPT_FRAMES)), abs=1e-4)
+
+
+# REFUSED SEGMENTS
+def test_overlap_is_refused(parts):
+    indices, means, _ = parts[1]
+    moved = [parts[0], (indices - 1, means), parts[2], parts[3]]
+    with pytest.raises(tone.ToneError, match="twice"):
+        tone.join(moved)
+
+
+def test_gap_is_refused(parts):
+    indices, means, _ = parts[1]
+    with pytest.raises(tone.ToneError, match="gap"):
+        tone.join([parts[0], (indices[1:], means[1:]), parts[2], parts[3]])
+    with pytest.raises(tone.ToneError, match="gap"):
+        tone.join(parts[:3])
+
+
+def test_frames_outside_the_record_are_refused(parts):
+    indices, means, _ = parts[3]
+    with pytest.raises(tone.ToneError, match="outside"):
+        tone.join(parts[:3] + [(indices + 1, means)])
+
+
+def test_short_segment_is_refused():
+    part = segment.plan(COUNT)[2]
+    data = record.parse("short", whole_record.text(segment_columns(part, frames=part.frames - 1)), tone.COLUMNS)
+    with pytest.raises(tone.ToneError, match="351 whole frames, 352 needed"):
+        tone.measure_segment(data, part)
+
+
+def test_code_errors_are_counted():
+    part = segment.plan(COUNT)[1]
+    assert measured(part, flip=200)[2] == 1
+    assert measured(part, flip=3)[2] == 1
+    # A segment started one frame late
+    assert measured(part, shift=1)[2] > part.frames // 2
+
+
+# WHOLE SCRIPT
+def write_segments(folder, spoil=None):
+    for part in segment.plan(COUNT):
+        path = tone.segment_folder(folder, part)
+        path.mkdir(parents=True)
+        columns = segment_columns(part)
+        if part.index == spoil:
+            keep = columns["time"] < columns["time"][-1] - 100 * codes.SLOT_SECONDS
+            columns = {name: values[keep] for name, values in columns.items() if name != "v(stoptime)"}
+            columns["v(stoptime)"] = np.full(keep.sum(), segment_columns(part)["time"][-1])
+        whole_record.write(path / tone.RECORD, columns)
+
+
+def run(folder, action="measure"):
+    return subprocess.run([sys.executable, "-m", "imacal.tone", action, "--segments", str(COUNT),
+                           "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def test_script_prints_the_figures(tmp_path):
+    write_segments(tmp_path)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "sndr_db = 60.00" in lines
+    assert "code_errors = 0" in lines
+    assert "frames = 1280" in lines
+
+
+@pytest.mark.parametrize("case", ["missing", "cut short"])
+def test_script_prints_no_figure_for_a_bad_segment(tmp_path, case):
+    write_segments(tmp_path, spoil=2 if case == "cut short" else None)
+    if case == "missing":
+        (tone.segment_folder(tmp_path, segment.plan(COUNT)[3]) / tone.RECORD).unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "sndr_db" not in result.stdout and "code_errors" not in result.stdout
+    assert ("cannot read" if case == "missing" else "short of its stop time") in result.stderr
+
+
+def test_prepare_writes_each_segment(tmp_path):
+    result = run(tmp_path, "prepare")
+    assert result.returncode == 0, result.stderr
+    for part in segment.plan(COUNT):
+        text = (tone.segment_folder(tmp_path, part) / tone.INCLUDE).read_text()
+        assert text == segment.include_text(part)
+        assert f"+first_frame={part.first_frame}" in text

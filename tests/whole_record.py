@@ -1,3 +1,5 @@
+import io
+
 import numpy as np
 
 from imacal import codes, record
@@ -101,9 +103,9 @@ def make(frame_codes, pin=None, speed=1, first_edge=268.55e-9, initial=codes.VCM
 def text(columns):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"{name:<19}" for name in names)]
-    lines += [" " + " ".join(f"{value: .12e}" for value in row) for row in table]
-    return "\n".join(lines) + "\n"
+    stream = io.StringIO()
+    np.savetxt(stream, table, fmt="% .12e", header=" ".join(f"{name:<19}" for name in names), comments=" ")
+    return stream.getvalue()
 
 
 def write(path, columns):

@@ -1,4 +1,4 @@
-// Reset test of imacal_logic: every output must be known from the assertion of RST_N on.
+// Reset test of imacal_logic and of the bench wrapper: every output must be known from the assertion of RST_N on.
 `timescale 1ns / 1ps
 
 module logic_reset_tb;
@@ -28,9 +28,37 @@ module logic_reset_tb;
     .therm(therm)
   );
 
+  // BENCH WRAPPER, ONE A PROGRAM
+  // d_cosim sets every input to 0 before time 0 without an event, so no process wakes on it: the
+  // wrappers' reset and program inputs start that way and the reset acts on the first clock edge.
+  localparam int PROGRAMS = 3;
+  logic [2*PROGRAMS-1:0] programs = 6'b10_01_00;
+  logic wrapper_rst_n = 1'b0;
+  bit wrapper_clocked = 1'b0;
+  wire [12*PROGRAMS-1:0] wrapper_outputs;  // 12 bits a program, ordered as the logic's below
+
+  for (genvar index = 0; index < PROGRAMS; index++) begin : wrapper
+    imacal_cosim cosim (
+      .clk(clk),
+      .rst_n(wrapper_rst_n),
+      .speed(speed),
+      .program_select(programs[2*index +: 2]),
+      .din_take(wrapper_outputs[12*index + 11]),
+      .ph1(wrapper_outputs[12*index + 10]),
+      .ph2(wrapper_outputs[12*index + 9]),
+      .speed_q(wrapper_outputs[12*index + 8]),
+      .therm(wrapper_outputs[12*index +: 8])
+    );
+  end
+
+  always @(rst_n) if (clock_on) wrapper_rst_n = rst_n;
+  always @(posedge clk) wrapper_clocked <= 1'b1;
+
   always #(HALF_PERIOD) if (clock_on) clk = ~clk;
 
   logic [11:0] unknown_bits = '0;
+  logic [12*PROGRAMS-1:0] wrapper_unknown_bits = '0;
+  int wrapper_unknown;
   int failures = 0;
   int samples = 0;
   int frames = 0;
@@ -41,6 +69,14 @@ module logic_reset_tb;
     samples++;
     for (int bit_index = 0; bit_index < 12; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_bits[bit_index] = 1'b1;
+    for (int index = 0; index < PROGRAMS && wrapper_clocked; index++)
+      for (int bit_index = 0; bit_index < 12; bit_index++)
+        if (wrapper_outputs[12*index + bit_index] !== 1'b0 && wrapper_outputs[12*index + bit_index] !== 1'b1) begin
+          if (!wrapper_unknown_bits[12*index + bit_index])
+            $display("failure at %0t: wrapper output bit %0d of program %0d is %b", $time, bit_index, index,
+                     wrapper_outputs[12*index + bit_index]);
+          wrapper_unknown_bits[12*index + bit_index] = 1'b1;
+        end
     if (in_reset && (ph1 !== 1'b0 || ph2 !== 1'b0 || din_take !== 1'b0)) begin
       failures++;
       $display("failure at %0t: PH1 %b PH2 %b DIN_TAKE %b in reset", $time, ph1, ph2, din_take);
@@ -118,6 +154,12 @@ module logic_reset_tb;
     $display("samples = %0d", samples);
     $display("frames = %0d", frames);
     $display("unknown_outputs = %0d", $countones(unknown_bits));
+    for (int index = 0; index < PROGRAMS; index++) begin
+      wrapper_unknown = 0;
+      for (int bit_index = 0; bit_index < 12; bit_index++)
+        wrapper_unknown += wrapper_unknown_bits[12*index + bit_index];
+      $display("unknown_wrapper_outputs_%0d = %0d", index, wrapper_unknown);
+    end
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 
 import numpy as np
@@ -69,6 +70,18 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     unknown, failures, log = logic_reset.reset_test(tmp_path)
     assert unknown == 0, log
     assert failures == 0, log
+
+
+def test_reset_test_sees_the_unknown_word_of_always_star(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(logic_harness.WRAPPER, copy / "benches")
+    patch = logic_harness.ROOT / "tests" / "faults" / "wrapper_din_always_star.patch"
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    unknown, _, log = logic_reset.reset_test(tmp_path, copy / "benches" / "imacal_cosim.sv")
+    assert unknown > 0
+    assert "wrapper output bit 0 of program 0 is x" in log
 
 
 def test_rtl_synthesises_to_flops_without_latches(tmp_path):

@@ -8,7 +8,7 @@ import numpy as np
 from imacal import codes, record, segment
 from imacal.spectrum import sndr_db
 
-RECORD = "tone_out.txt"
+RECORD = "whole_record.txt"
 INCLUDE = "segment.inc"
 TONE_BIN = 1
 BAND_BINS = 5

@@ -1,0 +1,114 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import whole_record
+from imacal import codes
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import whole_post  # noqa: E402
+
+LEVEL_FRAMES = 81
+MIDSCALE_FRAMES = 25
+
+
+def levels_record(errors_mv, speed=1):
+    """The ideal DAC for the levels program, with an error added to the pin over each word's frames.
+
+    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 16.
+    """
+    therms = codes.bit_true_therm(1, LEVEL_FRAMES)
+    columns, starts = whole_record.make(therms, speed=speed)
+    frame = np.searchsorted(starts, columns["time"], side="right") - 1
+    word = np.clip((frame - 1) // whole_post.WORD_FRAMES, 0, 4)
+    columns["v(out)"] = columns["v(out)"] + 1e-3 * np.asarray(errors_mv)[word]
+    columns["i(vavdd)"] = np.full(columns["time"].size, -500e-6)
+    return columns
+
+
+def midscale_record(offset_mv=0.0, current_ua=700.0, speed=1):
+    therms = codes.bit_true_therm(0, MIDSCALE_FRAMES)
+    columns, _ = whole_record.make(therms, speed=speed)
+    columns["v(out)"] = columns["v(out)"] + 1e-3 * offset_mv
+    columns["i(vavdd)"] = np.full(columns["time"].size, -1e-6 * current_ua)
+    return columns
+
+
+def levels(columns):
+    data = whole_record.parse(columns)
+    return whole_post.levels(data, codes.frame_codes(data))[0]
+
+
+# LEVELS
+def test_ideal_levels_read_zero():
+    figures = levels(levels_record([0, 0, 0, 0, 0]))
+    assert figures["error_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["code_errors"] == 0
+    # 8 frames after a step the DCT is still 0.8^9 of the step away from the word's own level
+    assert figures["raw_error_mv"] > 1
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([2, 0, 0, 0, 7], 7),
+    ([7, 0, 0, 0, 2], 7),
+    ([0, -9, 0, 4, 0], 9),
+    ([0, 4, 0, -9, 0], 9),
+])
+def test_worst_word_is_picked(errors, worst):
+    assert levels(levels_record(errors))["error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_slow_mode_levels():
+    assert levels(levels_record([0, 0, 3, 0, 0], speed=0))["error_mv"] == pytest.approx(3, abs=0.01)
+
+
+# MIDSCALE
+@pytest.mark.parametrize("offset", [2.5, -4.0])
+def test_midscale_error_keeps_its_sign(offset):
+    data = whole_record.parse(midscale_record(offset))
+    figures = whole_post.midscale(data, codes.frame_codes(data))
+    assert figures["error_mv"] == pytest.approx(offset, abs=0.01)
+    assert figures["code_errors"] == 0
+
+
+def test_midscale_current():
+    data = whole_record.parse(midscale_record(current_ua=812.0))
+    assert whole_post.midscale(data, codes.frame_codes(data))["idd_ua"] == pytest.approx(812.0, rel=1e-6)
+
+
+# FAILURES
+def run_post(tmp_path, bench, columns=None, text=None):
+    if columns is not None:
+        whole_record.write(tmp_path / whole_post.RECORD, columns)
+    elif text is not None:
+        (tmp_path / whole_post.RECORD).write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "whole_post.py"), bench], capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+
+
+def test_missing_record_gives_no_figure(tmp_path):
+    result = run_post(tmp_path, "levels")
+    assert result.returncode != 0 and "error_mv" not in result.stdout
+
+
+def test_garbled_record_gives_no_figure(tmp_path):
+    result = run_post(tmp_path, "midscale", text=" time v(out)\n 0 1.5\n 1e-9 oops\n")
+    assert result.returncode != 0 and "error_mv" not in result.stdout
+
+
+def test_short_record_gives_no_figure(tmp_path):
+    columns = midscale_record()
+    columns["v(stoptime)"] = columns["v(stoptime)"] * 1.5
+    result = run_post(tmp_path, "midscale", columns)
+    assert result.returncode != 0 and "idd_ua" not in result.stdout
+
+
+def test_whole_record_prints_figures(tmp_path):
+    result = run_post(tmp_path, "midscale", midscale_record(1.0))
+    assert result.returncode == 0, result.stderr
+    assert "error_mv = 1" in result.stdout and "code_errors = 0" in result.stdout

@@ -44,7 +44,7 @@ logic: build
 	@echo "logic bench: RTL in Icarus against the bit-true model"
 	$(PYTHON) -m imacal.ntf
 	$(PYTHON) tests/logic_bench.py
-	$(PYTHON) -m pytest -q tests/test_modulator.py tests/test_ntf.py tests/test_spectrum.py
+	$(PYTHON) -m pytest -q tests/test_modulator.py tests/test_ntf.py tests/test_spectrum.py tests/test_segment.py tests/test_codes.py
 
 # TESTS AND SIGN-OFF
 test: build

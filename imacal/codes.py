@@ -265,3 +265,18 @@ def window_means(pin, ideal, first, count):
     window = slice(first, first + count)
     total = weights.sum()
     return float(np.dot(weights, pin[window]) / total), float(np.dot(weights, ideal[window]) / total)
+
+
+def window_reference(data, program, first, count, first_frame=0, initial=VCM):
+    """Figures of one averaging window of a whole-circuit record against the ideal DAC.
+
+    The pin is taken as its mean over the last slot of each frame, and both it and
+    the ideal VO, run from initial over the codes seen at the switches, are
+    averaged with Hann weights over frames first to first + count - 1 after reset.
+    """
+    frames = frame_codes(data)
+    pin = pin_last_slot(data, frames)
+    ideal = ideal_output(frames.codes, initial)
+    measured, reference = window_means(pin, ideal, first, count)
+    return {"measured": measured, "ideal": reference, "error_mv": 1e3 * (measured - reference),
+            "code_errors": code_errors(frames.codes, program, first_frame), "frames": len(frames)}

@@ -14,6 +14,14 @@ FIRST_KEPT = 64  # absolute frame of the first kept frame
 KEPT_FRAMES = 1280
 LEAD_IN = 32  # 0.8^32 = 8e-4 of an error in the DCT state is left
 
+# FRAME TIMING OF THE DECKS
+# RST_N rises at 150 ns; the third rising clock edge after it, at six slots, starts frame 0,
+# which runs slow (40 slots) in both modes because SPEED is synchronised from reset.
+FIRST_EDGE_SLOTS = 6
+FIRST_FRAME_SLOTS = 40
+FRAME_SLOTS = {0: 40, 1: 8}
+EDGE_MARGIN = 2e-9  # the bridges' delay and edge after the clock edge
+
 
 @dataclass(frozen=True)
 class Segment:
@@ -95,6 +103,14 @@ def initial_conditions(program, first_frame):
     return {"xcore.vo": output, "xcore.vg": codes.VCM, "out": output}
 
 
+def stop_time(frames, speed=1):
+    """Transient stop time that holds frames whole frames after reset."""
+    if frames < 1:
+        raise ValueError(f"frames must be positive, got {frames}")
+    slots = FIRST_EDGE_SLOTS + FIRST_FRAME_SLOTS + (frames - 1) * FRAME_SLOTS[speed]
+    return slots * codes.SLOT_SECONDS + EDGE_MARGIN
+
+
 def model_line(state, cosim=COSIM, delay="100p"):
     arguments = " ".join(f'"{argument}"' for argument in [str(cosim), *state.plusargs()])
     return f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay={delay}"
@@ -107,7 +123,8 @@ def include_text(segment, program=TONE_PROGRAM, cosim=COSIM):
     return "\n".join([
         f"* segment {segment.index}: absolute frames {segment.first_frame} to "
         f"{segment.first_frame + segment.frames - 1}, kept from {segment.first_kept}",
-        f".param first_frame={segment.first_frame} lead_in={segment.lead_in} kept={segment.kept}",
+        f".param first_frame={segment.first_frame} lead_in={segment.lead_in} kept={segment.kept} "
+        f"stop={stop_time(segment.frames):.6e}",
         model_line(state, cosim),
         ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in conditions.items()),
         "",

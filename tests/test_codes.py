@@ -212,3 +212,15 @@ def test_reference_sees_an_offset_and_its_sign(program_one):
     _, wrong = codes.window_means(ideal, codes.ideal_output(frames.codes, codes.VCM, ratio=2), 64, 16)
     measured, _ = codes.window_means(ideal, ideal, 64, 16)
     assert abs(measured - wrong) > 5e-3
+
+
+def test_window_reference_of_a_record(program_one):
+    therms, data, _ = program_one
+    figures = codes.window_reference(data, 1, 72, 16)
+    assert figures["error_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["code_errors"] == 0 and figures["frames"] == therms.size
+    assert figures["measured"] == pytest.approx(figures["ideal"], abs=1e-5)
+    # The wrong program reads as code errors, not as a level error
+    assert codes.window_reference(data, 2, 72, 16)["code_errors"] > 40
+    with pytest.raises(ValueError):
+        codes.window_reference(data, 1, 90, 16)

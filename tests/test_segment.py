@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import logic_harness
+import whole_record
 from imacal import codes, ntf, segment
 
 ROOT = logic_harness.ROOT
@@ -95,10 +96,20 @@ def test_include_text():
     part = segment.plan(4)[1]
     text = segment.include_text(part)
     state = segment.state_at(2, 352)
-    assert ".param first_frame=352 lead_in=32 kept=320" in text
+    assert f".param first_frame=352 lead_in=32 kept=320 stop={segment.stop_time(352):.6e}" in text
     assert f'"+first_frame=352" "+x1={state.x1}" "+x2={state.x2}" "+x3={state.x3}" ' \
            f'"+word={state.word}" "+pointer={state.pointer}"' in text
     assert f"v(xcore.vo)={segment.initial_output(2, 352):.6f}" in text
+
+
+@pytest.mark.parametrize("speed", [0, 1])
+def test_stop_time_holds_the_frames(speed):
+    therms = codes.bit_true_therm(2, 30)
+    columns, starts = whole_record.make(therms, speed=speed, first_edge=6 * codes.SLOT_SECONDS)
+    end = columns["time"][-1]
+    assert end < segment.stop_time(30, speed) < end + 0.1 * codes.SLOT_SECONDS
+    # 352 fast frames: 6 + 40 + 351 * 8 slots
+    assert segment.stop_time(352) == pytest.approx(2854 * codes.SLOT_SECONDS + 2e-9)
 
 
 # WRAPPER IN ICARUS

@@ -23,8 +23,9 @@ $(COSIM): $(RTL) benches/imacal_cosim.sv
 # WHOLE CIRCUIT AT TYPICAL
 typ: build
 	@echo "whole circuit at tt, $(SPEED) mode, schematic with estimated wire loads"
+	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit) --samples 0
 	$(SIGNOFF) sim $(CONFIG) levels --corner tt --at speed=$(speed_bit)
-	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit)
+	$(if $(filter fast,$(SPEED)),$(SIGNOFF) sim $(CONFIG) tone --corner tt,@echo "the tone runs in the fast mode only")
 
 # EVERY CORNER
 corners: build

@@ -22,6 +22,7 @@ vstoptime stoptime 0 {stop}
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata whole_record.txt v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7)
 .endc
 .end

@@ -14,7 +14,7 @@ from imacal import segment, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck"] + [
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
 SEGMENT_TIMEOUT = 3 * 3600
 SEGMENTS = 8

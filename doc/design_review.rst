@@ -63,3 +63,76 @@ in the plan before the blocks were drawn up, and no requirement was eased.
        with a Hann window after settling. Faults aim at short rows.
      - The bench table of the README holds the measured CPU time of each whole-circuit deck and of the whole
        sign-off run.
+
+Review of the first landing
+---------------------------
+
+The landed netlists and benches were read and run again at tt and at the five corners. The findings continue the
+table. The column "Test or run" names what exists in the project now; what is still open stands in
+signoff/pending or in the notes below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7
+     - The bench wrapper computed DIN in ``always @*``, which Icarus does not run at time 0, so the first
+       DIN_TAKE loaded X and the integrators stayed unknown. The midscale figures came from that state.
+     - critical
+     - DIN from ``always_comb``. Every whole-circuit post script reads the code at the switches in each frame,
+       after the level shifters, and compares it with the bit-true loop.
+     - Rows midscale_code_errors, levels_code_errors and tone_code_errors (at most 0). The Icarus reset test
+       drives the wrapper with each program and fails on any X or Z; the planted patch
+       wrapper_din_always_star.patch brings the old wrapper back in a copy, and the test catches it.
+   * - R8
+     - The buffer's local loops rang at about 30 MHz at tt and oscillated in most mismatch samples.
+     - high
+     - The cascoded-Miller local loop is damped (doc/notes/buffer-local-loop-oscillation.md).
+     - Bench buffer_ring (full-scale and one-level steps) with its own rows at every corner and over 16
+       mismatch samples in both modes; midscale over 16 samples in both modes.
+   * - R9
+     - The settle figure was the buffer's kickback into the OTA, not the OTA's settling.
+     - high
+     - Damping of R8 first; the settle row is read again with the damped buffer as the OTA's load.
+     - Bench settle at every corner, beside buffer_ring.
+   * - R10, R18
+     - A transient that aborted still printed figures, and ``linearize`` padded a short tone record with zeros.
+     - high
+     - The whole-circuit decks write raw records with their stop time; imacal/record.py refuses a record short
+       of its stop time, and the post scripts then print no figure. The powerup deck checks its last time point
+       before it measures.
+     - tests/test_record.py and tests/test_whole_post.py (a record short of its stop time gives no figure).
+   * - R11, R14, R16
+     - The whole-circuit decks cost 3.8 to 6 s a frame, so the tone and levels runs did not fit in CI.
+     - high
+     - The maximum time step is one slot where nothing switches, bridge drivers replace the kit buffers where
+       the deck does not test them, levels holds each word for 16 frames, midscale runs 25 frames, and the tone
+       runs as eight segments side by side inside one command run.
+     - The tone bench prints its own wall and CPU time; the bench table of the README lists the CI run.
+   * - R12
+     - The printed formula SQNR used 2^(L+1) where the standard formula has 2L+1.
+     - low
+     - imacal/ntf.py prints the standard formula (145.95 dB for N = 3, L = 3, OSR 128) beside the bit-true SQNR.
+     - tests/test_ntf.py.
+   * - R13
+     - The power-up deck held the references at their values while AVDD was 0 V, which tested the bench.
+     - medium
+     - The references ramp with AVDD through their pin impedance in both orders.
+     - Bench powerup, rows powerup_overlap and powerup_reference_current, at every corner.
+   * - R15
+     - Sixteen frames a word cannot reach 15 mV against the word's own level, even for an ideal DAC.
+     - high
+     - error_mv is taken against the ideal DCT output for the codes applied in the averaging window; the raw
+       error against the word's level is printed beside it.
+     - tests/test_codes.py and tests/test_whole_post.py on synthetic ideal-DAC records.
+   * - R17
+     - A segment compared with a reference restarted from its own state file cannot see an error in that file.
+     - low
+     - Each segment's codes are compared with one continuous bit-true run by absolute frame index, and the kept
+       record holds exactly 1280 frames.
+     - tests/test_segment.py with the planted patches segment_state_late.patch and wrapper_pointer_missing.patch.

@@ -55,7 +55,7 @@ end
 let supply = i(vmeter)
 compose levels values 1.5 1.8 1.5 0.3 2.7 0.3
 
-* QUIESCENT CURRENT
+* QUIESCENT POINT
 * ngspice keeps the old value of a failed measure, so each result starts from a value that no success gives.
 let measured = 0
 let idd = -1
@@ -63,9 +63,16 @@ meas tran idd avg supply from=1u to=2u
 if idd > 0
   let measured = measured + 1
 end
+let start = -1
+meas tran start avg v(out) from=1u to=2u
+if start > 0
+  let measured = measured + 1
+end
 
 * EACH STEP
-* The ringing window opens 1 us after the pin first comes within 5% of the new level, and closes 1 us later.
+* The ringing window opens 1 us after the pin first comes within 1% of the step from its settled value,
+* and closes 1 us later. A full-scale step slews for several microseconds in the slow mode, so the window
+* follows the pin's arrival rather than the input edge. The levels are the pin's own, offset included.
 let overshoot_worst = 0
 let overshoot_worst_pct = 0
 let ring_worst = 0
@@ -76,14 +83,14 @@ while index < 5
   let tnext = tstep + step_period
   let level_from = levels[index]
   let level_to = levels[index+1]
-  let step_size = abs(level_to - level_from)
-  let target = level_from + 0.95*(level_to - level_from)
   let tail_from = tnext - 0.5u
   let final = -1
   meas tran final avg v(out) from=tail_from to=tnext
   if final > 0
     let measured = measured + 1
   end
+  let step_size = abs(final - start)
+  let target = start + 0.99*(final - start)
   let arrival = -1
   if level_to > level_from
     meas tran arrival when v(out)=target rise=1 from=tstep to=tnext
@@ -131,12 +138,13 @@ while index < 5
   if idd_window > idd_worst
     let idd_worst = idd_window
   end
+  let start = final
   let index = index + 1
 end
 
 * FIGURES
-* Six checks a step and the quiescent current; nothing is printed unless every one succeeded.
-if complete * measured = 31
+* Six checks a step and two at the quiescent point; nothing is printed unless every one succeeded.
+if complete * measured = 32
   let overshoot_mv = overshoot_worst*1e3
   let ring_mv = ring_worst*1e3
   let idd_ua = idd*1e6
@@ -147,7 +155,7 @@ if complete * measured = 31
   echo "idd_ua = $&idd_ua"
   echo "idd_ring_ua = $&idd_ring_ua"
 else
-  echo "buffer_ring: $&measured of 31 measures succeeded, record complete $&complete; no figures"
+  echo "buffer_ring: $&measured of 32 measures succeeded, record complete $&complete; no figures"
 end
 .endc
 .end

@@ -63,16 +63,16 @@ xmno out ng avss avss sg13_hv_nmos w=42u l=0.5u ng=7 ; seven times xmna1
 * MILLER COMPENSATION
 * The caps return to the folding nodes (cascoded Miller), which removes the right-half-plane zero
 * and lets the output pole stand higher. Bottom plates on out, whose 100 pF load swamps their parasitic.
-xccp ftr out cap_cmim w=80u l=80u ; 9.6 pF
-xccn fbr out cap_cmim w=80u l=80u ; 9.6 pF
+xccp ftr out cap_cmim w=72u l=72u ; 7.8 pF, 10.2 pF with the gate path below
+xccn fbr out cap_cmim w=72u l=72u ; 7.8 pF, 10.2 pF with the gate path below
 
 * GATE DAMPING
 * The cascoded Miller caps close a local loop (out, folding node, cascode, output gate, out) that crosses
 * near 30 MHz with about 11 degrees of margin and rings or oscillates in slewing and under mismatch.
 * A direct Miller path from each output gate to out, with a series resistor, damps it.
-xrzp pg zp avss rppd w=1u l=58u ; 15 kOhm
+xrzp pg zp avss rppd w=1u l=78u ; 20 kOhm
 xcmp zp out cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on out
-xrzn ng zn avss rppd w=1u l=58u ; 15 kOhm
+xrzn ng zn avss rppd w=1u l=78u ; 20 kOhm
 xcmn zn out cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on out
 xwpg pg avss cparasitic c=20f ; wire estimate
 xwng ng avss cparasitic c=20f ; wire estimate

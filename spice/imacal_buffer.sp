@@ -67,9 +67,9 @@ xccp ftr out cap_cmim w=72u l=72u ; 7.8 pF, 10.2 pF with the gate path below
 xccn fbr out cap_cmim w=72u l=72u ; 7.8 pF, 10.2 pF with the gate path below
 
 * GATE DAMPING
-* The cascoded Miller caps close a local loop (out, folding node, cascode, output gate, out) that crosses
-* near 30 MHz with about 11 degrees of margin and rings or oscillates in slewing and under mismatch.
-* A direct Miller path from each output gate to out, with a series resistor, damps it.
+* The cascoded Miller caps close a local loop (out, folding node, cascode, output gate, out). Alone it
+* crosses near 30 MHz with about 11 degrees of margin, and rings or oscillates while slewing. A direct
+* Miller path from each output gate to out, resistive near that crossover, damps it.
 xrzp pg zp avss rppd w=1u l=78u ; 20 kOhm
 xcmp zp out cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on out
 xrzn ng zn avss rppd w=1u l=78u ; 20 kOhm

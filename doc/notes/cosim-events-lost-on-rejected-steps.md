@@ -1,0 +1,14 @@
+# Logic events lost when ngspice rejects a time step
+
+The first tone run in eight segments stopped in three segments with "Timestep too small ... trouble with node
+vrefp", and the record of another held a frame with two PH1 pulses and no DIN_TAKE.
+
+- Cause: d_cosim advances Icarus to the end of each trial time step. When ngspice then rejects a step that ended
+  on a rising clock edge, Icarus has already run that edge and cannot go back ("time reversal ... in Icarus
+  Shim VPI"), and the output events of the edge are lost. The segment logs held 9 to 48 such messages each, and
+  the midscale run, whose pin hardly moves, none.
+- Fix: benches/fixtures/logic.inc adds a pulse source on its own resistor whose corners are breakpoints 2 ns and
+  0.5 ns before every rising clock edge, so the step onto the edge is short and is not rejected. A rerun of the
+  failing segment to 22.5 us gave no time reversal, no abort and no code error, for about 8% more CPU time.
+- Every whole-circuit post script still counts the frames whose code at the switches differs from the bit-true
+  loop, so a lost event shows as a code error and not as a figure.

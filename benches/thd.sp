@@ -25,13 +25,17 @@ cload out 0 100p
 xdut avdd 0 inp out out ib speed_h imacal_buffer
 
 .options method=gear reltol=1e-5
-.save v(out)
+vstoptime stoptime 0 3.9995m
+.save v(out) v(stoptime)
 
 .control
 * SETTLE, THEN TWO WHOLE PERIODS
-* The record runs from 2 ms to one step short of 4 ms, so it holds exactly 4000 samples of two periods.
-tran 0.5u 3.9995m 2m 0.5u
-linearize v(out)
-wrdata thd_out.txt v(out)
+* The post script takes 4000 points of two whole periods ending at the stop time from the raw record,
+* which starts 10 us early so that its first point lies before that grid.
+tran 0.5u 3.9995m 1.99m 0.5u
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata thd_out.txt v(out) v(stoptime)
 .endc
 .end

@@ -33,32 +33,6 @@ def read_raw_record(path):
     return grid, numpy.interp(grid, data.time, data["v(out)"])
 
 
-def named(path):
-    try:
-        with open(path) as stream:
-            first = stream.readline().split()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from error
-    return bool(first) and first[0].lower() == "time"
-
-
-def read_record(path):
-    """Time and value columns of a linearized wrdata file without names, checked for a uniform time step."""
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 64 or data.shape[1] < 2:
-        raise RecordError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, too few")
-    time, value = data[:, 0], data[:, 1]
-    if not numpy.all(numpy.isfinite(data[:, :2])):
-        raise RecordError(f"{path} holds values that are not finite")
-    step = numpy.diff(time)
-    if step.min() <= 0 or step.max() - step.min() > 1e-6 * step.mean():
-        raise RecordError(f"{path} has no uniform time step")
-    return time, value
-
-
 def thd_dbc(value):
     """Harmonics 2 to 9 against the fundamental, for a record of whole periods."""
     spectrum = numpy.abs(numpy.fft.rfft(value - numpy.mean(value)))
@@ -81,14 +55,7 @@ def main():
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        path = Path(folder) / RECORD
-        if named(path):
-            _, value = read_raw_record(path)
-        else:
-            # A linearized record without names cannot show that the transient reached its stop time.
-            print(f"{RECORD} has no names line: read as a linearized record, stop time not checked",
-                  file=sys.stderr)
-            _, value = read_record(path)
+        _, value = read_raw_record(Path(folder) / RECORD)
         result = thd_dbc(value)
     except RecordError as error:
         print(error, file=sys.stderr)

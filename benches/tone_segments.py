@@ -81,11 +81,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"tone: {error}; no figure", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    print(f"sndr_db = {figures['sndr_db']:.2f}")
-    print(f"code_errors = {figures['code_errors']}")
-    print(f"frames = {figures['frames']}")
+    print(tone.report(figures, lines))
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0

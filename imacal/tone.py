@@ -77,6 +77,12 @@ def evaluate(folder, count, program=segment.TONE_PROGRAM):
     return {"sndr_db": tone_sndr(samples), "code_errors": errors, "frames": samples.size}, lines
 
 
+def report(figures, lines):
+    """Text of the segment lines and the figures, one `name = value` a line."""
+    return "\n".join([*lines, f"sndr_db = {figures['sndr_db']:.2f}", f"code_errors = {figures['code_errors']}",
+                      f"frames = {figures['frames']}"])
+
+
 def prepare(folder, count, program=segment.TONE_PROGRAM):
     """Write each segment's folder with the deck lines that start it at its first frame."""
     for part in segment.plan(count):
@@ -99,11 +105,7 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"tone: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    print(f"sndr_db = {figures['sndr_db']:.2f}")
-    print(f"code_errors = {figures['code_errors']}")
-    print(f"frames = {figures['frames']}")
+    print(report(figures, lines))
     return 0
 
 

@@ -68,11 +68,12 @@ def test_record_of_broken_periods_fails():
 
 
 # WHOLE SCRIPT
-def test_script_prints_the_figure(tmp_path):
+def test_record_without_names_fails(tmp_path):
+    # A linearized record cannot show that the transient reached its stop time.
     write(tmp_path, *tone({3: -60.0}))
     result = run_post(tmp_path)
-    assert result.returncode == 0
-    assert result.stdout.strip() == "thd_dbc = -60.00"
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
 
 
 def test_missing_file_fails(tmp_path):

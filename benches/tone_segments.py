@@ -18,6 +18,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
 SEGMENT_TIMEOUT = 3 * 3600
 SEGMENTS = 8
+RETRY_OPTIONS = ".options chgtol=1e-15"
 
 
 def expand(text, root):
@@ -43,11 +44,21 @@ def segment_deck(folder, header, netlist):
 
 
 def run_segment(folder):
-    """One ngspice process with one thread; its log stays in the segment's folder."""
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=SEGMENT_TIMEOUT)
-    return result.returncode
+    """One ngspice process with one thread; its log stays in the segment's folder.
+
+    A segment whose transient stops early is run once more with a tighter charge tolerance,
+    and the report names it.
+    """
+    for attempt, deck in enumerate(["segment.sp", "segment_retry.sp"]):
+        if attempt:
+            text = (folder / "segment.sp").read_text()
+            (folder / deck).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1))
+        with open(folder / f"{Path(deck).stem}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=SEGMENT_TIMEOUT)
+        if result.returncode == 0:
+            return attempt, 0
+    return attempt, result.returncode
 
 
 def main():
@@ -70,7 +81,10 @@ def main():
     wall = time.time()
     with ThreadPoolExecutor(max_workers=len(folders)) as pool:
         results = list(pool.map(run_segment, folders))
-    failed = [folder.name for folder, code in zip(folders, results) if code != 0]
+    for folder, (attempt, _) in zip(folders, results):
+        if attempt:
+            print(f"{folder.name}: its transient stopped early and was run again with {RETRY_OPTIONS}")
+    failed = [folder.name for folder, (_, code) in zip(folders, results) if code != 0]
     if failed:
         print(f"tone: ngspice failed in {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -98,7 +98,7 @@ signoff/pending or in the notes below the table.
    * - R9
      - The settle figure was the buffer's kickback into the OTA, not the OTA's settling.
      - high
-     - Damping of R8 first; the settle row is read again with the damped buffer as the OTA's load.
+     - Damping of R8 first; with the damped buffer as the OTA's load settle reads 56 to 66 ns at every corner.
      - Bench settle at every corner, beside buffer_ring.
    * - R10, R18
      - A transient that aborted still printed figures, and ``linearize`` padded a short tone record with zeros.
@@ -106,7 +106,9 @@ signoff/pending or in the notes below the table.
      - The whole-circuit decks write raw records with their stop time; imacal/record.py refuses a record short
        of its stop time, and the post scripts then print no figure. The powerup deck checks its last time point
        before it measures.
-     - tests/test_record.py and tests/test_whole_post.py (a record short of its stop time gives no figure).
+     - tests/test_record.py and tests/test_whole_post.py (a record short of its stop time gives no figure). The
+       decks still stop at times with a time step of 1e-19 s at vrefp; the tone reruns such a segment, and the
+       midscale_error row stands in signoff/pending for one such run.
    * - R11, R14, R16
      - The whole-circuit decks cost 3.8 to 6 s a frame, so the tone and levels runs did not fit in CI.
      - high

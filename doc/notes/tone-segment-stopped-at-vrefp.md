@@ -10,3 +10,7 @@ that point, so the failure depends on the history of time steps, not on a fault 
   through with no code error, and its pin in each frame agreed within 0.1 mV with a run at `chgtol=1e-15`.
 - Backstop: benches/tone_segments.py runs a segment whose transient stops early once more with
   `chgtol=1e-15`, which also ran the failing case, and prints which segment it reran.
+- Still open: in the CI run of the whole sign-off the same failure stopped one of the 32 midscale mismatch runs
+  (slow mode, sample 9, at 23.8 us, 5 ns after a PH1 edge), which has no retry. The midscale_error row stands in
+  signoff/pending until the deck converges there. Every failure so far came about 5 ns after the logic's PH1
+  edge, when the top-plate switches close onto the references, and `itl4=100` did not help.

@@ -1,7 +1,8 @@
 # Logic events lost when ngspice rejects a time step
 
-The first tone run in eight segments stopped in three segments with "Timestep too small ... trouble with node
-vrefp", and the record of another held a frame with two PH1 pulses and no DIN_TAKE.
+In the first tone run in eight segments the record of one segment held a frame with two PH1 pulses and no
+DIN_TAKE. Three segments also stopped with "Timestep too small ... trouble with node vrefp"; that failure came
+back later without any time reversal and has its own note (tone-segment-stopped-at-vrefp.md).
 
 - Cause: d_cosim advances Icarus to the end of each trial time step. When ngspice then rejects a step that ended
   on a rising clock edge, Icarus has already run that edge and cannot go back ("time reversal ... in Icarus

@@ -16,10 +16,10 @@ ccm vcm 0 100n
 
 * LOGIC STIMULUS
 * Fast frames of eight 48.83 ns slots: PH1 in slots 1 and 2, PH2 in slots 4 to 7.
-* Every unit holds VREFN for four frames, then VREFP from the fifth frame on.
+* Every unit holds VREFN for three frames, then VREFP from the fourth frame on.
 vph1 ph1src 0 pulse(0 {dvdd} 48.83n 0.2n 0.2n 97.46n 390.625n)
 vph2 ph2src 0 pulse(0 {dvdd} 195.31n 0.2n 0.2n 195.11n 390.625n)
-vbits bitsrc 0 pwl(0 0 1562.3n 0 1562.5n {dvdd})
+vbits bitsrc 0 pwl(0 0 1171.675n 0 1171.875n {dvdd})
 vspeed speedsrc 0 {dvdd}
 xdrvph1 ph1 ph1src dvdd 0 sg13g2_buf_2
 xdrvph2 ph2 ph2src dvdd 0 sg13g2_buf_2
@@ -46,19 +46,19 @@ cload out 0 100p
 .options method=gear reltol=1e-4 rshunt=1e10
 
 .control
-tran 0.1n 1953n
+tran 0.2n 1562n
 let edge = v(ph2) - v(half)
-meas tran tedge when edge=0 rise=5
-meas tran vfinal find v(xcore.vo) at=1952n
+meas tran tedge when edge=0 rise=4
+meas tran vfinal find v(xcore.vo) at=1561n
 let error = abs(v(xcore.vo) - vfinal)
-meas tran tlast when error=1.2m cross=last from=1760n to=1952n
+meas tran tlast when error=1.2m cross=last from=1369n to=1561n
 let settle_ns = (tlast - tedge) * 1e9
 echo "settle_ns = $&settle_ns"
 let dvo = deriv(v(xcore.vo))
-meas tran slewmax max dvo from=1760n to=1952n
+meas tran slewmax max dvo from=1369n to=1561n
 let slew_v_us = slewmax / 1e6
 echo "slew_v_us = $&slew_v_us"
-meas tran vstart find v(xcore.vo) at=1562n
+meas tran vstart find v(xcore.vo) at=1171n
 let step_v = vfinal - vstart
 echo "step_v = $&step_v"
 .endc

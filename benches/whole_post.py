@@ -12,15 +12,18 @@ RECORD = "whole_record.txt"
 COLUMNS = codes.CODE_COLUMNS + ("v(out)", "i(vavdd)")
 
 # MIDSCALE
-# Frame 0 after reset is a slow frame in either mode; frames 1 to 8 settle from the initial state.
-MIDSCALE_FIRST = 9
-MIDSCALE_FRAMES = 16
+# Frame 0 after reset is a slow frame in either mode, and in the fast mode frames 1 and 2 carry the
+# change of bias. The error is the charge-transfer error, which needs no wait for the DCT's pole;
+# eight frames hold both halves of the DWA's alternation equally.
+MIDSCALE_FIRST = 4
+MIDSCALE_FRAMES = 8
 
 # LEVELS
-# The wrapper changes the word every 16 frames and the loop takes it one frame later.
-# Each word is averaged over its last 8 frames, where the DCT has settled to 0.8^9 of the step.
-WORD_FRAMES = 16
-LEVEL_SETTLE = 9
+# The wrapper changes the word every 12 frames and the loop takes it one frame later. Each word is
+# averaged over its last 8 frames against the ideal DAC of its codes; a change of the analog error
+# from word to word is 0.8^5 of itself in the first of them.
+WORD_FRAMES = 12
+LEVEL_SETTLE = 5
 LEVEL_FRAMES = 8
 
 
@@ -33,13 +36,14 @@ def midscale(data, frames):
     """Pin error at the midscale word and AVDD current over the same whole frames."""
     pin = codes.pin_last_slot(data, frames)
     ideal = codes.ideal_output(frames.codes, codes.VCM)
-    measured, reference = codes.window_means(pin, ideal, MIDSCALE_FIRST, MIDSCALE_FRAMES)
+    errors = codes.transfer_errors(pin, ideal)
+    # entry n of errors is frame n + 1
+    error = codes.window_mean(errors, MIDSCALE_FIRST - 1, MIDSCALE_FRAMES)
     last = MIDSCALE_FIRST + MIDSCALE_FRAMES - 1
     current = codes.interval_means(data.time, data["i(vavdd)"], frames.starts[MIDSCALE_FIRST:MIDSCALE_FIRST + 1],
                                    frames.ends[last:last + 1])[0]
     return {
-        "error_mv": 1e3 * (measured - codes.VCM),
-        "ideal_error_mv": 1e3 * (measured - reference),
+        "error_mv": 1e3 * error,
         "idd_ua": -1e6 * current,
         "code_errors": codes.code_errors(frames.codes, 0),
         "frames": len(frames),

@@ -107,14 +107,17 @@ signoff/pending or in the notes below the table.
        of its stop time, and the post scripts then print no figure. The powerup deck checks its last time point
        before it measures.
      - tests/test_record.py and tests/test_whole_post.py (a record short of its stop time gives no figure). The
-       decks still stop at times with a time step of 1e-19 s at vrefp; the tone reruns such a segment, and the
-       midscale_error row stands in signoff/pending for one such run.
+       decks still stop at times with a time step of 1e-19 s at vrefp (cause not found,
+       doc/notes/tone-segment-stopped-at-vrefp.md); benches/tone_segments.py and benches/whole_run.py run such
+       a transient once more with a tighter charge tolerance.
    * - R11, R14, R16
      - The whole-circuit decks cost 3.8 to 6 s a frame, so the tone and levels runs did not fit in CI.
      - high
      - The maximum time step is one slot where nothing switches, bridge drivers replace the kit buffers where
-       the deck does not test them, levels holds each word for 16 frames, midscale runs 25 frames, and the tone
-       runs as eight segments side by side inside one command run.
+       the deck does not test them, and the tone runs as eight segments side by side inside one command run.
+       KLU replaces Sparse; midscale reads the charge-transfer error, which needs no wait for the DCT's pole, over
+       12 frames; levels holds each word for 12 frames; settle rolls in for three frames at a 0.2 ns step
+       (doc/notes/whole-circuit-run-time.md, third round).
      - The tone bench prints its own wall and CPU time; the bench table of the README lists the CI run.
    * - R12
      - The printed formula SQNR used 2^(L+1) where the standard formula has 2L+1.

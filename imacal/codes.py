@@ -8,7 +8,7 @@ from imacal import ntf
 
 # PROGRAMS OF THE BENCH WRAPPER
 FRAMES_PER_TONE = 1280
-FRAMES_PER_WORD = 16
+FRAMES_PER_WORD = 12
 TONE_AMPLITUDE = 29204.0
 STATIC_WORDS = (-29491, -14746, 0, 14746, 29491)
 PROGRAMS = (0, 1, 2)
@@ -214,6 +214,25 @@ def ideal_output(codes, initial, ratio=RATIO):
     return output
 
 
+def transfer_errors(pin, ideal, ratio=RATIO):
+    """Error of each frame's charge transfer at the pin: d[n] = (1 + a) e[n] - a e[n-1], e = pin - ideal.
+
+    A charge error that comes back every frame moves VO through the DCT's pole,
+    e[n] = (d + a e[n-1]) / (1 + a), so e reaches d only after tens of frames
+    while d is d from the first frame. Entry n is the error of frame n + 1.
+    """
+    pin = np.asarray(pin, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    if pin.ndim != 1 or pin.shape != ideal.shape:
+        raise ValueError(f"pin and ideal need one value a frame each, got shapes {pin.shape} and {ideal.shape}")
+    if pin.size < 2:
+        raise ValueError(f"transfer errors need two or more frames, got {pin.size}")
+    if not np.all(np.isfinite(pin)):
+        raise ValueError("the pin holds a value that is not a number")
+    error = pin - ideal
+    return (1 + ratio) * error[1:] - ratio * error[:-1]
+
+
 # PIN PER FRAME
 
 def interval_means(time, value, starts, stops):
@@ -254,29 +273,15 @@ def hann_weights(count):
     return 1 - np.cos(2 * np.pi * (np.arange(count) + 0.5) / count)
 
 
+def window_mean(values, first, count):
+    """Hann-weighted mean of one value a frame over frames first to first + count - 1."""
+    values = np.asarray(values, dtype=float)
+    if first < 0 or first + count > values.size:
+        raise ValueError(f"window of frames {first} to {first + count - 1} outside the {values.size} frames recorded")
+    weights = hann_weights(count)
+    return float(np.dot(weights, values[first:first + count]) / weights.sum())
+
+
 def window_means(pin, ideal, first, count):
     """Hann-weighted means of the measured pin and of the ideal VO over frames first to first + count - 1."""
-    pin = np.asarray(pin, dtype=float)
-    ideal = np.asarray(ideal, dtype=float)
-    if first < 0 or first + count > min(pin.size, ideal.size):
-        raise ValueError(f"window of frames {first} to {first + count - 1} outside the "
-                         f"{min(pin.size, ideal.size)} frames recorded")
-    weights = hann_weights(count)
-    window = slice(first, first + count)
-    total = weights.sum()
-    return float(np.dot(weights, pin[window]) / total), float(np.dot(weights, ideal[window]) / total)
-
-
-def window_reference(data, program, first, count, first_frame=0, initial=VCM):
-    """Figures of one averaging window of a whole-circuit record against the ideal DAC.
-
-    The pin is taken as its mean over the last slot of each frame, and both it and
-    the ideal VO, run from initial over the codes seen at the switches, are
-    averaged with Hann weights over frames first to first + count - 1 after reset.
-    """
-    frames = frame_codes(data)
-    pin = pin_last_slot(data, frames)
-    ideal = ideal_output(frames.codes, initial)
-    measured, reference = window_means(pin, ideal, first, count)
-    return {"measured": measured, "ideal": reference, "error_mv": 1e3 * (measured - reference),
-            "code_errors": code_errors(frames.codes, program, first_frame), "frames": len(frames)}
+    return window_mean(pin, first, count), window_mean(ideal, first, count)

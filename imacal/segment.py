@@ -12,7 +12,7 @@ COSIM = ROOT / "build" / "logic" / "imacal_cosim.vvp"
 TONE_PROGRAM = 2
 FIRST_KEPT = 64  # absolute frame of the first kept frame
 KEPT_FRAMES = 1280
-LEAD_IN = 32  # 0.8^32 = 8e-4 of an error in the DCT state is left
+LEAD_IN = 24  # 0.8^24 = 5e-3 of an error in the DCT state is left
 
 # FRAME TIMING OF THE DECKS
 # RST_N rises at 150 ns; the third rising clock edge after it, at six slots, starts frame 0,

@@ -19,9 +19,9 @@ def program_one():
 def test_program_words():
     assert list(codes.program_words(0, 3)) == [0, 0, 0]
     static = codes.program_words(1, 90)
-    assert static[0] == static[15] == -29491
-    assert static[16] == -14746 and static[32] == 0 and static[48] == 14746
-    assert static[64] == static[89] == 29491
+    assert static[0] == static[11] == -29491
+    assert static[12] == -14746 and static[24] == 0 and static[36] == 14746
+    assert static[48] == static[89] == 29491
     tone = codes.program_words(2, 1281)
     assert tone[0] == 0 and tone[1] == 143 and tone[320] == 29204 and tone[960] == -29204
     assert tone[1280] == 0
@@ -214,13 +214,49 @@ def test_reference_sees_an_offset_and_its_sign(program_one):
     assert abs(measured - wrong) > 5e-3
 
 
-def test_window_reference_of_a_record(program_one):
-    therms, data, _ = program_one
-    figures = codes.window_reference(data, 1, 72, 16)
-    assert figures["error_mv"] == pytest.approx(0, abs=0.01)
-    assert figures["code_errors"] == 0 and figures["frames"] == therms.size
-    assert figures["measured"] == pytest.approx(figures["ideal"], abs=1e-5)
-    # The wrong program reads as code errors, not as a level error
-    assert codes.window_reference(data, 2, 72, 16)["code_errors"] > 40
+def pole_response(errors, initial=0.0, ratio=codes.RATIO):
+    """Pin minus ideal when each frame's charge transfer is off by errors[n]: the DCT's pole."""
+    out, previous = [], initial
+    for error in errors:
+        previous = (error + ratio * previous) / (1 + ratio)
+        out.append(previous)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("error", [2e-3, -3e-3])
+def test_transfer_errors_read_a_constant_error_at_once(error):
+    ideal = codes.ideal_output(codes.bit_true_therm(1, 40), codes.VCM)
+    pin = ideal + pole_response(np.full(40, error))
+    # the pin itself is still far from the error after four frames
+    assert abs(pin[3] - ideal[3]) < 0.65 * abs(error)
+    assert codes.transfer_errors(pin, ideal) == pytest.approx(np.full(39, error), abs=1e-12)
+    # a wrong DCT ratio reads otherwise
+    assert abs(codes.transfer_errors(pin, ideal, ratio=2)[2] - error) > 0.1 * abs(error)
+
+
+def test_transfer_errors_of_a_single_kick():
+    kicks = np.zeros(12)
+    kicks[5] = 1e-3
+    ideal = np.full(12, codes.VCM)
+    errors = codes.transfer_errors(ideal + pole_response(kicks), ideal)
+    assert errors[4] == pytest.approx(1e-3) and np.abs(np.delete(errors, 4)).max() < 1e-15
+
+
+@pytest.mark.parametrize("pin, ideal", [
+    (np.ones(5), np.ones(4)),
+    (np.ones(1), np.ones(1)),
+    (np.array([1.0, np.nan, 1.0]), np.ones(3)),
+    (np.ones((2, 3)), np.ones((2, 3))),
+])
+def test_transfer_errors_refuse_garbled_input(pin, ideal):
     with pytest.raises(ValueError):
-        codes.window_reference(data, 1, 90, 16)
+        codes.transfer_errors(pin, ideal)
+
+
+def test_window_mean_refuses_frames_outside():
+    assert codes.window_mean(np.full(8, 2.0), 0, 8) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        codes.window_mean(np.ones(8), 1, 8)
+    with pytest.raises(ValueError):
+        codes.window_mean(np.ones(8), -1, 4)
+

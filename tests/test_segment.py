@@ -41,8 +41,8 @@ def test_plan_covers_every_kept_frame_once(count):
 
 def test_plan_of_four():
     parts = segment.plan(4)
-    assert [part.first_frame for part in parts] == [32, 352, 672, 992]
-    assert [part.frames for part in parts] == [352] * 4
+    assert [part.first_frame for part in parts] == [40, 360, 680, 1000]
+    assert [part.frames for part in parts] == [344] * 4
 
 
 @pytest.mark.parametrize("count", [0, 1281, 2.5, True])
@@ -95,11 +95,11 @@ def test_initial_output():
 def test_include_text():
     part = segment.plan(4)[1]
     text = segment.include_text(part)
-    state = segment.state_at(2, 352)
-    assert f".param first_frame=352 lead_in=32 kept=320 stop={segment.stop_time(352):.6e}" in text
-    assert f'"+first_frame=352" "+x1={state.x1}" "+x2={state.x2}" "+x3={state.x3}" ' \
+    state = segment.state_at(2, 360)
+    assert f".param first_frame=360 lead_in=24 kept=320 stop={segment.stop_time(344):.6e}" in text
+    assert f'"+first_frame=360" "+x1={state.x1}" "+x2={state.x2}" "+x3={state.x3}" ' \
            f'"+word={state.word}" "+pointer={state.pointer}"' in text
-    assert f"v(xcore.vo)={segment.initial_output(2, 352):.6f}" in text
+    assert f"v(xcore.vo)={segment.initial_output(2, 360):.6f}" in text
 
 
 @pytest.mark.parametrize("speed", [0, 1])

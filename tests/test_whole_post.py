@@ -13,14 +13,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_post  # noqa: E402
 
-LEVEL_FRAMES = 81
-MIDSCALE_FRAMES = 25
+LEVEL_FRAMES = 61
+MIDSCALE_FRAMES = 12
 
 
 def levels_record(errors_mv, speed=1):
     """The ideal DAC for the levels program, with an error added to the pin over each word's frames.
 
-    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 16.
+    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 12.
     """
     therms = codes.bit_true_therm(1, LEVEL_FRAMES)
     columns, starts = whole_record.make(therms, speed=speed)
@@ -74,6 +74,29 @@ def test_midscale_error_keeps_its_sign(offset):
     figures = whole_post.midscale(data, codes.frame_codes(data))
     assert figures["error_mv"] == pytest.approx(offset, abs=0.01)
     assert figures["code_errors"] == 0
+
+
+def test_midscale_reads_an_error_still_settling_through_the_pole():
+    therms = codes.bit_true_therm(0, MIDSCALE_FRAMES)
+    ideal = codes.ideal_output(therms, codes.VCM)
+    approach, previous = [], 0.0
+    for _ in range(MIDSCALE_FRAMES):
+        previous = (3e-3 + codes.RATIO * previous) / (1 + codes.RATIO)
+        approach.append(previous)
+    columns, _ = whole_record.make(therms, pin=ideal + np.array(approach))
+    columns["i(vavdd)"] = np.full(columns["time"].size, -700e-6)
+    data = whole_record.parse(columns)
+    figures = whole_post.midscale(data, codes.frame_codes(data))
+    assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
+    # the pin itself has not reached it by the window's end
+    assert approach[whole_post.MIDSCALE_FIRST + whole_post.MIDSCALE_FRAMES - 1] < 2.8e-3
+
+
+def test_tone_codes_read_as_levels_are_code_errors():
+    therms = codes.bit_true_therm(2, LEVEL_FRAMES)
+    columns, _ = whole_record.make(therms)
+    columns["i(vavdd)"] = np.full(columns["time"].size, -500e-6)
+    assert levels(columns)["code_errors"] > 20
 
 
 def test_midscale_current():

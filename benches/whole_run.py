@@ -1,0 +1,55 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from imacal import record, runner  # noqa: E402
+import whole_post  # noqa: E402
+
+DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "levels": ROOT / "benches" / "levels.sp"}
+TIMEOUT = 2 * 3600
+
+
+def whole(folder):
+    try:
+        record.read(Path(folder) / whole_post.RECORD, whole_post.COLUMNS)
+    except (OSError, ValueError):
+        return False
+    return True
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in DECKS:
+        print("usage: whole_run.py midscale|levels", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        speed = os.environ["SIGNOFF_SPEED"]
+    except KeyError as missing:
+        print(f"{bench}: {missing} is not set", file=sys.stderr)
+        return 2
+
+    # DECK
+    runner.write_spiceinit(folder)
+    (folder / "run.sp").write_text(runner.command_deck(DECKS[bench], header, netlist, f".param speed={speed}"))
+
+    # RUN, ONCE MORE IF IT STOPS EARLY
+    attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, whole)
+    if attempt is None:
+        print(f"{bench}: the transient failed twice, the second time with {runner.RETRY_OPTIONS}; no figure",
+              file=sys.stderr)
+        return 1
+    if attempt:
+        print(f"{bench}: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+    print(f"attempts = {attempt + 1}")
+    return whole_post.main(["whole_post.py", bench])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,54 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
+    f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+# A whole-circuit transient stops now and then with 'timestep too small' at vrefp, just as a
+# reference switch turns on; any change of the step sequence passes that instant.
+RETRY_OPTIONS = ".options reltol=5e-4"
+
+
+def expand(text, root=ROOT):
+    """Inline the deck's own includes, as signoff does for a plain deck, with $ROOT set."""
+    lines = []
+    for line in text.replace("$ROOT", str(root)).splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if found and found.group(1).startswith(str(root)):
+            lines.append(expand(Path(found.group(1)).read_text(), root))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def command_deck(deck, header, netlist, setup="", drop=()):
+    """A deck of the project for a command bench: signoff's header and netlist, then the deck's body."""
+    title, rest = expand(Path(deck).read_text()).split("\n", 1)
+    rest = "\n".join(line for line in rest.splitlines() if not line.startswith(tuple(drop)))
+    return f"{title}\n.include {header}\n.include {netlist}\n{setup}\n{rest}\n"
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+
+def run_with_retry(folder, deck, timeout, whole):
+    """ngspice on one thread in folder; once more with RETRY_OPTIONS when the run fails or whole(folder) is false.
+
+    Returns the attempt that passed (0 or 1), or None when both failed.
+    """
+    folder = Path(folder)
+    names = [deck, f"{Path(deck).stem}_retry.sp"]
+    for attempt, name in enumerate(names):
+        if attempt:
+            text = (folder / deck).read_text()
+            (folder / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1))
+        with open(folder / f"{Path(name).stem}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        if result.returncode == 0 and whole(folder):
+            return attempt
+    return None

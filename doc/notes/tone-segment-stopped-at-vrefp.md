@@ -10,7 +10,28 @@ that point, so the failure depends on the history of time steps, not on a fault 
   through with no code error, and its pin in each frame agreed within 0.1 mV with a run at `chgtol=1e-15`.
 - Backstop: benches/tone_segments.py runs a segment whose transient stops early once more with
   `chgtol=1e-15`, which also ran the failing case, and prints which segment it reran.
-- Still open: in the CI run of the whole sign-off the same failure stopped one of the 32 midscale mismatch runs
-  (slow mode, sample 9, at 23.8 us, 5 ns after a PH1 edge), which has no retry. The midscale_error row stands in
-  signoff/pending until the deck converges there. Every failure so far came about 5 ns after the logic's PH1
-  edge, when the top-plate switches close onto the references, and `itl4=100` did not help.
+- Midscale and levels: in the CI run of the whole sign-off the same failure stopped one of the 32 midscale
+  mismatch runs (slow mode, sample 9, at 23.8 us, 5 ns after a PH1 edge). Both benches now run their deck from
+  benches/whole_run.py, which runs a deck that stops early once more with the same tighter tolerance.
+
+## Attempts at the cause
+
+We reran that midscale sample alone, where it stops at the same instant every time, and tried:
+
+| change | result |
+| --- | --- |
+| none | stops at 23.78 us |
+| KLU | stops at 6.21 us |
+| 20 mOhm in series with each 100 nF | stops at 8.16 us, still "trouble with node vrefp" |
+| gmin 1e-10, or itl4 40 (with the series resistance) | stops at the same 8.16 us |
+| chgtol 1e-15, reltol 5e-4, trapezoidal, abstol 1e-12, vntol 1e-6, maxord 1, 2 ns maximum step | run through |
+| `reset` and a second `run` inside the same ngspice | the logic in Icarus does not start again: no DIN_TAKE |
+
+- At the failing instant a reference PMOS turns on after a 0.9 ns step, while the top plate stands 1.2 V
+  below VREFP. Every change of the step sequence passes that instant, and changes of the tolerances that leave
+  the sequence as it was do not.
+- ngspice names the first node in its numbering that fails the Newton test; the reference nodes are numbered
+  first, so vrefp may not be where the iteration goes wrong.
+- The power-up deck stops the same way ("vrefppin", as DVDD rises) with a 50 or 200 ns maximum step, and runs
+  through with its 10 ns one.
+- The cause is not found. The retry stands in, and each retry is printed in the bench's log.

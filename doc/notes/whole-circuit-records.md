@@ -41,11 +41,13 @@ frames, or N - 1 slow ones.
 
 | deck | call | figures |
 |---|---|---|
-| midscale, levels | `imacal.codes.window_reference(record, program, first, count)` for each window | error_mv against the ideal DCT output for the codes seen, code_errors, frames |
-| tone | `python3 -m imacal.tone prepare --segments S`, then one ngspice run a segment, then `python3 -m imacal.tone measure --segments S` | sndr_db, code_errors, frames |
+| midscale | `benches/whole_post.py midscale`: `imacal.codes.transfer_errors` of the pin against the ideal DCT output, then `window_mean` over frames 4 to 11 | error_mv, idd_ua, code_errors, frames |
+| levels | `benches/whole_post.py levels`: `imacal.codes.window_means` of the pin and the ideal DCT output over the last 8 frames of each word | error_mv (worst word), raw_error_mv, code_errors, frames |
+| tone | `benches/tone_segments.py`: `imacal.tone.prepare`, one ngspice run a segment, then `imacal.tone.evaluate` | sndr_db, code_errors, frames |
 
-The raw error of a window against the word's own level is `window_reference(...)["measured"]` less
-1.5 V + 1.2 V x word / 32768.
+Both midscale and levels run from `benches/whole_run.py`, which runs the deck once more with a tighter charge
+tolerance when its record is short of the stop time. The raw error of a levels window against the word's own
+level is the window's pin less 1.5 V + 1.2 V x word / 32768.
 
 Each tone segment runs in its own folder `segmentJ/` and writes `tone_out.txt` there. Its `segment.inc`
 holds `.param first_frame lead_in kept stop`, the `.model logic` line whose sim_args carry the state of

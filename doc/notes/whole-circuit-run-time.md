@@ -23,3 +23,23 @@ kit buffers and a 6.1 ns maximum step), which put the 1280-frame tone near two h
 - What is left: a fast frame still costs about 4 s, of which four switching events a frame (bits and PH2 off,
   PH1 on, PH1 off, PH2 on) take some 50 time points each. A larger `chgtol` (1e-13) saved 40% more but moved VO
   by 0.75 mV, and `reltol=2e-3` saved 10%; neither is used. The tone therefore runs as eight segments side by side.
+
+## Third round
+
+The CI run of the second round took 72 minutes on 8 cores against the 30 it is allowed. The tone held the
+critical path (two of its segments were run twice), and the sum of the other whole-circuit runs held the rest.
+
+- Cause, per run: a fast frame costs about 340 time points at 3.9 Newton iterations each, and the load of 372
+  PSP transistors takes 85% of the time. Of a slow frame's 750 points, 470 fall in its 36 idle slots, 13 a slot,
+  most of them around the edge marks.
+- Cause, per bench: midscale waited 8 frames for the DCT's pole and averaged 16, and levels held each word for
+  16 frames, though the error of each frame is read against the ideal DCT of its own codes.
+- Fix: KLU in place of Sparse gives the same waveforms (pin within 1 uV) in 15% less time. Midscale now reads
+  the charge-transfer error, (1 + a) e[n] - a e[n-1], which does not wait for the pole, over frames 4 to 11
+  (12 frames in all, from 26). Levels holds each word for 12 frames and averages the last 8 (61 frames, from
+  81). The settling deck rolls in for three frames, not four, at a 0.2 ns maximum step (58.6 ns at tt, against
+  57.6 ns before). The tone segments lead in for 24 frames, not 32.
+- Tried and not used: a single edge mark a clock edge saved 16% of the points but lets the step that crosses the
+  edge grow past 0.5 ns, and it no longer keeps rejected steps off the logic. A 200 ns maximum step in the
+  power-up deck took 20 to 31 s a run against about 4 minutes, but two of its ten runs stopped with 'timestep too small' as DVDD rose.
+- What is left: the points of the four switching events a frame, which set the tone's time.

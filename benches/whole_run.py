@@ -1,5 +1,7 @@
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +42,7 @@ def main(argv):
     (folder / "run.sp").write_text(runner.command_deck(DECKS[bench], header, netlist, f".param speed={speed}"))
 
     # RUN, ONCE MORE IF IT STOPS EARLY
+    wall = time.time()
     attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, whole)
     if attempt is None:
         print(f"{bench}: the transient failed twice, the second time with {runner.RETRY_OPTIONS}; no figure",
@@ -48,6 +51,8 @@ def main(argv):
     if attempt:
         print(f"{bench}: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
     print(f"attempts = {attempt + 1}")
+    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return whole_post.main(["whole_post.py", bench])
 
 

@@ -135,3 +135,19 @@ def test_whole_record_prints_figures(tmp_path):
     result = run_post(tmp_path, "midscale", midscale_record(1.0))
     assert result.returncode == 0, result.stderr
     assert "error_mv = 1" in result.stdout and "code_errors = 0" in result.stdout
+
+
+# THE COMMAND THAT RUNS A DECK
+def run_command(arguments, env):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "whole_run.py"), *arguments], capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin", **env})
+
+
+def test_command_without_signoff_gives_no_figure(tmp_path):
+    result = run_command(["midscale"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "error_mv" not in result.stdout
+
+
+def test_command_refuses_an_unknown_bench(tmp_path):
+    result = run_command(["tone"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 2 and "usage" in result.stderr

@@ -1,0 +1,58 @@
+import os
+
+import pytest
+
+from imacal import runner
+
+FAKE = """#!/bin/sh
+# stands in for ngspice: fails while the deck lacks the retry options, or always with ALWAYS set
+if [ -n "$ALWAYS" ] || ! grep -q "{options}" "$2"; then exit 1; fi
+echo done > record.txt
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(FAKE.format(options=runner.RETRY_OPTIONS))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text("title\nv1 a 0 1\n.control\nrun\n.endc\n.end\n")
+    return folder
+
+
+def whole(folder):
+    return (folder / "record.txt").exists()
+
+
+def test_a_run_that_stops_early_runs_once_more(fake_ngspice):
+    assert runner.run_with_retry(fake_ngspice, "run.sp", 60, whole) == 1
+    retry = (fake_ngspice / "run_retry.sp").read_text()
+    assert retry.index(runner.RETRY_OPTIONS) < retry.index(".control")
+
+
+def test_two_failures_give_none(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("ALWAYS", "1")
+    assert runner.run_with_retry(fake_ngspice, "run.sp", 60, whole) is None
+
+
+def test_a_short_record_counts_as_a_failure(fake_ngspice):
+    assert runner.run_with_retry(fake_ngspice, "run.sp", 60, lambda folder: False) is None
+
+
+def test_includes_of_the_project_are_inlined(tmp_path):
+    (tmp_path / "part.inc").write_text("r1 a b 1k\n")
+    text = runner.expand(f"title\n.include $ROOT/part.inc\n.include /elsewhere/model.lib\n", tmp_path)
+    assert text == "title\nr1 a b 1k\n.include /elsewhere/model.lib"
+
+
+def test_command_deck_puts_signoff_first(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.model logic d_cosim\nv1 a 0 1\n")
+    text = runner.command_deck(deck, "head.spice", "cells.spice", ".param speed=1", drop=(".model logic ",))
+    assert text.startswith("title\n.include head.spice\n.include cells.spice\n.param speed=1\n")
+    assert "v1 a 0 1" in text and "d_cosim" not in text

@@ -12,7 +12,10 @@ that point, so the failure depends on the history of time steps, not on a fault 
   `chgtol=1e-15`, which also ran the failing case, and prints which segment it reran.
 - Midscale and levels: in the CI run of the whole sign-off the same failure stopped one of the 32 midscale
   mismatch runs (slow mode, sample 9, at 23.8 us, 5 ns after a PH1 edge). Both benches now run their deck from
-  benches/whole_run.py, which runs a deck that stops early once more with the same tighter tolerance.
+  benches/whole_run.py, which runs a deck that stops early once more.
+- Later: with KLU and the shorter lead-in, three of the eight tone segments stopped this way and ran through on
+  the retry. `chgtol=1e-15` is now the default of every whole-circuit deck (whole-circuit-run-time.md, third
+  round), and the retry uses `reltol=5e-4`.
 
 ## Attempts at the cause
 

@@ -9,7 +9,7 @@ speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(erro
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 
-.PHONY: all build typ corners layout extract sndr logic test check clean
+.PHONY: all build typ corners crossings layout extract sndr logic test check clean
 
 all: build
 
@@ -31,6 +31,12 @@ typ: build
 corners: build
 	@echo "every bench at every corner, schematic with estimated wire loads"
 	$(SIGNOFF) run $(CONFIG) --only spec
+
+# CROSSINGS OF THE RANGES
+# Outside CI: the results go in doc/crossings.md.
+crossings: build
+	@echo "each block's shortest bench at the crossings of the ranges, schematic with estimated wire loads"
+	$(SIGNOFF) run crossings/crossings.toml
 
 # NOT BUILT YET
 layout extract:

@@ -3,6 +3,7 @@ levels: whole circuit, five static words from -0.9 to +0.9 of full scale
 .param program=1
 .include $ROOT/benches/fixtures/supplies.inc
 .include $ROOT/benches/fixtures/logic.inc
+.include $ROOT/benches/fixtures/fixed_mode.inc
 .include $ROOT/benches/fixtures/drivers_kit.inc
 .include $ROOT/benches/fixtures/core.inc
 .ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5

@@ -3,6 +3,7 @@ midscale: whole circuit at the midscale word, pin error and AVDD current
 .param program=0
 .include $ROOT/benches/fixtures/supplies.inc
 .include $ROOT/benches/fixtures/logic.inc
+.include $ROOT/benches/fixtures/fixed_mode.inc
 .include $ROOT/benches/fixtures/drivers_bridge.inc
 .include $ROOT/benches/fixtures/core.inc
 .ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5

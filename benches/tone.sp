@@ -7,6 +7,7 @@ tone: whole circuit, fast mode, 2 kHz at -1 dBFS, one segment of the tone record
 .param program=2
 .include $ROOT/benches/fixtures/supplies.inc
 .include $ROOT/benches/fixtures/logic.inc
+.include $ROOT/benches/fixtures/fixed_mode.inc
 .include $ROOT/benches/fixtures/drivers_bridge.inc
 .include $ROOT/benches/fixtures/core.inc
 

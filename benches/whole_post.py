@@ -27,6 +27,11 @@ LEVEL_SETTLE = 5
 LEVEL_FRAMES = 8
 
 
+# SPEED TOGGLED
+# The last eight frames, all in one mode, give the error once the mode has changed twice.
+TOGGLE_FRAMES = 8
+
+
 def read(folder):
     data = record.read(Path(folder) / RECORD, COLUMNS)
     return data, codes.frame_codes(data)
@@ -71,9 +76,30 @@ def levels(data, frames):
     return figures, lines
 
 
+def toggle(data, frames):
+    """Mode changes seen in the frame lengths, the largest pin error and the error at the end."""
+    pin = codes.pin_last_slot(data, frames)
+    ideal = codes.ideal_output(frames.codes, codes.VCM)
+    slots = np.rint((frames.ends - frames.starts) / codes.SLOT_SECONDS).astype(int)
+    if len(frames) < TOGGLE_FRAMES + 2:
+        raise ValueError(f"{len(frames)} whole frames, {TOGGLE_FRAMES + 2} or more needed")
+    # frame 0 is slow in either mode, so changes count from frame 1
+    changes = int(np.count_nonzero(slots[2:] != slots[1:-1]))
+    errors = codes.transfer_errors(pin, ideal)
+    return {
+        "error_mv": 1e3 * codes.window_mean(errors, errors.size - TOGGLE_FRAMES, TOGGLE_FRAMES),
+        "peak_mv": 1e3 * float(np.max(np.abs(pin[1:] - ideal[1:]))),
+        "mode_changes": changes,
+        "slow_frames": int(np.count_nonzero(slots[1:] == codes.FRAME_SLOTS_SLOW)),
+        "fast_frames": int(np.count_nonzero(slots[1:] == codes.FRAME_SLOTS_FAST)),
+        "code_errors": codes.code_errors(frames.codes, 0),
+        "frames": len(frames),
+    }
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("midscale", "levels"):
-        print("usage: whole_post.py midscale|levels", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("midscale", "levels", "toggle"):
+        print("usage: whole_post.py midscale|levels|toggle", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -83,6 +109,8 @@ def main(argv):
         data, frames = read(folder)
         if argv[1] == "midscale":
             figures, lines = midscale(data, frames), []
+        elif argv[1] == "toggle":
+            figures, lines = toggle(data, frames), []
         else:
             figures, lines = levels(data, frames)
     except (ValueError, OSError) as error:

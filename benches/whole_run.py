@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from imacal import record, runner  # noqa: E402
 import whole_post  # noqa: E402
 
-DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "levels": ROOT / "benches" / "levels.sp"}
+DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "levels": ROOT / "benches" / "levels.sp",
+         "toggle": ROOT / "benches" / "speed_toggle.sp"}
 TIMEOUT = 2 * 3600
 
 
@@ -25,21 +26,23 @@ def whole(folder):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in DECKS:
-        print("usage: whole_run.py midscale|levels", file=sys.stderr)
+        print("usage: whole_run.py midscale|levels|toggle", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        speed = os.environ["SIGNOFF_SPEED"]
     except KeyError as missing:
         print(f"{bench}: {missing} is not set", file=sys.stderr)
         return 2
 
     # DECK
     runner.write_spiceinit(folder)
-    (folder / "run.sp").write_text(runner.command_deck(DECKS[bench], header, netlist, f".param speed={speed}"))
+    # the toggle deck drives SPEED itself
+    speed = os.environ.get("SIGNOFF_SPEED")
+    setup = f".param speed={speed}" if speed is not None else ""
+    (folder / "run.sp").write_text(runner.command_deck(DECKS[bench], header, netlist, setup))
 
     # RUN, ONCE MORE IF IT STOPS EARLY
     wall = time.time()

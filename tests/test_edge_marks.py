@@ -5,7 +5,7 @@ from imacal import segment
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASE = (ROOT / "rtl" / "imacal_phase.sv").read_text()
-LOGIC = (ROOT / "benches" / "fixtures" / "logic.inc").read_text()
+LOGIC = (ROOT / "benches" / "fixtures" / "fixed_mode.inc").read_text()
 
 
 def slot_map(name):
@@ -15,7 +15,7 @@ def slot_map(name):
 def mode_param(name):
     """(fast, slow) of a logic.inc parameter written as {speed > 0.5 ? FAST : SLOW}."""
     found = re.search(rf"\b{name}=\{{speed > 0.5 \? (\d+) : (\d+)\}}", LOGIC)
-    assert found, f"no parameter {name} in logic.inc"
+    assert found, f"no parameter {name} in fixed_mode.inc"
     return int(found.group(1)), int(found.group(2))
 
 

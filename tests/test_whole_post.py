@@ -104,6 +104,39 @@ def test_midscale_current():
     assert whole_post.midscale(data, codes.frame_codes(data))["idd_ua"] == pytest.approx(812.0, rel=1e-6)
 
 
+# SPEED TOGGLED
+TOGGLE_MODES = [1] * 6 + [0] * 4 + [1] * 12
+
+
+def toggle_figures(modes, offset_mv=0.0):
+    therms = codes.bit_true_therm(0, len(modes) + 1)
+    columns, _ = whole_record.make(therms, speed=modes)
+    columns["v(out)"] = columns["v(out)"] + 1e-3 * offset_mv
+    columns["i(vavdd)"] = np.full(columns["time"].size, -700e-6)
+    data = whole_record.parse(columns)
+    return whole_post.toggle(data, codes.frame_codes(data))
+
+
+def test_toggle_counts_the_mode_changes():
+    figures = toggle_figures(TOGGLE_MODES, 2.0)
+    assert figures["mode_changes"] == 2
+    assert figures["slow_frames"] == 4 and figures["fast_frames"] == 18
+    assert figures["error_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["peak_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["code_errors"] == 0
+
+
+def test_toggle_without_a_change():
+    figures = toggle_figures([1] * 22, -3.0)
+    assert figures["mode_changes"] == 0 and figures["slow_frames"] == 0
+    assert figures["error_mv"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_toggle_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        toggle_figures([1] * 6)
+
+
 # FAILURES
 def run_post(tmp_path, bench, columns=None, text=None):
     if columns is not None:

@@ -16,8 +16,14 @@ SLOW = {"slots": 40, "ph1": (1, 19), "ph2": 20}
 
 
 def frame_layout(frames, first_edge, speed):
-    """Start time and slot map of each frame: the first frame after reset runs slow in both modes."""
-    layouts = [SLOW] + [FAST if speed else SLOW] * (frames - 1)
+    """Start time and slot map of each frame: the first frame after reset runs slow in both modes.
+
+    speed is one mode for every later frame, or a list of modes for frames 1 on.
+    """
+    modes = list(speed) if isinstance(speed, (list, tuple)) else [speed] * (frames - 1)
+    if len(modes) < frames - 1:
+        raise ValueError(f"{len(modes)} modes for {frames - 1} frames after the first")
+    layouts = [SLOW] + [FAST if mode else SLOW for mode in modes[:frames - 1]]
     starts = first_edge + SLOT * np.concatenate([[0], np.cumsum([layout["slots"] for layout in layouts[:-1]])])
     return starts, layouts
 

@@ -32,11 +32,18 @@ corners: build
 	@echo "every bench at every corner, schematic with estimated wire loads"
 	$(SIGNOFF) run $(CONFIG) --only spec
 
-# NOT BUILT YET
-layout extract:
-	@echo "$@: the drawn buffer does not exist yet; it is listed in signoff/pending" >&2
-	@exit 1
+# DRAWN BUFFER
+PYTHON_EXE ?= python3
 
+layout:
+	$(PYTHON_EXE) layout/imacal_buffer.py
+
+extract: layout
+	$(SIGNOFF) extract signoff/buffer.toml imacal_buffer
+	@echo "buffer_loop at tt on the extracted layout (build/extracted/imacal_buffer.spice)"
+	$(SIGNOFF) sim signoff/buffer.toml buffer_loop --corner tt
+
+# NOT BUILT YET
 sndr:
 	@echo "sndr: the real-number model does not exist yet; it is listed in signoff/pending" >&2
 	@exit 1
@@ -51,7 +58,7 @@ logic: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -74,8 +74,4 @@ xrzp pg zp avss rppd w=1u l=78u ; 20 kOhm
 xcmp zp out cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on out
 xrzn ng zn avss rppd w=1u l=78u ; 20 kOhm
 xcmn zn out cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on out
-xwpg pg avss cparasitic c=20f ; wire estimate
-xwng ng avss cparasitic c=20f ; wire estimate
-xwzp zp avss cparasitic c=10f ; wire estimate
-xwzn zn avss cparasitic c=10f ; wire estimate
 .ends

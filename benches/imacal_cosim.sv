@@ -14,7 +14,7 @@ module imacal_cosim (
 );
 
   localparam int FRAMES_PER_TONE = 1280;  // 2 kHz at 2.56 MHz, 400 Hz at 512 kHz
-  localparam int FRAMES_PER_WORD = 12;
+  localparam int FRAMES_PER_WORD = 16;
   localparam real TONE_AMPLITUDE = 29204.0;  // -1 dBFS of 32767
 
   logic [15:0] din;

@@ -9,9 +9,9 @@ levels: whole circuit, five static words from -0.9 to +0.9 of full scale
 .ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 
 * RUN
-* The first frame after reset is a slow one in either mode, then five words of 12 frames each.
+* The first frame after reset is a slow one in either mode, then five words of 16 frames each.
 .param frame={390.625n * (1 + 4*(1 - speed))}
-.param stop={160n + 1953.125n + 61*frame}
+.param stop={160n + 1953.125n + 81*frame}
 vstoptime stoptime 0 {stop}
 .tran 6.1035n {stop} 0 48.828n
 .save v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime)

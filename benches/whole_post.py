@@ -19,11 +19,12 @@ MIDSCALE_FIRST = 4
 MIDSCALE_FRAMES = 8
 
 # LEVELS
-# The wrapper changes the word every 12 frames and the loop takes it one frame later. Each word is
-# averaged over its last 8 frames against the ideal DAC of its codes; a change of the analog error
-# from word to word is 0.8^5 of itself in the first of them.
-WORD_FRAMES = 12
-LEVEL_SETTLE = 5
+# The wrapper changes the word every 16 frames and the loop takes it one frame later. Each word is
+# averaged over its last 8 frames against the ideal DCT of its codes. With 12-frame words the first
+# word read 14.1 mV at ff_hot in the fast mode, against 12.3 mV with 16; its window starts closer to
+# the fast mode's change of bias.
+WORD_FRAMES = 16
+LEVEL_SETTLE = 9
 LEVEL_FRAMES = 8
 
 

@@ -19,9 +19,9 @@ def program_one():
 def test_program_words():
     assert list(codes.program_words(0, 3)) == [0, 0, 0]
     static = codes.program_words(1, 90)
-    assert static[0] == static[11] == -29491
-    assert static[12] == -14746 and static[24] == 0 and static[36] == 14746
-    assert static[48] == static[89] == 29491
+    assert static[0] == static[15] == -29491
+    assert static[16] == -14746 and static[32] == 0 and static[48] == 14746
+    assert static[64] == static[89] == 29491
     tone = codes.program_words(2, 1281)
     assert tone[0] == 0 and tone[1] == 143 and tone[320] == 29204 and tone[960] == -29204
     assert tone[1280] == 0

@@ -13,14 +13,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_post  # noqa: E402
 
-LEVEL_FRAMES = 61
+LEVEL_FRAMES = 81
 MIDSCALE_FRAMES = 12
 
 
 def levels_record(errors_mv, speed=1):
     """The ideal DAC for the levels program, with an error added to the pin over each word's frames.
 
-    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 12.
+    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 16.
     """
     therms = codes.bit_true_therm(1, LEVEL_FRAMES)
     columns, starts = whole_record.make(therms, speed=speed)

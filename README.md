@@ -15,22 +15,22 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-All figures come from the schematic (with estimated wire loads), from the CI run of commit 7e92014 on
-2026-12-22: `.ci/run` in a clean clone, 72 minutes on 8 cores, which ended `SIGNOFF FAIL` only because the
-midscale_error row was not yet in signoff/pending (it is now). "Worst" is the corner or sample that limits the row.
+The figures come from the CI run of commit f62479e on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
+took 62 minutes and ended `SIGNOFF OPEN` for both configurations. They are schematic figures (with estimated
+wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits the row.
 
 | row | limit | value (worst) | corner | status |
 |---|---|---|---|---|
-| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 74.66 dB | tt | met |
+| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 75.67 dB | tt | met |
 | sndr_slow, sndr_fast: model, every corner | at least 64 dB | none | | pending: no model yet |
 | sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | none | | stretch: no model yet |
 | buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.75 dBc | ss_cold | met (schematic; the row asks for the extracted buffer) |
-| buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.2 deg | ff_hot, fast | met (schematic; the row asks for the extracted buffer) |
+| buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.2 deg | ff_hot, fast | met (schematic; 57.98 deg on the extracted buffer, see below) |
 | settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 66.1 ns | ff_hot | met |
-| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -3.3 to 3.6 mV from 31 of 32 runs | tt | pending: one run stops early |
+| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -2.94 to 3.72 mV | tt, slow | met |
 | idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | met |
 | idd_fast: AVDD current, fast mode | at most 1200 uA | 830 uA | tt | met |
-| function_levels: five static words, both modes | at most 15 mV | 10.47 mV | ff_hot, fast | met |
+| function_levels: five static words, both modes | at most 15 mV | 14.05 mV | ff_hot, fast | met |
 | ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 60.0 deg | ff_cold, slow | met |
 | bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | met |
 | model_agreement | at most 2 mV | none | | pending: no model yet |
@@ -44,19 +44,34 @@ Our own rows from the design review:
 |---|---|---|---|---|
 | buffer_handover_step: 16 samples, both modes | at most 1.2 mV | 0.56 mV | tt, slow, sample 16 | met |
 | buffer_ringing: full-scale and one-level steps | at most 1 mV | 0.078 mV | ss_hot, slow | met |
-| buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.034 mV | tt | met |
+| buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.034 mV | tt, slow, sample 9 | met |
 | buffer_overshoot | at most 10 % | 9.0 % | ff_hot, fast | met |
 | powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner | met |
 | powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot | met |
 | midscale_code_errors, levels_code_errors, tone_code_errors | 0 frames | 0 | | met |
 
-In the levels runs each word is held for 16 frames, and the error is taken against the ideal DCT output for the
-codes that reached the switches in the averaging window. The raw error against the word's own level is printed
-beside it and reads up to 280 mV, for the bit-true loop alone as well: the modulator follows a full-scale step over
-about ten frames, so 16 frames a word are too short for that figure.
+Both planted faults (an OTA Miller capacitor drawn 13 um wide, and a DWA pointer that skips a unit) turned their
+rows (ota_pm, logic_bench) from pass to fail in that run.
 
-The planted faults (an OTA Miller capacitor drawn 13 um wide, and a DWA pointer that skips a unit) each turned
-their row (ota_pm, logic_bench) from pass to fail in that run.
+In that run the levels words were 12 frames long, and the first word at ff_hot in the fast mode read 14.05 mV;
+with 16-frame words the CI run of commit 7e92014 read 10.47 mV there. The words are 16 frames long again since.
+Each word's error is taken against the ideal DCT output for the codes that reached the switches in its window.
+The raw error against the word's own level is printed beside it and reads up to 650 mV, for the bit-true loop
+alone as well, because the modulator follows a full-scale step over about ten frames.
+
+The midscale error is the charge-transfer error of each frame, (1 + a) e[n] - a e[n-1], where e is the pin less
+the ideal DCT output and a = CF/sum(Cu) = 4. In steady state it equals the pin's error, and it does not wait for
+the DCT's pole, so eight frames are averaged from the fourth frame after reset.
+
+### Drawn buffer
+
+layout/imacal_buffer.py draws the buffer (797 x 201 um, doc/imacal_buffer_layout.png). A run of
+`signoff run signoff/buffer.toml` outside CI, on the merged tree, passed DRC and LVS, and LVS caught the planted
+fault (one half of a PMOS input device wired to the other side of the pair). On the extracted netlist buffer_loop
+read 59.04 to 64.88 deg over the five corners and both modes with capacitance alone, which CI uses, and 57.98 to
+64.44 deg with wire resistance too (544 s of extraction). The row stays open because buffer_loop also holds
+imacal_bias, which is not drawn. The whole-circuit rows still run the buffer's schematic, which lost its four
+wire estimates to the drawing.
 
 ## Use
 
@@ -71,16 +86,18 @@ The test command, which CI runs after `.ci/run` has installed the packages, is:
 make check
 ```
 
-It builds the logic for the co-simulation, runs the project's pytest tests, then runs `signoff run` whole on every
-configuration in signoff/ and prints signoff/pending.
+It builds the logic for the co-simulation, draws the buffer, runs the project's pytest tests, then runs
+`signoff run` whole on every configuration in signoff/ and prints signoff/pending.
 
 | target | what it does | figures from |
 |---|---|---|
 | `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic |
 | `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic |
 | `make logic` | the NTF script, the logic bench and the reset test | RTL and bit-true model |
-| `make check` | tests and sign-off, as CI runs them | schematic |
-| `make layout`, `make extract` | not built yet: the drawn buffer is listed in signoff/pending | |
+| `make check` | tests and sign-off, as CI runs them | schematic, and the extracted buffer in signoff/buffer.toml |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | schematic |
+| `make layout` | draws build/layout/imacal_buffer.gds | |
+| `make extract` | extracts the buffer and runs buffer_loop at tt on it | extracted layout |
 | `make sndr SPEED=slow` or `SPEED=fast` | not built yet: the real-number model is listed in signoff/pending | |
 
 ## Layout of the repository
@@ -92,28 +109,44 @@ configuration in signoff/ and prints signoff/pending.
 | benches/ | ngspice decks, their shared fixtures, the co-simulation wrapper and post scripts |
 | imacal/ | the NTF design and bit-true loop, the wrdata reader, code and spectrum measures |
 | signoff/ | the locked limits, the configurations and the pending list |
+| layout/ | the buffer's drawing script and the script of its picture |
+| crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |
 | doc/ | the design review table and notes on design failures |
 
 ## Benches
 
-Wall times from the same CI run, on a machine loaded to about twice its cores, so each run's CPU time is roughly
-half of its wall time. The tone's CPU time is its own count of its eight ngspice processes.
+Times from the same CI run. The machine held about twice as many processes as cores (the tone's eight segments
+beside signoff's own eight runs), so each run's wall time is about twice its CPU time. The command benches print
+their own CPU time (`cpu_s`), the tone's being the sum of its eight ngspice processes.
 
-| bench | deck | runs | wall time a run (median) | rows |
+| bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
-| tone | benches/tone.sp in eight segments by benches/tone_segments.py | 1 (8 segments, 2 of them rerun) | 4214 s (12937 s CPU) | function_tone, tone_code_errors |
-| midscale | benches/midscale.sp, 25 frames | 34 | 416 s | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp, 81 frames, kit buffers as drivers | 10 | 953 s | function_levels, levels_code_errors |
-| settle | benches/settle.sp | 5 | 406 s | settling |
+| tone | benches/tone.sp in eight segments by benches/tone_segments.py | 1 (8 segments, none rerun) | 3246 s wall, 12391 s CPU | function_tone, tone_code_errors |
+| midscale | benches/midscale.sp by benches/whole_run.py, 12 frames | 34 | 251 s wall, 115 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/whole_run.py, kit buffers as drivers | 10 | 1390 s wall, 700 s CPU (61 frames; 81 frames since) | function_levels, levels_code_errors |
+| settle | benches/settle.sp | 5 | 241 s | settling |
 | powerup | benches/powerup.sp, 200 us | 10 | 184 s | powerup_overlap, powerup_reference_current |
-| buffer_ring | benches/buffer_ring.sp | 42 | 19 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
-| thd | benches/thd.sp with benches/thd_post.py | 5 | 20 s | buffer_thd |
-| startup | benches/startup.sp | 10 | 8 s | bias_startup |
-| buffer_step | benches/buffer_step.sp | 32 | 2 s | buffer_handover_step |
-| buffer_loop, ota_loop | AC decks | 10 each | 2 s | buffer_pm, ota_pm |
+| buffer_ring | benches/buffer_ring.sp | 42 | 25 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
+| thd | benches/thd.sp with benches/thd_post.py | 5 | 25 s | buffer_thd |
+| startup | benches/startup.sp | 10 | 11 s | bias_startup |
+| buffer_step | benches/buffer_step.sp | 32 | 3 s | buffer_handover_step |
+| buffer_loop, ota_loop | AC decks | 10 each | 3 s | buffer_pm, ota_pm |
 | logic | tests/logic_bench.py | 1 | 8 s | logic_bench, logic_reset |
 
-Before commit, at tt and on an idle machine, the midscale deck took 117 s of CPU in the fast mode (one slow frame
-after reset and 25 fast frames, about 4.5 s a frame). The whole run is far over the plan's 30 minutes; the tone
-alone takes 216 core-minutes, and lowering the frame cost is the next step (doc/notes/whole-circuit-run-time.md).
+At tt on a partly loaded machine, before commit, the 12-frame midscale deck took 68 s in the slow mode and 67 s
+in the fast mode, and the speed-toggle deck (23 frames) 247 s of CPU.
+
+The whole run takes twice the 30 minutes that the plan allows. The tone alone is about 200 core-minutes: a fast
+frame still costs about 4 s of CPU, most of it in the time points of the four switching events of each frame.
+doc/notes/whole-circuit-run-time.md records the three rounds of cuts and what is left.
+
+A whole-circuit transient now and then stops with "timestep too small" just as a reference switch turns on
+(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found). The tone, midscale and levels benches then run that
+transient once more with `reltol=5e-4` and print that they did; no run of the CI run above needed it.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench, and the whole circuit with SPEED toggled mid-run, at the
+crossings of the specification's ranges (crossings/crossings.toml), outside CI. doc/crossings.md records the
+results.

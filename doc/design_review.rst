@@ -115,9 +115,10 @@ signoff/pending or in the notes below the table.
      - high
      - The maximum time step is one slot where nothing switches, bridge drivers replace the kit buffers where
        the deck does not test them, and the tone runs as eight segments side by side inside one command run.
-       KLU replaces Sparse; midscale reads the charge-transfer error, which needs no wait for the DCT's pole, over
-       12 frames; levels holds each word for 12 frames; settle rolls in for three frames at a 0.2 ns step
-       (doc/notes/whole-circuit-run-time.md, third round).
+       KLU replaces Sparse; the edge marks stand only before the logic's active edges; midscale reads the
+       charge-transfer error, which needs no wait for the DCT's pole, over 12 frames; settle rolls in for three
+       frames at a 0.2 ns step (doc/notes/whole-circuit-run-time.md, third round). The CI run still takes about
+       an hour on 8 cores.
      - The tone bench prints its own wall and CPU time; the bench table of the README lists the CI run.
    * - R12
      - The printed formula SQNR used 2^(L+1) where the standard formula has 2L+1.

@@ -18,8 +18,9 @@ extracts it and runs buffer_loop at tt on the extracted netlist. plot_layout.py 
 ## Results
 
 We ran these in a copy of the project whose schematic has its four cparasitic wire estimates removed (see the note
-on LVS and the schematic's wire estimates). Figures come from the extracted layout (parasitics "rc"), with
-imacal_bias from its schematic.
+on LVS and the schematic's wire estimates), as the schematic now has. Figures come from the extracted layout
+(parasitics "rc"), with imacal_bias from its schematic. signoff/buffer.toml now extracts capacitance only, which
+takes seconds where "rc" took 544 s; it reads buffer_pm 59.04 deg worst (ff_hot, fast).
 
 | Check or figure | Run | Result |
 |---|---|---|

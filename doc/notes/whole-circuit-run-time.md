@@ -37,8 +37,9 @@ critical path (two of its segments were run twice), and the sum of the other who
 - Fix: KLU in place of Sparse gives the same waveforms (pin within 1 uV) in 15% less time. The edge marks stand
   only before the four edges of a frame where the logic's outputs change (cosim-events-lost-on-rejected-steps.md),
   which halves the points of a slow frame. Midscale now reads the charge-transfer error, (1 + a) e[n] - a e[n-1],
-  which does not wait for the pole, over frames 4 to 11 (12 frames in all, from 26). Levels holds each word for
-  12 frames and averages the last 8 (61 frames, from 81). The settling deck rolls in for three frames, not four,
+  which does not wait for the pole, over frames 4 to 11 (12 frames in all, from 26). Levels held each word for
+  12 frames for one CI run, but the first word at ff_hot in the fast mode then read 14.05 mV of the 15 mV limit
+  (12.3 mV with 16-frame words), so its words are 16 frames long again. The settling deck rolls in for three frames, not four,
   at a 0.2 ns maximum step (58.6 ns at tt, against 57.6 ns before). The tone segments lead in for 24 frames, not 32.
 - Accuracy: against a run at reltol=1e-5 with a 1 ns maximum step, the 12-frame fast midscale deck read the pin
   0.12 mV low on average (1.2 mV at most). `chgtol=1e-15`, which costs about a fifth more time, brought the mean
@@ -47,4 +48,7 @@ critical path (two of its segments were run twice), and the sum of the other who
 - Tried and not used: one edge mark a clock edge saved 16% of the points but lets the step that crosses the edge
   grow past 0.5 ns. A 200 ns maximum step in the power-up deck took 20 to 31 s a run against about 4 minutes, but
   two of its ten runs stopped with 'timestep too small' as DVDD rose.
-- What is left: the points of the four switching events a frame, which set the tone's time.
+- Result: the CI run of commit f62479e took 62 minutes on 8 cores, against 72 before. The tone took 12391 s of
+  CPU with no segment rerun, and the machine held about twice as many processes as cores.
+- What is left: the points of the four switching events a frame, which set the tone's time. The 30 minutes of
+  the plan need the frame cost about halved again.

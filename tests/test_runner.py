@@ -56,3 +56,13 @@ def test_command_deck_puts_signoff_first(tmp_path):
     text = runner.command_deck(deck, "head.spice", "cells.spice", ".param speed=1", drop=(".model logic ",))
     assert text.startswith("title\n.include head.spice\n.include cells.spice\n.param speed=1\n")
     assert "v1 a 0 1" in text and "d_cosim" not in text
+
+
+def test_powerup_command_without_signoff_gives_no_figure(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+    script = Path(__file__).resolve().parent.parent / "benches" / "powerup_run.py"
+    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 2 and "overlap_ns" not in result.stdout

@@ -1,0 +1,50 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from imacal import runner  # noqa: E402
+
+DECK = ROOT / "benches" / "powerup.sp"
+TIMEOUT = 3600
+FIGURE = re.compile(r"^\w+ = \S+$")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        order = os.environ["SIGNOFF_ORDER"]
+    except KeyError as missing:
+        print(f"powerup: {missing} is not set", file=sys.stderr)
+        return 2
+
+    # DECK
+    runner.write_spiceinit(folder)
+    (folder / "run.sp").write_text(runner.command_deck(DECK, header, netlist, f".param order={order}"))
+
+    # RUN, ONCE MORE IF IT STOPS EARLY
+    # The deck itself refuses a record short of 200 us and exits non-zero.
+    attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, lambda _: True)
+    if attempt is None:
+        print(f"powerup: the transient failed twice, the second time with {runner.RETRY_OPTIONS}; no figure",
+              file=sys.stderr)
+        return 1
+    if attempt:
+        print(f"powerup: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+    print(f"attempts = {attempt + 1}")
+    log = folder / ("run.log" if attempt == 0 else "run_retry.log")
+    figures = [line for line in log.read_text().splitlines() if FIGURE.match(line)]
+    if not figures:
+        print(f"powerup: no figure in {log}", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,22 +15,26 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit f62479e on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
-took 62 minutes and ended `SIGNOFF OPEN` for both configurations. They are schematic figures (with estimated
-wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits the row.
+The figures come from the CI run of commit 3518ece on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
+took 67 minutes. signoff/buffer.toml ended `SIGNOFF OPEN`. signoff/imacal.toml ended `SIGNOFF FAIL`, because
+one power-up run (ff_hot, order 0) stopped with "timestep too small" as DVDD rose, so the two power-up rows had no
+value there. The power-up deck now runs from benches/powerup_run.py, which runs such a transient once more; that
+change has been run at ff_hot alone (order 0 stopped again and passed on its retry), not in a whole CI run. The power-up figures below are those of the CI run of
+commit f62479e. The figures are schematic figures (with estimated wire loads) unless the row says otherwise.
+"Worst" is the corner or sample that limits the row.
 
 | row | limit | value (worst) | corner | status |
 |---|---|---|---|---|
-| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 75.67 dB | tt | met |
+| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 75.66 dB | tt | met |
 | sndr_slow, sndr_fast: model, every corner | at least 64 dB | none | | pending: no model yet |
 | sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | none | | stretch: no model yet |
 | buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.75 dBc | ss_cold | met (schematic; the row asks for the extracted buffer) |
-| buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.2 deg | ff_hot, fast | met (schematic; 57.98 deg on the extracted buffer, see below) |
+| buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.27 deg | ff_hot, fast | met (schematic; 59.04 deg on the extracted buffer, see below) |
 | settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 66.1 ns | ff_hot | met |
 | midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -2.94 to 3.72 mV | tt, slow | met |
 | idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | met |
 | idd_fast: AVDD current, fast mode | at most 1200 uA | 830 uA | tt | met |
-| function_levels: five static words, both modes | at most 15 mV | 14.05 mV | ff_hot, fast | met |
+| function_levels: five static words, both modes | at most 15 mV | 12.33 mV | ff_hot, fast | met |
 | ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 60.0 deg | ff_cold, slow | met |
 | bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | met |
 | model_agreement | at most 2 mV | none | | pending: no model yet |
@@ -45,16 +49,16 @@ Our own rows from the design review:
 | buffer_handover_step: 16 samples, both modes | at most 1.2 mV | 0.56 mV | tt, slow, sample 16 | met |
 | buffer_ringing: full-scale and one-level steps | at most 1 mV | 0.078 mV | ss_hot, slow | met |
 | buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.034 mV | tt, slow, sample 9 | met |
-| buffer_overshoot | at most 10 % | 9.0 % | ff_hot, fast | met |
-| powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner | met |
-| powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot | met |
+| buffer_overshoot | at most 10 % | 8.98 % | ff_hot, fast | met |
+| powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner (f62479e) | met there; 9 of 10 runs in 3518ece |
+| powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot (f62479e) | met there; 9 of 10 runs in 3518ece |
 | midscale_code_errors, levels_code_errors, tone_code_errors | 0 frames | 0 | | met |
 
 Both planted faults (an OTA Miller capacitor drawn 13 um wide, and a DWA pointer that skips a unit) turned their
-rows (ota_pm, logic_bench) from pass to fail in that run.
+rows (ota_pm, logic_bench) from pass to fail in the CI runs of f62479e and 3518ece.
 
-In that run the levels words were 12 frames long, and the first word at ff_hot in the fast mode read 14.05 mV;
-with 16-frame words the CI run of commit 7e92014 read 10.47 mV there. The words are 16 frames long again since.
+The levels words are 16 frames long. In the CI run of f62479e they were 12 frames long, and the first word at
+ff_hot in the fast mode read 14.05 mV, closer to the fast mode's change of bias.
 Each word's error is taken against the ideal DCT output for the codes that reached the switches in its window.
 The raw error against the word's own level is printed beside it and reads up to 650 mV, for the bit-true loop
 alone as well, because the modulator follows a full-scale step over about ten frames.
@@ -116,7 +120,7 @@ It builds the logic for the co-simulation, draws the buffer, runs the project's 
 
 ## Benches
 
-Times from the same CI run. The machine held about twice as many processes as cores (the tone's eight segments
+Times from the CI run of f62479e. The machine held about twice as many processes as cores (the tone's eight segments
 beside signoff's own eight runs), so each run's wall time is about twice its CPU time. The command benches print
 their own CPU time (`cpu_s`), the tone's being the sum of its eight ngspice processes.
 
@@ -126,7 +130,7 @@ their own CPU time (`cpu_s`), the tone's being the sum of its eight ngspice proc
 | midscale | benches/midscale.sp by benches/whole_run.py, 12 frames | 34 | 251 s wall, 115 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
 | levels | benches/levels.sp by benches/whole_run.py, kit buffers as drivers | 10 | 1390 s wall, 700 s CPU (61 frames; 81 frames since) | function_levels, levels_code_errors |
 | settle | benches/settle.sp | 5 | 241 s | settling |
-| powerup | benches/powerup.sp, 200 us | 10 | 184 s | powerup_overlap, powerup_reference_current |
+| powerup | benches/powerup.sp, 200 us, by benches/powerup_run.py since 3518ece | 10 | 184 s | powerup_overlap, powerup_reference_current |
 | buffer_ring | benches/buffer_ring.sp | 42 | 25 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
 | thd | benches/thd.sp with benches/thd_post.py | 5 | 25 s | buffer_thd |
 | startup | benches/startup.sp | 10 | 11 s | bias_startup |
@@ -142,8 +146,8 @@ frame still costs about 4 s of CPU, most of it in the time points of the four sw
 doc/notes/whole-circuit-run-time.md records the three rounds of cuts and what is left.
 
 A whole-circuit transient now and then stops with "timestep too small" just as a reference switch turns on
-(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found). The tone, midscale and levels benches then run that
-transient once more with `reltol=5e-4` and print that they did; no run of the CI run above needed it.
+(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found). The tone, midscale, levels and power-up benches then run that
+transient once more with `reltol=5e-4` and print that they did; no run of the f62479e CI run needed it.
 
 ## Crossings
 

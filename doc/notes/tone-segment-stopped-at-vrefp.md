@@ -38,3 +38,6 @@ We reran that midscale sample alone, where it stops at the same instant every ti
 - The power-up deck stops the same way ("vrefppin", as DVDD rises) with a 50 or 200 ns maximum step, and runs
   through with its 10 ns one.
 - The cause is not found. The retry stands in, and each retry is printed in the bench's log.
+- In the CI run of commit 3518ece the power-up deck stopped the same way at ff_hot, order 0, as DVDD rose,
+  after the buffer's schematic lost its wire estimates; the deck had passed all ten runs before. It now runs
+  from benches/powerup_run.py with the same retry.

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -14,14 +13,10 @@ FIGURE = re.compile(r"^\w+ = \S+$")
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        order = os.environ["SIGNOFF_ORDER"]
-    except KeyError as missing:
-        print(f"powerup: {missing} is not set", file=sys.stderr)
+    found = runner.signoff_environment("powerup", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_ORDER"))
+    if found is None:
         return 2
+    folder, header, netlist, order = Path(found[0]), found[1], found[2], found[3]
 
     # DECK
     runner.write_spiceinit(folder)

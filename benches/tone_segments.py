@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 import time
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from imacal import record, runner, segment, tone  # noqa: E402
+from imacal import runner, segment, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 SEGMENT_TIMEOUT = 3 * 3600
@@ -22,11 +21,7 @@ def segment_deck(folder, header, netlist):
 
 
 def whole(folder):
-    try:
-        record.read(folder / tone.RECORD, tone.COLUMNS)
-    except (OSError, ValueError):
-        return False
-    return True
+    return runner.record_is_whole(folder / tone.RECORD, tone.COLUMNS)
 
 
 def run_segment(folder):
@@ -35,13 +30,10 @@ def run_segment(folder):
 
 
 def main():
-    try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"tone: {missing} is not set", file=sys.stderr)
+    found = runner.signoff_environment("tone")
+    if found is None:
         return 2
+    work, header, netlist = Path(found[0]), found[1], found[2]
 
     # SEGMENT DECKS
     tone.prepare(work, SEGMENTS)

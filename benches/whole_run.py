@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from imacal import record, runner  # noqa: E402
+from imacal import runner  # noqa: E402
 import whole_post  # noqa: E402
 
 DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "levels": ROOT / "benches" / "levels.sp",
@@ -17,11 +17,7 @@ TIMEOUT = 2 * 3600
 
 
 def whole(folder):
-    try:
-        record.read(Path(folder) / whole_post.RECORD, whole_post.COLUMNS)
-    except (OSError, ValueError):
-        return False
-    return True
+    return runner.record_is_whole(Path(folder) / whole_post.RECORD, whole_post.COLUMNS)
 
 
 def main(argv):
@@ -29,13 +25,10 @@ def main(argv):
         print("usage: whole_run.py midscale|levels|toggle", file=sys.stderr)
         return 2
     bench = argv[1]
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"{bench}: {missing} is not set", file=sys.stderr)
+    found = runner.signoff_environment(bench)
+    if found is None:
         return 2
+    folder, header, netlist = Path(found[0]), found[1], found[2]
 
     # DECK
     runner.write_spiceinit(folder)

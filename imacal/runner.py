@@ -1,7 +1,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from imacal import record
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -52,3 +55,21 @@ def run_with_retry(folder, deck, timeout, whole):
         if result.returncode == 0 and whole(folder):
             return attempt
     return None
+
+
+def signoff_environment(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    """The values signoff sets for a command bench, or None after naming the one that is missing."""
+    try:
+        return [os.environ[name] for name in names]
+    except KeyError as missing:
+        print(f"{bench}: {missing} is not set", file=sys.stderr)
+        return None
+
+
+def record_is_whole(path, columns):
+    """True when the record reads and reaches its stop time."""
+    try:
+        record.read(path, columns)
+    except (OSError, ValueError):
+        return False
+    return True

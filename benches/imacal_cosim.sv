@@ -5,7 +5,7 @@ module imacal_cosim (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       speed,
-  input  logic [1:0] program_select,  // 0 midscale, 1 five static words, 2 tone
+  input  logic [1:0] program_select,  // 0 midscale, 1 one static word (+level), 2 tone
   output logic       din_take,
   output logic       ph1,
   output logic       ph2,
@@ -14,11 +14,11 @@ module imacal_cosim (
 );
 
   localparam int FRAMES_PER_TONE = 1280;  // 2 kHz at 2.56 MHz, 400 Hz at 512 kHz
-  localparam int FRAMES_PER_WORD = 16;
   localparam real TONE_AMPLITUDE = 29204.0;  // -1 dBFS of 32767
 
   logic [15:0] din;
   int frame;
+  int level;
 
   imacal_logic logic_core (
     .clk(clk), .rst_n(rst_n), .speed(speed), .din(din),
@@ -36,6 +36,14 @@ module imacal_cosim (
     endcase
   endfunction
 
+  // STATIC WORD CHOSEN BY +level
+  // Without the plusarg the static program holds the first word; the decks always give it, and
+  // their code check against the bit-true loop of the word they meant catches a wrong one.
+  initial begin
+    if (!$value$plusargs("level=%d", level)) level = 0;
+    if (level < 0 || level > 4) $fatal(1, "imacal_cosim: +level=%0d is not one of the five static words", level);
+  end
+
   // NEXT WORD AFTER EACH TAKE
   always @(negedge din_take or negedge rst_n) begin
     if (!rst_n) frame <= 0;
@@ -44,7 +52,7 @@ module imacal_cosim (
 
   always_comb begin
     case (program_select)
-      2'd1: din = static_word(frame / FRAMES_PER_WORD);
+      2'd1: din = static_word(level);
       2'd2: din = $rtoi($floor(TONE_AMPLITUDE * $sin(6.283185307179586 * frame / FRAMES_PER_TONE) + 0.5));
       default: din = 16'd0;
     endcase

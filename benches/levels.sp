@@ -1,17 +1,19 @@
-levels: whole circuit, five static words from -0.9 to +0.9 of full scale
+levels: whole circuit, one static word from -0.9 to +0.9 of full scale, settled at its start
 
+* The levels bench runs this deck once for each of the five words, side by side. The logic loads the
+* bit-true state of the word's frame 64 after reset, and the word's .ic line sets VO, VG and the pin
+* to the ideal DCT state there. The kit buffers drive the level shifters, so that one whole-circuit
+* deck runs them at every corner.
 .param program=1
 .include $ROOT/benches/fixtures/supplies.inc
 .include $ROOT/benches/fixtures/logic.inc
 .include $ROOT/benches/fixtures/fixed_mode.inc
 .include $ROOT/benches/fixtures/drivers_kit.inc
 .include $ROOT/benches/fixtures/core.inc
-.ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 
 * RUN
-* The first frame after reset is a slow one in either mode, then five words of 16 frames each.
-.param frame={390.625n * (1 + 4*(1 - speed))}
-.param stop={160n + 1953.125n + 81*frame}
+* The word's lines give the stop time: the first frame after reset is a slow one, then its
+* lead-in and window frames follow.
 vstoptime stoptime 0 {stop}
 .tran 6.1035n {stop} 0 48.828n
 .save v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime)

@@ -9,9 +9,9 @@ midscale: whole circuit at the midscale word, pin error and AVDD current
 .ic v(xcore.vo)=1.5 v(xcore.vg)=1.5 v(out)=1.5
 
 * RUN
-* The first frame after reset is a slow one in either mode; frames 4 to 11 are averaged.
+* The first frame after reset is a slow one in either mode; frames 4 to 7 are averaged.
 .param frame={390.625n * (1 + 4*(1 - speed))}
-.param stop={160n + 1953.125n + 12*frame}
+.param stop={160n + 1953.125n + 8*frame}
 vstoptime stoptime 0 {stop}
 .tran 6.1035n {stop} 0 48.828n
 .save v(out) v(take) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.vo) v(xcore.vg) v(avdd) v(dvdd) i(vavdd) v(stoptime)

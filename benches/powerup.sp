@@ -46,7 +46,8 @@ cload out 0 100p
 .ic v(xcore.xshift0.nodeb)=0.5 v(xcore.xshift1.nodeb)=0.5 v(xcore.xshift2.nodeb)=0.5 v(xcore.xshift3.nodeb)=0.5
 .ic v(xcore.xshift4.node)=0.5 v(xcore.xshift5.node)=0.5 v(xcore.xshift6.node)=0.5 v(xcore.xshift7.node)=0.5
 .options method=gear reltol=1e-4
-.tran 10n 200u uic
+* The switching events refine a 50 ns maximum step; 10 ns took four times as long for the same figures.
+.tran 10n 200u 0 50n uic
 .save v(avdd) v(xcore.ph1_h) v(xcore.ph2_h) v(xcore.xswitches.p1top) v(xcore.xswitches.p2top) i(vsense)
 
 .control

@@ -1,7 +1,6 @@
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,7 +10,9 @@ from imacal import runner, segment, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 SEGMENT_TIMEOUT = 3 * 3600
-SEGMENTS = 8
+# Short segments, eight at a time, so that a segment run again after 'timestep too small' costs little.
+SEGMENTS = 24
+WORKERS = 8
 
 
 def segment_deck(folder, header, netlist):
@@ -22,11 +23,6 @@ def segment_deck(folder, header, netlist):
 
 def whole(folder):
     return runner.record_is_whole(folder / tone.RECORD, tone.COLUMNS)
-
-
-def run_segment(folder):
-    """One segment in its folder; one whose transient stops early runs once more, and the report names it."""
-    return runner.run_with_retry(folder, "segment.sp", SEGMENT_TIMEOUT, whole)
 
 
 def main():
@@ -42,10 +38,10 @@ def main():
         runner.write_spiceinit(folder)
         (folder / "segment.sp").write_text(segment_deck(folder, header, netlist))
 
-    # SEGMENTS SIDE BY SIDE
+    # SEGMENTS, EIGHT AT A TIME
     wall = time.time()
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        results = list(pool.map(run_segment, folders))
+    # a segment whose transient stops early runs once more, and the report names it
+    results = runner.run_folders(folders, "segment.sp", SEGMENT_TIMEOUT, whole, WORKERS)
     for folder, attempt in zip(folders, results):
         if attempt:
             print(f"{folder.name}: its transient stopped early and was run again with {runner.RETRY_OPTIONS}")

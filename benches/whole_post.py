@@ -14,19 +14,9 @@ COLUMNS = codes.CODE_COLUMNS + ("v(out)", "i(vavdd)")
 # MIDSCALE
 # Frame 0 after reset is a slow frame in either mode, and in the fast mode frames 1 and 2 carry the
 # change of bias. The error is the charge-transfer error, which needs no wait for the DCT's pole;
-# eight frames hold both halves of the DWA's alternation equally.
+# a Hann window of four frames weighs both halves of the DWA's alternation equally.
 MIDSCALE_FIRST = 4
-MIDSCALE_FRAMES = 8
-
-# LEVELS
-# The wrapper changes the word every 16 frames and the loop takes it one frame later. Each word is
-# averaged over its last 8 frames against the ideal DCT of its codes. With 12-frame words the first
-# word read 14.1 mV at ff_hot in the fast mode, against 12.3 mV with 16; its window starts closer to
-# the fast mode's change of bias.
-WORD_FRAMES = 16
-LEVEL_SETTLE = 9
-LEVEL_FRAMES = 8
-
+MIDSCALE_FRAMES = 4
 
 # SPEED TOGGLED
 # The last eight frames, all in one mode, give the error once the mode has changed twice.
@@ -56,27 +46,6 @@ def midscale(data, frames):
     }
 
 
-def levels(data, frames):
-    """Largest error of the averaged pin against the ideal DAC output of the codes applied, and the raw one."""
-    pin = codes.pin_last_slot(data, frames)
-    ideal = codes.ideal_output(frames.codes, codes.VCM)
-    worst = 0.0
-    worst_raw = 0.0
-    lines = []
-    for index, word in enumerate(codes.STATIC_WORDS):
-        first = WORD_FRAMES * index + LEVEL_SETTLE
-        measured, reference = codes.window_means(pin, ideal, first, LEVEL_FRAMES)
-        error = 1e3 * (measured - reference)
-        raw = 1e3 * (measured - (codes.VCM + 1.2 * word / 32768))
-        lines.append(f"word {word}: pin {measured:.5f} V, ideal {reference:.5f} V, "
-                     f"error {error:.3f} mV, raw error {raw:.3f} mV")
-        worst = max(worst, abs(error))
-        worst_raw = max(worst_raw, abs(raw))
-    figures = {"error_mv": worst, "raw_error_mv": worst_raw,
-               "code_errors": codes.code_errors(frames.codes, 1), "frames": len(frames)}
-    return figures, lines
-
-
 def toggle(data, frames):
     """Mode changes seen in the frame lengths, the largest pin error and the error at the end."""
     pin = codes.pin_last_slot(data, frames)
@@ -99,8 +68,8 @@ def toggle(data, frames):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("midscale", "levels", "toggle"):
-        print("usage: whole_post.py midscale|levels|toggle", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("midscale", "toggle"):
+        print("usage: whole_post.py midscale|toggle", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -108,17 +77,10 @@ def main(argv):
         return 2
     try:
         data, frames = read(folder)
-        if argv[1] == "midscale":
-            figures, lines = midscale(data, frames), []
-        elif argv[1] == "toggle":
-            figures, lines = toggle(data, frames), []
-        else:
-            figures, lines = levels(data, frames)
+        figures = midscale(data, frames) if argv[1] == "midscale" else toggle(data, frames)
     except (ValueError, OSError) as error:
         print(f"{argv[1]}: {error}; no figure", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

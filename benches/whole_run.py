@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from imacal import runner  # noqa: E402
 import whole_post  # noqa: E402
 
-DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "levels": ROOT / "benches" / "levels.sp",
-         "toggle": ROOT / "benches" / "speed_toggle.sp"}
+DECKS = {"midscale": ROOT / "benches" / "midscale.sp", "toggle": ROOT / "benches" / "speed_toggle.sp"}
 TIMEOUT = 2 * 3600
 
 
@@ -22,7 +21,7 @@ def whole(folder):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in DECKS:
-        print("usage: whole_run.py midscale|levels|toggle", file=sys.stderr)
+        print("usage: whole_run.py midscale|toggle", file=sys.stderr)
         return 2
     bench = argv[1]
     found = runner.signoff_environment(bench)

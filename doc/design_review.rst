@@ -134,8 +134,10 @@ signoff/pending or in the notes below the table.
      - Sixteen frames a word cannot reach 15 mV against the word's own level, even for an ideal DAC.
      - high
      - error_mv is taken against the ideal DCT output for the codes applied in the averaging window; the raw
-       error against the word's level is printed beside it.
-     - tests/test_codes.py and tests/test_whole_post.py on synthetic ideal-DAC records.
+       error against the word's level is printed beside it. Each word now runs on its own from the bit-true
+       state of its frame 64 with the DCT set to its ideal state there, so the pin starts settled
+       (doc/notes/levels-error-from-the-dct-residual.md).
+     - tests/test_codes.py and tests/test_levels.py on synthetic ideal-DAC records.
    * - R17
      - A segment compared with a reference restarted from its own state file cannot see an error in that file.
      - low

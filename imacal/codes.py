@@ -7,8 +7,8 @@ import numpy as np
 from imacal import ntf
 
 # PROGRAMS OF THE BENCH WRAPPER
+# Program 1 holds one of the static words, chosen by the wrapper's +level; here it is (1, level).
 FRAMES_PER_TONE = 1280
-FRAMES_PER_WORD = 16
 TONE_AMPLITUDE = 29204.0
 STATIC_WORDS = (-29491, -14746, 0, 14746, 29491)
 PROGRAMS = (0, 1, 2)
@@ -35,10 +35,24 @@ class CodeError(ValueError):
     pass
 
 
+def static_program(level):
+    """The program that holds static word number level."""
+    if isinstance(level, bool) or level not in range(len(STATIC_WORDS)):
+        raise ValueError(f"level must be one of 0 to {len(STATIC_WORDS) - 1}, got {level!r}")
+    return (1, int(level))
+
+
+def static_level(program):
+    """The level of a static-word program, or None for another program."""
+    return program[1] if isinstance(program, tuple) else None
+
+
 def program_word(program, frame):
     """DIN that the wrapper presents while the frame counter holds frame, as imacal_cosim."""
+    if isinstance(program, tuple) and len(program) == 2 and program[0] == 1 and program[1] in range(len(STATIC_WORDS)):
+        return STATIC_WORDS[program[1]]
     if program == 1:
-        return STATIC_WORDS[min(frame // FRAMES_PER_WORD, len(STATIC_WORDS) - 1)]
+        raise ValueError("program 1 needs its level: use static_program(level)")
     if program == 2:
         # Same expression as the wrapper's, evaluated with the C library's sin.
         return math.floor(TONE_AMPLITUDE * math.sin(6.283185307179586 * frame / FRAMES_PER_TONE) + 0.5)

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from imacal import record
@@ -12,7 +13,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
 # A whole-circuit transient stops now and then with 'timestep too small' at vrefp, just as a
 # reference switch turns on; any change of the step sequence passes that instant.
-RETRY_OPTIONS = ".options reltol=5e-4"
+RETRY_OPTIONS = ".options reltol=5e-4 xtrtol=7"
 
 
 def expand(text, root=ROOT):
@@ -55,6 +56,12 @@ def run_with_retry(folder, deck, timeout, whole):
         if result.returncode == 0 and whole(folder):
             return attempt
     return None
+
+
+def run_folders(folders, deck, timeout, whole, workers=None):
+    """run_with_retry in each folder, workers at a time (all at once by default); the attempts, None where both failed."""
+    with ThreadPoolExecutor(max_workers=workers or len(folders)) as pool:
+        return list(pool.map(lambda folder: run_with_retry(folder, deck, timeout, whole), folders))
 
 
 def signoff_environment(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):

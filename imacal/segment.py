@@ -12,7 +12,7 @@ COSIM = ROOT / "build" / "logic" / "imacal_cosim.vvp"
 TONE_PROGRAM = 2
 FIRST_KEPT = 64  # absolute frame of the first kept frame
 KEPT_FRAMES = 1280
-LEAD_IN = 24  # 0.8^24 = 5e-3 of an error in the DCT state is left
+LEAD_IN = 8  # the bias and amplifiers settle from reset within four frames
 
 # FRAME TIMING OF THE DECKS
 # RST_N rises at 150 ns; the third rising clock edge after it, at six slots, starts frame 0,
@@ -111,12 +111,13 @@ def stop_time(frames, speed=1):
     return slots * codes.SLOT_SECONDS + EDGE_MARGIN
 
 
-def model_line(state, cosim=COSIM, delay="100p"):
-    arguments = " ".join(f'"{argument}"' for argument in [str(cosim), *state.plusargs()])
+def model_line(state, cosim=COSIM, delay="100p", level=None):
+    plusargs = state.plusargs() + ([] if level is None else [f"+level={level}"])
+    arguments = " ".join(f'"{argument}"' for argument in [str(cosim), *plusargs])
     return f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay={delay}"
 
 
-def include_text(segment, program=TONE_PROGRAM, cosim=COSIM):
+def include_text(segment, program=TONE_PROGRAM, cosim=COSIM, speed=1):
     """Deck lines of one segment: its frames, the logic with the loaded state and the DCT state."""
     state = state_at(program, segment.first_frame)
     conditions = initial_conditions(program, segment.first_frame)
@@ -124,8 +125,8 @@ def include_text(segment, program=TONE_PROGRAM, cosim=COSIM):
         f"* segment {segment.index}: absolute frames {segment.first_frame} to "
         f"{segment.first_frame + segment.frames - 1}, kept from {segment.first_kept}",
         f".param first_frame={segment.first_frame} lead_in={segment.lead_in} kept={segment.kept} "
-        f"stop={stop_time(segment.frames):.6e}",
-        model_line(state, cosim),
+        f"stop={stop_time(segment.frames, speed):.6e}",
+        model_line(state, cosim, level=codes.static_level(program)),
         ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in conditions.items()),
         "",
     ])

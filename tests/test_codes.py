@@ -7,10 +7,13 @@ from imacal import codes, record
 SLOT = codes.SLOT_SECONDS
 
 
+STATIC = codes.static_program(1)
+
+
 @pytest.fixture(scope="module")
 def program_one():
-    """Codes and record of the static-word program across its first word change."""
-    therms = codes.bit_true_therm(1, 96)
+    """Codes and record of the static word at -0.45 of full scale."""
+    therms = codes.bit_true_therm(STATIC, 96)
     columns, starts = whole_record.make(therms)
     return therms, whole_record.parse(columns), starts
 
@@ -18,15 +21,21 @@ def program_one():
 # PROGRAM WORDS
 def test_program_words():
     assert list(codes.program_words(0, 3)) == [0, 0, 0]
-    static = codes.program_words(1, 90)
-    assert static[0] == static[15] == -29491
-    assert static[16] == -14746 and static[32] == 0 and static[48] == 14746
-    assert static[64] == static[89] == 29491
+    for level, word in enumerate(codes.STATIC_WORDS):
+        static = codes.program_words(codes.static_program(level), 90)
+        assert static[0] == static[89] == word
+    assert codes.STATIC_WORDS == (-29491, -14746, 0, 14746, 29491)
     tone = codes.program_words(2, 1281)
     assert tone[0] == 0 and tone[1] == 143 and tone[320] == 29204 and tone[960] == -29204
     assert tone[1280] == 0
     with pytest.raises(ValueError):
         codes.program_word(3, 0)
+    # the static program needs its level
+    with pytest.raises(ValueError):
+        codes.program_word(1, 0)
+    for level in (-1, 5, True):
+        with pytest.raises(ValueError):
+            codes.static_program(level)
 
 
 def test_first_frames_of_the_bit_true_run():
@@ -48,7 +57,7 @@ def test_codes_of_a_record(program_one):
     assert frames.samples[0] - frames.starts[0] == pytest.approx(10 * SLOT + middle, abs=1e-12)
     assert frames.samples[1] - frames.starts[1] == pytest.approx(2 * SLOT + middle, abs=1e-12)
     assert frames.ends[:-1] == pytest.approx(frames.starts[1:])
-    assert codes.code_errors(frames.codes, 1) == 0
+    assert codes.code_errors(frames.codes, STATIC) == 0
 
 
 @pytest.mark.parametrize("speed", [0, 1])
@@ -75,14 +84,14 @@ def test_swapped_bit_order_is_an_error(program_one):
     reversed_bits = [int(f"{code:08b}"[::-1], 2) for code in therms]
     columns, _ = whole_record.make(reversed_bits)
     frames = codes.frame_codes(whole_record.parse(columns))
-    assert codes.code_errors(frames.codes, 1) > len(therms) // 2
+    assert codes.code_errors(frames.codes, STATIC) > len(therms) // 2
 
 
 def test_frame_off_by_one_is_an_error(program_one):
     therms = program_one[0]
-    assert codes.code_errors(therms[1:], 1) > len(therms) // 2
-    assert codes.code_errors(therms[1:], 1, first_frame=1) == 0
-    assert codes.code_errors(therms[:-1], 1, first_frame=1) > len(therms) // 2
+    assert codes.code_errors(therms[1:], STATIC) > len(therms) // 2
+    assert codes.code_errors(therms[1:], STATIC, first_frame=1) == 0
+    assert codes.code_errors(therms[:-1], STATIC, first_frame=1) > len(therms) // 2
 
 
 def test_one_wrong_code_counts_once():
@@ -189,13 +198,13 @@ def test_pin_per_frame_against_the_ideal_dac(program_one):
     assert np.max(np.abs(codes.pin_frame_mean(data, frames) - ideal)) > 0.01
 
 
-def test_reference_after_a_word_change(program_one):
-    # R15: 16 frames after the step from -0.9 to -0.45 of full scale the DCT has not settled,
-    # yet the pin agrees with the ideal DAC for the same codes.
+def test_reference_before_the_dct_settles(program_one):
+    # R15: eight frames after reset the DCT is still on its way from midscale to -0.45 of full
+    # scale, yet the pin agrees with the ideal DAC for the same codes.
     therms, data, _ = program_one
     frames = codes.frame_codes(data)
     pin = codes.pin_last_slot(data, frames)
-    measured, ideal = codes.window_means(pin, codes.ideal_output(frames.codes, codes.VCM), 64, 16)
+    measured, ideal = codes.window_means(pin, codes.ideal_output(frames.codes, codes.VCM), 4, 8)
     word_level = codes.VCM + 1.2 * -14746 / 32768
     assert abs(measured - ideal) < 1e-5
     assert abs(measured - word_level) > 5e-3
@@ -208,9 +217,9 @@ def test_reference_sees_an_offset_and_its_sign(program_one):
     for offset in (+2e-3, -2e-3):
         measured, reference = codes.window_means(codes.pin_last_slot(data, frames) + offset, ideal, 40, 24)
         assert measured - reference == pytest.approx(offset, abs=1e-5)
-    # A DCT ratio of 2 instead of 4 reads as a large error
-    _, wrong = codes.window_means(ideal, codes.ideal_output(frames.codes, codes.VCM, ratio=2), 64, 16)
-    measured, _ = codes.window_means(ideal, ideal, 64, 16)
+    # A DCT ratio of 2 instead of 4 reads as a large error while the DCT settles
+    _, wrong = codes.window_means(ideal, codes.ideal_output(frames.codes, codes.VCM, ratio=2), 4, 8)
+    measured, _ = codes.window_means(ideal, ideal, 4, 8)
     assert abs(measured - wrong) > 5e-3
 
 
@@ -225,7 +234,7 @@ def pole_response(errors, initial=0.0, ratio=codes.RATIO):
 
 @pytest.mark.parametrize("error", [2e-3, -3e-3])
 def test_transfer_errors_read_a_constant_error_at_once(error):
-    ideal = codes.ideal_output(codes.bit_true_therm(1, 40), codes.VCM)
+    ideal = codes.ideal_output(codes.bit_true_therm(STATIC, 40), codes.VCM)
     pin = ideal + pole_response(np.full(40, error))
     # the pin itself is still far from the error after four frames
     assert abs(pin[3] - ideal[3]) < 0.65 * abs(error)

@@ -44,6 +44,19 @@ def test_a_short_record_counts_as_a_failure(fake_ngspice):
     assert runner.run_with_retry(fake_ngspice, "run.sp", 60, lambda folder: False) is None
 
 
+@pytest.mark.parametrize("workers", [None, 1, 2])
+def test_folders_keep_their_order(fake_ngspice, workers):
+    folders = []
+    for index in range(3):
+        folder = fake_ngspice.parent / f"part{index}"
+        folder.mkdir()
+        (folder / "run.sp").write_text((fake_ngspice / "run.sp").read_text())
+        folders.append(folder)
+    # the second folder holds a deck that passes at once, the others need the retry
+    (folders[1] / "run.sp").write_text(f"title\n{runner.RETRY_OPTIONS}\n.end\n")
+    assert runner.run_folders(folders, "run.sp", 60, whole, workers) == [1, 0, 1]
+
+
 def test_includes_of_the_project_are_inlined(tmp_path):
     (tmp_path / "part.inc").write_text("r1 a b 1k\n")
     text = runner.expand(f"title\n.include $ROOT/part.inc\n.include /elsewhere/model.lib\n", tmp_path)

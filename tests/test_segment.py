@@ -31,7 +31,7 @@ def patched_copy(directory, relative, patch):
 
 
 # PLAN
-@pytest.mark.parametrize("count", [4, 5, 6, 8])
+@pytest.mark.parametrize("count", [4, 5, 6, 8, 24])
 def test_plan_covers_every_kept_frame_once(count):
     parts = segment.plan(count)
     kept = np.concatenate([part.first_kept + np.arange(part.kept) for part in parts])
@@ -41,8 +41,9 @@ def test_plan_covers_every_kept_frame_once(count):
 
 def test_plan_of_four():
     parts = segment.plan(4)
-    assert [part.first_frame for part in parts] == [40, 360, 680, 1000]
-    assert [part.frames for part in parts] == [344] * 4
+    # eight lead-in frames before each quarter of the 1280 kept frames, the first kept being frame 64
+    assert [part.first_frame for part in parts] == [56, 376, 696, 1016]
+    assert [part.frames for part in parts] == [328] * 4
 
 
 @pytest.mark.parametrize("count", [0, 1281, 2.5, True])
@@ -95,11 +96,12 @@ def test_initial_output():
 def test_include_text():
     part = segment.plan(4)[1]
     text = segment.include_text(part)
-    state = segment.state_at(2, 360)
-    assert f".param first_frame=360 lead_in=24 kept=320 stop={segment.stop_time(344):.6e}" in text
-    assert f'"+first_frame=360" "+x1={state.x1}" "+x2={state.x2}" "+x3={state.x3}" ' \
+    state = segment.state_at(2, 376)
+    assert f".param first_frame=376 lead_in=8 kept=320 stop={segment.stop_time(328):.6e}" in text
+    assert f'"+first_frame=376" "+x1={state.x1}" "+x2={state.x2}" "+x3={state.x3}" ' \
            f'"+word={state.word}" "+pointer={state.pointer}"' in text
-    assert f"v(xcore.vo)={segment.initial_output(2, 360):.6f}" in text
+    assert "+level" not in text
+    assert f"v(xcore.vo)={segment.initial_output(2, 376):.6f}" in text
 
 
 @pytest.mark.parametrize("speed", [0, 1])
@@ -113,12 +115,25 @@ def test_stop_time_holds_the_frames(speed):
 
 
 # WRAPPER IN ICARUS
-@pytest.mark.parametrize("program, frames", [(0, 48), (1, 330), (2, 1344)])
+@pytest.mark.parametrize("program, frames", [(0, 48), (codes.static_program(1), 120),
+                                             (codes.static_program(4), 120), (2, 1344)])
 def test_wrapper_matches_the_bit_true_run(wrapper_vvp, program, frames):
     vvp, directory = wrapper_vvp
-    therms = logic_harness.run_wrapper(vvp, directory, program, frames)
+    level = codes.static_level(program)
+    select, plusargs = (program, []) if level is None else (1, [f"+level={level}"])
+    therms = logic_harness.run_wrapper(vvp, directory, select, frames, plusargs, name=f"program{select}_{level}")
     assert codes.code_errors(therms, program) == 0
     assert codes.code_errors(therms[1:], program) > frames // 2
+
+
+def test_static_words_loaded_at_a_later_frame(wrapper_vvp):
+    vvp, directory = wrapper_vvp
+    program = codes.static_program(3)
+    state = segment.state_at(program, 64)
+    therms = logic_harness.run_wrapper(vvp, directory, 1, 12, state.plusargs() + ["+level=3"], name="level3")
+    assert codes.code_errors(therms, program, 64) == 0
+    # the plusarg chooses the word: another level's codes differ
+    assert codes.code_errors(therms, codes.static_program(2), 64) > 6
 
 
 @pytest.mark.parametrize("count", [4, 8])

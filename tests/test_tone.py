@@ -86,7 +86,7 @@ def test_frames_outside_the_record_are_refused(parts):
 def test_short_segment_is_refused():
     part = segment.plan(COUNT)[2]
     data = record.parse("short", whole_record.text(segment_columns(part, frames=part.frames - 1)), tone.COLUMNS)
-    with pytest.raises(tone.ToneError, match="343 whole frames, 344 needed"):
+    with pytest.raises(tone.ToneError, match="327 whole frames, 328 needed"):
         tone.measure_segment(data, part)
 
 

@@ -13,22 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_post  # noqa: E402
 
-LEVEL_FRAMES = 81
-MIDSCALE_FRAMES = 12
-
-
-def levels_record(errors_mv, speed=1):
-    """The ideal DAC for the levels program, with an error added to the pin over each word's frames.
-
-    The word taken in frame f reaches the codes of frame f + 1, so frame f carries word (f - 1) // 16.
-    """
-    therms = codes.bit_true_therm(1, LEVEL_FRAMES)
-    columns, starts = whole_record.make(therms, speed=speed)
-    frame = np.searchsorted(starts, columns["time"], side="right") - 1
-    word = np.clip((frame - 1) // whole_post.WORD_FRAMES, 0, 4)
-    columns["v(out)"] = columns["v(out)"] + 1e-3 * np.asarray(errors_mv)[word]
-    columns["i(vavdd)"] = np.full(columns["time"].size, -500e-6)
-    return columns
+MIDSCALE_FRAMES = 8
 
 
 def midscale_record(offset_mv=0.0, current_ua=700.0, speed=1):
@@ -37,34 +22,6 @@ def midscale_record(offset_mv=0.0, current_ua=700.0, speed=1):
     columns["v(out)"] = columns["v(out)"] + 1e-3 * offset_mv
     columns["i(vavdd)"] = np.full(columns["time"].size, -1e-6 * current_ua)
     return columns
-
-
-def levels(columns):
-    data = whole_record.parse(columns)
-    return whole_post.levels(data, codes.frame_codes(data))[0]
-
-
-# LEVELS
-def test_ideal_levels_read_zero():
-    figures = levels(levels_record([0, 0, 0, 0, 0]))
-    assert figures["error_mv"] == pytest.approx(0, abs=0.01)
-    assert figures["code_errors"] == 0
-    # 8 frames after a step the DCT is still 0.8^9 of the step away from the word's own level
-    assert figures["raw_error_mv"] > 1
-
-
-@pytest.mark.parametrize("errors, worst", [
-    ([2, 0, 0, 0, 7], 7),
-    ([7, 0, 0, 0, 2], 7),
-    ([0, -9, 0, 4, 0], 9),
-    ([0, 4, 0, -9, 0], 9),
-])
-def test_worst_word_is_picked(errors, worst):
-    assert levels(levels_record(errors))["error_mv"] == pytest.approx(worst, abs=0.01)
-
-
-def test_slow_mode_levels():
-    assert levels(levels_record([0, 0, 3, 0, 0], speed=0))["error_mv"] == pytest.approx(3, abs=0.01)
 
 
 # MIDSCALE
@@ -90,13 +47,6 @@ def test_midscale_reads_an_error_still_settling_through_the_pole():
     assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
     # the pin itself has not reached it by the window's end
     assert approach[whole_post.MIDSCALE_FIRST + whole_post.MIDSCALE_FRAMES - 1] < 2.8e-3
-
-
-def test_tone_codes_read_as_levels_are_code_errors():
-    therms = codes.bit_true_therm(2, LEVEL_FRAMES)
-    columns, _ = whole_record.make(therms)
-    columns["i(vavdd)"] = np.full(columns["time"].size, -500e-6)
-    assert levels(columns)["code_errors"] > 20
 
 
 def test_midscale_current():
@@ -148,7 +98,7 @@ def run_post(tmp_path, bench, columns=None, text=None):
 
 
 def test_missing_record_gives_no_figure(tmp_path):
-    result = run_post(tmp_path, "levels")
+    result = run_post(tmp_path, "midscale")
     assert result.returncode != 0 and "error_mv" not in result.stdout
 
 

@@ -41,3 +41,17 @@ We reran that midscale sample alone, where it stops at the same instant every ti
 - In the CI run of commit 3518ece the power-up deck stopped the same way at ff_hot, order 0, as DVDD rose,
   after the buffer's schematic lost its wire estimates; the deck had passed all ten runs before. It now runs
   from benches/powerup_run.py with the same retry.
+
+## With a looser truncation tolerance
+
+The whole-circuit decks now run at `xtrtol=25` (whole-circuit-run-time.md, fourth round), which makes the
+failure more frequent, and at 50 too frequent:
+
+- At `xtrtol=50` two of nine 81-frame levels runs stopped (tt fast at 30 us, ff_cold slow at 72 us), and in a
+  tone run segment 5 stopped at 20.7 us and its retry with `reltol=5e-4` at 3.47 us, both 5 ns after a PH1
+  edge with "trouble with node vrefp". That retry stopped the same way each time it was run alone, and passed
+  with any one of: 1 nF in place of 100 nF at VREFP, `pivrel=1e-2`, gmin 1e-10, Sparse in place of KLU,
+  `xtrtol=25` or `reltol=3e-4`; it is one more sample of a failure that any change of the step sequence passes.
+- The retry therefore goes back to the usual truncation tolerance as well: `reltol=5e-4 xtrtol=7`.
+- With its 50 ns maximum step the power-up deck stopped in one of ten runs (ff_cold, AVDD first) and passed on
+  the retry.

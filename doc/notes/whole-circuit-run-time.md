@@ -52,3 +52,36 @@ critical path (two of its segments were run twice), and the sum of the other who
   CPU with no segment rerun, and the machine held about twice as many processes as cores.
 - What is left: the points of the four switching events a frame, which set the tone's time. The 30 minutes of
   the plan need the frame cost about halved again.
+
+## Fourth round
+
+A profile of the 12-frame fast midscale deck at tt (90 s of CPU alone on the machine) put 72 s in the
+loading of the 372 PSP transistors: 29152 Newton iterations over 8881 time points, 2397 of them rejected, and
+about 105 accepted points in the 12 ns after each of the four switching events of a frame. Only fewer points
+help, and only the solver's truncation tolerance gave them in any number.
+
+| midscale deck, 12 frames, seven runs at once | CPU | mean pin against reltol=1e-4 |
+| --- | --- | --- |
+| as in the third round (trtol 7) | 104 s | -0.02 mV |
+| trtol 14 | 80 s | -0.05 mV |
+| trtol 25 | 58 s | -0.09 mV |
+| trtol 50 | 46 s | -0.05 mV |
+| trtol 100 | 45 s | -0.53 mV |
+| reltol 2e-3 | 91 s | -0.04 mV |
+| trapezoidal | 75 s | -0.01 mV (0.29 mV at most) |
+| no chgtol | 89 s | -0.14 mV |
+
+- The old levels deck, five 16-frame words in one run, did not stand a looser tolerance: at ff_hot, fast, it
+  read 12.33 mV with trtol 7, 14.86 mV with 35 and 13.98 mV with 50. Its error was the DCT's residual after each
+  step (levels-error-from-the-dct-residual.md); each word now runs settled from its own start, 12 frames, and
+  read 3.30 mV there with trtol 25 and 2.55 mV with 50.
+- Midscale averages four frames (4 to 7), which weigh both halves of the DWA's alternation equally, and runs
+  9 frames in all, not 13. At tt it read 1.28 mV slow and 0.19 mV fast with trtol 50, against 1.15 and 0.08 mV
+  before.
+- The tone's lead-in is 8 frames, not 24: the levels runs show the bias and amplifiers settled from reset
+  within four frames. It runs as 24 segments of 61 frames, eight at a time, so that a segment run again costs
+  a tenth of what one of the eight long segments did.
+- The power-up deck's maximum step is 50 ns, not 10 ns: 45 s a run against 176 s, the same figures.
+- `xtrtol=50` in benches/fixtures/core.inc. It makes 'timestep too small' more frequent
+  (tone-segment-stopped-at-vrefp.md): trtol 25 stopped three of eight 168-frame tone segments and 50 one, whose
+  retry with `reltol=5e-4` stopped too. The retry now goes back to trtol 7, which has not stopped in any run.

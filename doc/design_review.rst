@@ -108,17 +108,19 @@ signoff/pending or in the notes below the table.
        before it measures.
      - tests/test_record.py and tests/test_whole_post.py (a record short of its stop time gives no figure). The
        decks still stop at times with a time step of 1e-19 s at vrefp (cause not found,
-       doc/notes/tone-segment-stopped-at-vrefp.md); benches/tone_segments.py and benches/whole_run.py run such
-       a transient once more with a tighter charge tolerance.
+       doc/notes/tone-segment-stopped-at-vrefp.md); the commands of the whole-circuit benches
+       (benches/tone_segments.py, levels_words.py, whole_run.py and powerup_run.py) run such a transient once
+       more with `reltol=5e-4 xtrtol=7` and print that they did.
    * - R11, R14, R16
      - The whole-circuit decks cost 3.8 to 6 s a frame, so the tone and levels runs did not fit in CI.
      - high
      - The maximum time step is one slot where nothing switches, bridge drivers replace the kit buffers where
-       the deck does not test them, and the tone runs as eight segments side by side inside one command run.
+       the deck does not test them, and the tone runs as segments inside one command run.
        KLU replaces Sparse; the edge marks stand only before the logic's active edges; midscale reads the
-       charge-transfer error, which needs no wait for the DCT's pole, over 12 frames; settle rolls in for three
-       frames at a 0.2 ns step (doc/notes/whole-circuit-run-time.md, third round). The CI run still takes about
-       an hour on 8 cores.
+       charge-transfer error, which needs no wait for the DCT's pole; settle rolls in for three frames at a
+       0.2 ns step (doc/notes/whole-circuit-run-time.md, third round). The whole-circuit decks run at trtol 50,
+       each levels word runs settled for 12 frames, midscale for 8, and the tone as 24 short segments eight at
+       a time (fourth round). The CI run of 01fc3ab took 23 minutes on 8 cores.
      - The tone bench prints its own wall and CPU time; the bench table of the README lists the CI run.
    * - R12
      - The printed formula SQNR used 2^(L+1) where the standard formula has 2L+1.

@@ -1,7 +1,9 @@
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -62,6 +64,44 @@ def run_folders(folders, deck, timeout, whole, workers=None):
     """run_with_retry in each folder, workers at a time (all at once by default); the attempts, None where both failed."""
     with ThreadPoolExecutor(max_workers=workers or len(folders)) as pool:
         return list(pool.map(lambda folder: run_with_retry(folder, deck, timeout, whole), folders))
+
+
+def run_parts(bench, deck, folders, include, record, columns, timeout, workers=None):
+    """Run deck in each folder, with the folder's include in place of the plain logic model.
+
+    The include holds a part's own lines: its frames, the logic's loaded state and the DCT state. A part
+    whose transient stops early runs once more, and a line names it. Returns False after naming the parts
+    that failed twice.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    name = Path(deck).name
+    for folder in folders:
+        write_spiceinit(folder)
+        lines = (Path(folder) / include).read_text()
+        (Path(folder) / name).write_text(command_deck(deck, header, netlist, lines, drop=(".model logic ",)))
+    results = run_folders(folders, name, timeout, lambda folder: record_is_whole(Path(folder) / record, columns),
+                          workers)
+    for folder, attempt in zip(folders, results):
+        if attempt:
+            print(f"{Path(folder).name}: its transient stopped early and was run again with {RETRY_OPTIONS}")
+    failed = [Path(folder).name for folder, attempt in zip(folders, results) if attempt is None]
+    if failed:
+        print(f"{bench}: ngspice failed in {', '.join(failed)}", file=sys.stderr)
+        return False
+    return True
+
+
+def print_figures(bench, evaluate, report, wall):
+    """Print the report of evaluate() and the run's wall and CPU time; 1 with no figure when evaluate fails."""
+    try:
+        figures, lines = evaluate()
+    except (OSError, ValueError) as error:
+        print(f"{bench}: {error}; no figure", file=sys.stderr)
+        return 1
+    print(report(figures, lines))
+    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    return 0
 
 
 def signoff_environment(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):

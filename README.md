@@ -15,26 +15,23 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit 3518ece on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
-took 67 minutes. signoff/buffer.toml ended `SIGNOFF OPEN`. signoff/imacal.toml ended `SIGNOFF FAIL`, because
-one power-up run (ff_hot, order 0) stopped with "timestep too small" as DVDD rose, so the two power-up rows had no
-value there. The power-up deck now runs from benches/powerup_run.py, which runs such a transient once more; that
-change has been run at ff_hot alone (order 0 stopped again and passed on its retry), not in a whole CI run. The power-up figures below are those of the CI run of
-commit f62479e. The figures are schematic figures (with estimated wire loads) unless the row says otherwise.
-"Worst" is the corner or sample that limits the row.
+The figures come from the CI run of commit 01fc3ab on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
+took 23 minutes. Both signoff/buffer.toml and signoff/imacal.toml ended `SIGNOFF OPEN`. The figures are schematic
+figures (with estimated wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits
+the row.
 
 | row | limit | value (worst) | corner | status |
 |---|---|---|---|---|
-| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 75.66 dB | tt | met |
+| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 72.98 dB | tt | met |
 | sndr_slow, sndr_fast: model, every corner | at least 64 dB | none | | pending: no model yet |
 | sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | none | | stretch: no model yet |
 | buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.75 dBc | ss_cold | met (schematic; the row asks for the extracted buffer) |
 | buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.27 deg | ff_hot, fast | met (schematic; 59.04 deg on the extracted buffer, see below) |
 | settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 66.1 ns | ff_hot | met |
-| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -2.94 to 3.72 mV | tt, slow | met |
+| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -4.02 to 3.72 mV | tt, fast | met |
 | idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | met |
-| idd_fast: AVDD current, fast mode | at most 1200 uA | 830 uA | tt | met |
-| function_levels: five static words, both modes | at most 15 mV | 12.33 mV | ff_hot, fast | met |
+| idd_fast: AVDD current, fast mode | at most 1200 uA | 831 uA | tt | met |
+| function_levels: five static words, both modes | at most 15 mV | 2.74 mV | tt, fast | met |
 | ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 60.0 deg | ff_cold, slow | met |
 | bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | met |
 | model_agreement | at most 2 mV | none | | pending: no model yet |
@@ -50,22 +47,23 @@ Our own rows from the design review:
 | buffer_ringing: full-scale and one-level steps | at most 1 mV | 0.078 mV | ss_hot, slow | met |
 | buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.034 mV | tt, slow, sample 9 | met |
 | buffer_overshoot | at most 10 % | 8.98 % | ff_hot, fast | met |
-| powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner (f62479e) | met there; 9 of 10 runs in 3518ece |
-| powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot (f62479e) | met there; 9 of 10 runs in 3518ece |
+| powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner | met |
+| powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot, AVDD first | met |
 | midscale_code_errors, levels_code_errors, tone_code_errors | 0 frames | 0 | | met |
 
 Both planted faults (an OTA Miller capacitor drawn 13 um wide, and a DWA pointer that skips a unit) turned their
-rows (ota_pm, logic_bench) from pass to fail in the CI runs of f62479e and 3518ece.
+rows (ota_pm, logic_bench) from pass to fail in that CI run.
 
-The levels words are 16 frames long. In the CI run of f62479e they were 12 frames long, and the first word at
-ff_hot in the fast mode read 14.05 mV, closer to the fast mode's change of bias.
-Each word's error is taken against the ideal DCT output for the codes that reached the switches in its window.
-The raw error against the word's own level is printed beside it and reads up to 650 mV, for the bit-true loop
-alone as well, because the modulator follows a full-scale step over about ten frames.
+Each levels word runs on its own from reset, with the logic loaded at the bit-true state of the word's frame 64
+and VO, VG and the pin set to the ideal DCT state there, so the pin starts settled; frames 4 to 11 are averaged.
+The error is taken against the ideal DCT output for the codes that reached the switches in that window, and the
+raw error against the word's own level, printed beside it, read 7.1 mV at most. Before, five 16-frame words ran
+in one run and the first word read 12.33 mV at ff_hot, fast, most of it the DCT's residual after the step
+(doc/notes/levels-error-from-the-dct-residual.md).
 
 The midscale error is the charge-transfer error of each frame, (1 + a) e[n] - a e[n-1], where e is the pin less
 the ideal DCT output and a = CF/sum(Cu) = 4. In steady state it equals the pin's error, and it does not wait for
-the DCT's pole, so eight frames are averaged from the fourth frame after reset.
+the DCT's pole, so four frames are averaged from the fourth frame after reset.
 
 ### Drawn buffer
 
@@ -120,34 +118,32 @@ It builds the logic for the co-simulation, draws the buffer, runs the project's 
 
 ## Benches
 
-Times from the CI run of f62479e. The machine held about twice as many processes as cores (the tone's eight segments
-beside signoff's own eight runs), so each run's wall time is about twice its CPU time. The command benches print
-their own CPU time (`cpu_s`), the tone's being the sum of its eight ngspice processes.
+Times from the CI run of 01fc3ab, in which signoff ran eight benches at once beside the tone's eight segments.
+The command benches print their own CPU time (`cpu_s`), the tone's being the sum of its ngspice processes.
 
 | bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
-| tone | benches/tone.sp in eight segments by benches/tone_segments.py | 1 (8 segments, none rerun) | 3246 s wall, 12391 s CPU | function_tone, tone_code_errors |
-| midscale | benches/midscale.sp by benches/whole_run.py, 12 frames | 34 | 251 s wall, 115 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/whole_run.py, kit buffers as drivers | 10 | 1390 s wall, 700 s CPU (61 frames; 81 frames since) | function_levels, levels_code_errors |
-| settle | benches/settle.sp | 5 | 241 s | settling |
-| powerup | benches/powerup.sp, 200 us, by benches/powerup_run.py since 3518ece | 10 | 184 s | powerup_overlap, powerup_reference_current |
-| buffer_ring | benches/buffer_ring.sp | 42 | 25 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
-| thd | benches/thd.sp with benches/thd_post.py | 5 | 25 s | buffer_thd |
-| startup | benches/startup.sp | 10 | 11 s | bias_startup |
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (one segment rerun) | 1241 s wall, 4692 s CPU | function_tone, tone_code_errors |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 (three rerun) | 66 s wall, 36 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 416 s wall, 224 s CPU | function_levels, levels_code_errors |
+| settle | benches/settle.sp | 5 | 220 s | settling |
+| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 (one rerun) | 44 s | powerup_overlap, powerup_reference_current |
+| buffer_ring | benches/buffer_ring.sp | 42 | 17 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
+| thd | benches/thd.sp with benches/thd_post.py | 5 | 18 s | buffer_thd |
+| startup | benches/startup.sp | 10 | 10 s | bias_startup |
 | buffer_step | benches/buffer_step.sp | 32 | 3 s | buffer_handover_step |
 | buffer_loop, ota_loop | AC decks | 10 each | 3 s | buffer_pm, ota_pm |
-| logic | tests/logic_bench.py | 1 | 8 s | logic_bench, logic_reset |
+| logic | tests/logic_bench.py | 1 | 10 s | logic_bench, logic_reset |
 
-At tt on a partly loaded machine, before commit, the 12-frame midscale deck took 68 s in the slow mode and 67 s
-in the fast mode, and the speed-toggle deck (23 frames) 247 s of CPU.
-
-The whole run takes twice the 30 minutes that the plan allows. The tone alone is about 200 core-minutes: a fast
-frame still costs about 4 s of CPU, most of it in the time points of the four switching events of each frame.
-doc/notes/whole-circuit-run-time.md records the three rounds of cuts and what is left.
+The whole-circuit decks run at a truncation tolerance of 50 (trtol, seven times the usual 7), which takes 0.45
+of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative and the
+tone 2.7 dB lower (75.66 dB in the CI run of 3518ece); doc/notes/whole-circuit-run-time.md records the four rounds
+of cuts.
 
 A whole-circuit transient now and then stops with "timestep too small" just as a reference switch turns on
-(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found). The tone, midscale, levels and power-up benches then run that
-transient once more with `reltol=5e-4` and print that they did; no run of the f62479e CI run needed it.
+(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found), more often at the looser tolerance. The command
+benches then run that transient once more with `reltol=5e-4 xtrtol=7` and print that they did: five runs of
+the CI run of 01fc3ab needed it.
 
 ## Crossings
 

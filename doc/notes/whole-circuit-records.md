@@ -41,14 +41,15 @@ frames, or N - 1 slow ones.
 
 | deck | call | figures |
 |---|---|---|
-| midscale | `benches/whole_post.py midscale`: `imacal.codes.transfer_errors` of the pin against the ideal DCT output, then `window_mean` over frames 4 to 11 | error_mv, idd_ua, code_errors, frames |
-| levels | `benches/whole_post.py levels`: `imacal.codes.window_means` of the pin and the ideal DCT output over the last 8 frames of each word | error_mv (worst word), raw_error_mv, code_errors, frames |
+| midscale | `benches/whole_post.py midscale`: `imacal.codes.transfer_errors` of the pin against the ideal DCT output, then `window_mean` over frames 4 to 7 | error_mv, idd_ua, code_errors, frames |
+| levels | `benches/levels_words.py`: `imacal.levels.prepare`, one ngspice run a word, then `imacal.levels.evaluate`, which takes `imacal.codes.window_means` of the pin and the ideal DCT output over frames 4 to 11 of each word | error_mv (worst word), raw_error_mv, code_errors, frames |
 | tone | `benches/tone_segments.py`: `imacal.tone.prepare`, one ngspice run a segment, then `imacal.tone.evaluate` | sndr_db, code_errors, frames |
 
-Both midscale and levels run from `benches/whole_run.py`, which runs the deck once more with a tighter charge
-tolerance when its record is short of the stop time. The raw error of a levels window against the word's own
-level is the window's pin less 1.5 V + 1.2 V x word / 32768.
+Every whole-circuit command runs a deck once more with `reltol=5e-4 xtrtol=7` when its record is short of the
+stop time (imacal/runner.py). The raw error of a levels window against the word's own level is the window's
+pin less 1.5 V + 1.2 V x word / 32768. Each levels word runs in its own folder `wordK/`, whose `word.inc` is
+made as a tone segment's is, for the static program of word K, with `+level=K` among the plusargs.
 
-Each tone segment runs in its own folder `segmentJ/` and writes `tone_out.txt` there. Its `segment.inc`
+Each tone segment runs in its own folder `segmentJ/` and writes `whole_record.txt` there. Its `segment.inc`
 holds `.param first_frame lead_in kept stop`, the `.model logic` line whose sim_args carry the state of
 its first frame as plusargs, and the `.ic` of VO, VG and the pin from the ideal DAC before that frame.

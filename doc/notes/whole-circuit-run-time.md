@@ -85,3 +85,8 @@ help, and only the solver's truncation tolerance gave them in any number.
 - `xtrtol=50` in benches/fixtures/core.inc. It makes 'timestep too small' more frequent
   (tone-segment-stopped-at-vrefp.md): trtol 25 stopped three of eight 168-frame tone segments and 50 one, whose
   retry with `reltol=5e-4` stopped too. The retry now goes back to trtol 7, which has not stopped in any run.
+- Accuracy: against trtol 7 the settled levels at tt, fast, read 0.6 to 1.1 mV more negative (2.74 mV worst
+  against 1.65 mV), and the tone at tt read 72.98 dB against 75.66 dB. Both stay far inside their limits.
+- Result: the CI run of commit 01fc3ab took 23 minutes on 8 cores, against 62 to 67 before; the tone, the
+  longest run at 1241 s, took 4692 s of CPU against 12391 s. Five runs stopped with 'timestep too small' and
+  passed on the retry: three of the 34 midscale runs, one tone segment and one power-up run.

@@ -120,7 +120,7 @@ signoff/pending or in the notes below the table.
        charge-transfer error, which needs no wait for the DCT's pole; settle rolls in for three frames at a
        0.2 ns step (doc/notes/whole-circuit-run-time.md, third round). The whole-circuit decks run at trtol 50,
        each levels word runs settled for 12 frames, midscale for 8, and the tone as 24 short segments eight at
-       a time (fourth round). The CI run of 01fc3ab took 23 minutes on 8 cores.
+       a time (fourth round). The CI runs of 01fc3ab and e2b0a13 took 23 and 27 minutes on 8 cores.
      - The tone bench prints its own wall and CPU time; the bench table of the README lists the CI run.
    * - R12
      - The printed formula SQNR used 2^(L+1) where the standard formula has 2L+1.

@@ -15,8 +15,9 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit 01fc3ab on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
-took 23 minutes. Both signoff/buffer.toml and signoff/imacal.toml ended `SIGNOFF OPEN`. The figures are schematic
+The figures come from the CI run of commit e2b0a13 on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
+took 27 minutes. Both signoff/buffer.toml and signoff/imacal.toml ended `SIGNOFF OPEN`. The CI run of 01fc3ab,
+with the same decks, gave the same figures in 23 minutes. The figures are schematic
 figures (with estimated wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits
 the row.
 
@@ -118,32 +119,36 @@ It builds the logic for the co-simulation, draws the buffer, runs the project's 
 
 ## Benches
 
-Times from the CI run of 01fc3ab, in which signoff ran eight benches at once beside the tone's eight segments.
+Times from the CI run of e2b0a13, in which signoff ran eight benches at once beside the tone's eight segments.
 The command benches print their own CPU time (`cpu_s`), the tone's being the sum of its ngspice processes.
 
 | bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
-| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (one segment rerun) | 1241 s wall, 4692 s CPU | function_tone, tone_code_errors |
-| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 (three rerun) | 66 s wall, 36 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 416 s wall, 224 s CPU | function_levels, levels_code_errors |
-| settle | benches/settle.sp | 5 | 220 s | settling |
-| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 (one rerun) | 44 s | powerup_overlap, powerup_reference_current |
-| buffer_ring | benches/buffer_ring.sp | 42 | 17 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
-| thd | benches/thd.sp with benches/thd_post.py | 5 | 18 s | buffer_thd |
-| startup | benches/startup.sp | 10 | 10 s | bias_startup |
-| buffer_step | benches/buffer_step.sp | 32 | 3 s | buffer_handover_step |
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (one segment rerun) | 1451 s wall, 5432 s CPU | function_tone, tone_code_errors |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 (three rerun) | 73 s wall, 39 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 510 s wall, 275 s CPU | function_levels, levels_code_errors |
+| settle | benches/settle.sp | 5 | 226 s | settling |
+| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 (one rerun) | 51 s | powerup_overlap, powerup_reference_current |
+| buffer_ring | benches/buffer_ring.sp | 42 | 22 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
+| thd | benches/thd.sp with benches/thd_post.py | 5 | 16 s | buffer_thd |
+| startup | benches/startup.sp | 10 | 14 s | bias_startup |
+| buffer_step | benches/buffer_step.sp | 32 | 4 s | buffer_handover_step |
 | buffer_loop, ota_loop | AC decks | 10 each | 3 s | buffer_pm, ota_pm |
-| logic | tests/logic_bench.py | 1 | 10 s | logic_bench, logic_reset |
+| logic | tests/logic_bench.py | 1 | 13 s | logic_bench, logic_reset |
+
+The whole run took 202 core-minutes of CPU (the tone 91, levels 46, midscale 23), so eight cores need about
+25 minutes for it; the 30 minutes that CI allows leave little room for the model, agreement and flow benches
+still to come.
 
 The whole-circuit decks run at a truncation tolerance of 50 (trtol, seven times the usual 7), which takes 0.45
-of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative and the
-tone 2.7 dB lower (75.66 dB in the CI run of 3518ece); doc/notes/whole-circuit-run-time.md records the four rounds
-of cuts.
+of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative. The
+tone read 72.98 dB, against 75.66 dB in the CI run of 3518ece with the usual tolerance and eight longer segments
+with 24 lead-in frames each. doc/notes/whole-circuit-run-time.md records the four rounds of cuts.
 
 A whole-circuit transient now and then stops with "timestep too small" just as a reference switch turns on
 (doc/notes/tone-segment-stopped-at-vrefp.md, cause not found), more often at the looser tolerance. The command
 benches then run that transient once more with `reltol=5e-4 xtrtol=7` and print that they did: five runs of
-the CI run of 01fc3ab needed it.
+the CI run of e2b0a13 needed it (three midscale runs, the same tone segment as in 01fc3ab, and one power-up run).
 
 ## Crossings
 

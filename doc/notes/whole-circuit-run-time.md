@@ -86,7 +86,13 @@ help, and only the solver's truncation tolerance gave them in any number.
   (tone-segment-stopped-at-vrefp.md): trtol 25 stopped three of eight 168-frame tone segments and 50 one, whose
   retry with `reltol=5e-4` stopped too. The retry now goes back to trtol 7, which has not stopped in any run.
 - Accuracy: against trtol 7 the settled levels at tt, fast, read 0.6 to 1.1 mV more negative (2.74 mV worst
-  against 1.65 mV), and the tone at tt read 72.98 dB against 75.66 dB. Both stay far inside their limits.
+  against 1.65 mV), and the tone at tt read 72.98 dB against 75.66 dB with trtol 7 and eight segments of 24
+  lead-in frames; the two changes were not run apart. Both figures stay far inside their limits.
 - Result: the CI run of commit 01fc3ab took 23 minutes on 8 cores, against 62 to 67 before; the tone, the
   longest run at 1241 s, took 4692 s of CPU against 12391 s. Five runs stopped with 'timestep too small' and
-  passed on the retry: three of the 34 midscale runs, one tone segment and one power-up run.
+  passed on the retry: three of the 34 midscale runs, one tone segment and one power-up run. The CI run of
+  e2b0a13, with the same decks and the same five retries, took 27 minutes (202 core-minutes of CPU against 173):
+  the machine's speed varies from run to run by about a sixth.
+- What is left: about 200 core-minutes fill 25 of CI's 30 minutes, and the model, agreement and flow benches
+  are still to come. The retries cost about 12 core-minutes, more than half of it in the tone segment that
+  stops at trtol 50 in every run and is rerun from its start at trtol 7.

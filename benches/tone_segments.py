@@ -1,3 +1,4 @@
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -9,9 +10,35 @@ from imacal import runner, segment, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 SEGMENT_TIMEOUT = 3 * 3600
-# Short segments, eight at a time, so that a segment run again after 'timestep too small' costs little.
+# Short segments, eight at a time, so that a segment stopped by 'timestep too small' costs little.
 SEGMENTS = 24
 WORKERS = 8
+
+
+def run_segment(folder, deck, timeout, whole, part):
+    """Run one segment; one that stops early goes on from its first missing kept frame, in its rest folder.
+
+    Returns 0 for a segment that ran through, 1 or 2 for one that went on (2 when the rest itself needed
+    the retry), and None for one that failed.
+    """
+    if runner.run_deck(folder, deck, timeout) and whole(folder):
+        return 0
+    head, rest = tone.prepare_rest(folder, part)
+    rest_folder = folder / tone.REST
+    if rest.kept == part.kept:
+        # no kept frame came through: the whole segment runs once more with the retry options
+        shutil.rmtree(rest_folder)
+        print(f"{folder.name}: its transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+        return 1 if runner.run_deck(folder, runner.retry_deck(folder, deck), timeout) and whole(folder) else None
+    print(f"{folder.name}: its transient stopped early after {head.kept} kept frames; "
+          f"frames from {rest.first_kept} go on in {tone.REST}/")
+    if not rest.kept:
+        return 1
+    attempt = runner.run_with_retry(rest_folder, runner.write_part_deck(DECK, rest_folder, tone.INCLUDE),
+                                    timeout, whole)
+    if attempt:
+        print(f"{folder.name}/{tone.REST}: its transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+    return None if attempt is None else 1 + attempt
 
 
 def main():
@@ -22,12 +49,11 @@ def main():
 
     # SEGMENTS, EIGHT AT A TIME
     tone.prepare(work, SEGMENTS)
-    folders = [tone.segment_folder(work, part) for part in segment.plan(SEGMENTS)]
+    parts = {tone.segment_folder(work, part): part for part in segment.plan(SEGMENTS)}
     wall = time.time()
-    if not runner.run_parts("tone", DECK, folders, tone.INCLUDE, tone.RECORD, tone.COLUMNS, SEGMENT_TIMEOUT,
-                            WORKERS):
+    if not runner.run_parts("tone", DECK, list(parts), tone.INCLUDE, tone.RECORD, tone.COLUMNS, SEGMENT_TIMEOUT,
+                            WORKERS, run=lambda folder, *arguments: run_segment(folder, *arguments, parts[folder])):
         return 1
-
     return runner.print_figures("tone", lambda: tone.evaluate(work, SEGMENTS), tone.report, wall)
 
 

@@ -41,48 +41,67 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
 
+def run_deck(folder, name, timeout):
+    """ngspice on one thread in folder, its output in the deck's log; True when it exits with 0."""
+    with open(Path(folder) / f"{Path(name).stem}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    return result.returncode == 0
+
+
+def retry_deck(folder, deck):
+    """Write the deck with RETRY_OPTIONS before its control section; the new deck's name."""
+    name = f"{Path(deck).stem}_retry.sp"
+    text = (Path(folder) / deck).read_text()
+    (Path(folder) / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1))
+    return name
+
+
 def run_with_retry(folder, deck, timeout, whole):
     """ngspice on one thread in folder; once more with RETRY_OPTIONS when the run fails or whole(folder) is false.
 
     Returns the attempt that passed (0 or 1), or None when both failed.
     """
-    folder = Path(folder)
-    names = [deck, f"{Path(deck).stem}_retry.sp"]
-    for attempt, name in enumerate(names):
-        if attempt:
-            text = (folder / deck).read_text()
-            (folder / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1))
-        with open(folder / f"{Path(name).stem}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        if result.returncode == 0 and whole(folder):
-            return attempt
+    if run_deck(folder, deck, timeout) and whole(folder):
+        return 0
+    if run_deck(folder, retry_deck(folder, deck), timeout) and whole(folder):
+        return 1
     return None
 
 
-def run_folders(folders, deck, timeout, whole, workers=None):
-    """run_with_retry in each folder, workers at a time (all at once by default); the attempts, None where both failed."""
+def run_folders(folders, deck, timeout, whole, workers=None, run=run_with_retry):
+    """run(folder, deck, timeout, whole) in each folder, workers at a time (all at once by default).
+
+    Returns the attempts, None where a folder failed.
+    """
     with ThreadPoolExecutor(max_workers=workers or len(folders)) as pool:
-        return list(pool.map(lambda folder: run_with_retry(folder, deck, timeout, whole), folders))
+        return list(pool.map(lambda folder: run(folder, deck, timeout, whole), folders))
 
 
-def run_parts(bench, deck, folders, include, record, columns, timeout, workers=None):
-    """Run deck in each folder, with the folder's include in place of the plain logic model.
+def write_part_deck(deck, folder, include):
+    """Write deck into folder with the folder's include in place of the plain logic model; the deck's name.
 
-    The include holds a part's own lines: its frames, the logic's loaded state and the DCT state. A part
-    whose transient stops early runs once more, and a line names it. Returns False after naming the parts
-    that failed twice.
+    The include holds a part's own lines: its frames, the logic's loaded state and the DCT state.
     """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    name = Path(deck).name
+    write_spiceinit(folder)
+    lines = (Path(folder) / include).read_text()
+    (Path(folder) / Path(deck).name).write_text(command_deck(deck, header, netlist, lines, drop=(".model logic ",)))
+    return Path(deck).name
+
+
+def run_parts(bench, deck, folders, include, record, columns, timeout, workers=None, run=None):
+    """Run deck in each folder as write_part_deck writes it.
+
+    A part whose transient stops early runs once more (or as run, when given, decides), and a line names
+    it. Returns False after naming the parts that failed.
+    """
     for folder in folders:
-        write_spiceinit(folder)
-        lines = (Path(folder) / include).read_text()
-        (Path(folder) / name).write_text(command_deck(deck, header, netlist, lines, drop=(".model logic ",)))
+        name = write_part_deck(deck, folder, include)
     results = run_folders(folders, name, timeout, lambda folder: record_is_whole(Path(folder) / record, columns),
-                          workers)
+                          workers, run or run_with_retry)
     for folder, attempt in zip(folders, results):
-        if attempt:
+        if attempt and run is None:
             print(f"{Path(folder).name}: its transient stopped early and was run again with {RETRY_OPTIONS}")
     failed = [Path(folder).name for folder, attempt in zip(folders, results) if attempt is None]
     if failed:

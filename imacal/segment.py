@@ -50,6 +50,18 @@ def plan(count, kept=KEPT_FRAMES, first_kept=FIRST_KEPT, lead_in=LEAD_IN):
             for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:]))]
 
 
+def split(part, whole_frames):
+    """The head that a record cut short after whole_frames whole frames holds, and the segment that goes on from it.
+
+    The head keeps the kept frames that the record holds whole; the rest has a lead-in of its own before the
+    first kept frame that the head lacks.
+    """
+    kept = min(max(int(whole_frames) - part.lead_in, 0), part.kept)
+    head = Segment(part.index, part.first_frame, part.lead_in, kept)
+    rest = Segment(part.index, part.first_kept + kept - part.lead_in, part.lead_in, part.kept - kept)
+    return head, rest
+
+
 @dataclass(frozen=True)
 class State:
     """Registers of the logic and the wrapper at the frame edge that starts first_frame."""

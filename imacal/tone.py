@@ -6,10 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from imacal import codes, record, segment
+from imacal.record import STOP_COLUMN
 from imacal.spectrum import sndr_db
 
 RECORD = "whole_record.txt"
 INCLUDE = "segment.inc"
+# A segment stopped early goes on in this folder inside its own, from its first kept frame that is missing.
+REST = "rest"
 TONE_BIN = 1
 BAND_BINS = 5
 COLUMNS = codes.CODE_COLUMNS + ("v(out)",)
@@ -21,6 +24,24 @@ class ToneError(ValueError):
 
 def segment_folder(base, part):
     return Path(base) / f"segment{part.index}"
+
+
+def whole_frames(path):
+    """Whole frames of a record that may stop short of its stop time; 0 for one that can't be read."""
+    try:
+        return len(codes.frame_codes(record.read(path, COLUMNS, stop_column=None)))
+    except (OSError, ValueError):
+        return 0
+
+
+def prepare_rest(folder, part, program=segment.TONE_PROGRAM):
+    """Split a segment whose record stopped early; write the rest's include in its folder when it has frames."""
+    head, rest = segment.split(part, whole_frames(Path(folder) / RECORD))
+    path = Path(folder) / REST
+    path.mkdir(exist_ok=True)
+    if rest.kept:
+        (path / INCLUDE).write_text(segment.include_text(rest, program))
+    return head, rest
 
 
 def measure_segment(data, part, program=segment.TONE_PROGRAM):
@@ -67,12 +88,20 @@ def evaluate(folder, count, program=segment.TONE_PROGRAM):
     lines = []
     errors = 0
     for part in segment.plan(count):
-        data = record.read(segment_folder(folder, part) / RECORD, COLUMNS)
-        indices, means, part_errors = measure_segment(data, part, program)
-        parts.append((indices, means))
-        errors += part_errors
-        lines.append(f"segment {part.index}: frames {part.first_frame} to {part.first_frame + part.frames - 1}, "
-                     f"kept from {part.first_kept}, {part_errors} code errors")
+        path = segment_folder(folder, part)
+        pieces = [(part, path / RECORD, STOP_COLUMN)]
+        if (path / REST).is_dir():
+            # the record stopped early: its whole frames, then the rest's own record
+            head, rest = segment.split(part, whole_frames(path / RECORD))
+            pieces = [(head, path / RECORD, None)] + ([(rest, path / REST / RECORD, STOP_COLUMN)] if rest.kept else [])
+        for piece, name, stop in pieces:
+            data = record.read(name, COLUMNS, stop_column=stop)
+            indices, means, part_errors = measure_segment(data, piece, program)
+            parts.append((indices, means))
+            errors += part_errors
+            lines.append(f"segment {part.index}: frames {piece.first_frame} to {piece.first_frame + piece.frames - 1}, "
+                         f"kept from {piece.first_kept}, {part_errors} code errors"
+                         + ("" if len(pieces) == 1 else f", from {name.parent.name}/{name.name}"))
     samples = join(parts)
     return {"sndr_db": tone_sndr(samples), "code_errors": errors, "frames": samples.size}, lines
 

@@ -46,6 +46,17 @@ def test_plan_of_four():
     assert [part.frames for part in parts] == [328] * 4
 
 
+def test_split_of_a_segment_stopped_early():
+    part = segment.plan(4)[1]  # frames 376 to 703, kept from 384
+    head, rest = segment.split(part, 100)
+    assert (head.first_frame, head.lead_in, head.kept) == (376, 8, 92)
+    assert (rest.first_frame, rest.first_kept, rest.kept) == (468, 476, 228)
+    assert head.kept + rest.kept == part.kept and rest.first_kept == head.first_kept + head.kept
+    # no kept frame yet: the rest is the segment itself; every frame there: nothing is left
+    assert segment.split(part, 5)[1] == part
+    assert segment.split(part, 400)[1].kept == 0
+
+
 @pytest.mark.parametrize("count", [0, 1281, 2.5, True])
 def test_plan_refuses_a_bad_count(count):
     with pytest.raises(ValueError):

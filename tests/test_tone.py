@@ -137,6 +137,48 @@ def test_script_prints_no_figure_for_a_bad_segment(tmp_path, case):
     assert ("cannot read" if case == "missing" else "short of its stop time") in result.stderr
 
 
+def cut_short(columns, frames_kept):
+    """A record that stops inside frame frames_kept (counted from reset), its stop column unchanged."""
+    takes = columns["time"][np.flatnonzero(np.diff((columns["v(take)"] > 0.6).astype(int)) > 0) + 1]
+    keep = columns["time"] < takes[frames_kept] + 3 * codes.SLOT_SECONDS
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def write_continued(folder, stopped=2, whole=100):
+    """Segments whose segment `stopped` stopped after `whole` whole frames and went on in its rest folder."""
+    write_segments(folder)
+    part = segment.plan(COUNT)[stopped]
+    path = tone.segment_folder(folder, part)
+    whole_record.write(path / tone.RECORD, cut_short(segment_columns(part), whole))
+    head, rest = tone.prepare_rest(path, part)
+    whole_record.write(path / tone.REST / tone.RECORD, segment_columns(rest))
+    return head, rest
+
+
+def test_segment_stopped_early_goes_on_from_its_rest(tmp_path):
+    head, rest = write_continued(tmp_path)
+    assert tone.whole_frames(tone.segment_folder(tmp_path, head) / tone.RECORD) == 100
+    assert (head.kept, rest.first_kept) == (92, head.first_kept + 92)
+    assert (tone.segment_folder(tmp_path, head) / tone.REST / tone.INCLUDE).exists()
+    figures, lines = tone.evaluate(tmp_path, COUNT)
+    assert figures["frames"] == segment.KEPT_FRAMES and figures["code_errors"] == 0
+    assert figures["sndr_db"] == pytest.approx(60.0, abs=0.1)
+    assert sum("from rest/" in line for line in lines) == 1
+
+
+def test_rest_without_its_record_gives_no_figure(tmp_path):
+    head, _ = write_continued(tmp_path)
+    (tone.segment_folder(tmp_path, head) / tone.REST / tone.RECORD).unlink()
+    with pytest.raises((OSError, ValueError)):
+        tone.evaluate(tmp_path, COUNT)
+
+
+def test_rest_started_a_frame_late_is_caught(tmp_path):
+    head, rest = write_continued(tmp_path)
+    whole_record.write(tone.segment_folder(tmp_path, head) / tone.REST / tone.RECORD, segment_columns(rest, shift=1))
+    assert tone.evaluate(tmp_path, COUNT)[0]["code_errors"] > rest.frames // 2
+
+
 def test_prepare_writes_each_segment(tmp_path):
     result = run(tmp_path, "prepare")
     assert result.returncode == 0, result.stderr

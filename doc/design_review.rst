@@ -110,7 +110,8 @@ signoff/pending or in the notes below the table.
        decks still stop at times with a time step of 1e-19 s at vrefp (cause not found,
        doc/notes/tone-segment-stopped-at-vrefp.md); the commands of the whole-circuit benches
        (benches/tone_segments.py, levels_words.py, whole_run.py and powerup_run.py) run such a transient once
-       more with `reltol=5e-4 xtrtol=7` and print that they did.
+       more with `reltol=5e-4 xtrtol=7` and print that they did; a tone segment goes on from its first missing
+       kept frame instead of its start.
    * - R11, R14, R16
      - The whole-circuit decks cost 3.8 to 6 s a frame, so the tone and levels runs did not fit in CI.
      - high

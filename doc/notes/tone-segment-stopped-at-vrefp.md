@@ -55,3 +55,7 @@ failure more frequent, and at 50 too frequent:
 - The retry therefore goes back to the usual truncation tolerance as well: `reltol=5e-4 xtrtol=7`.
 - With its 50 ns maximum step the power-up deck stopped in one of ten runs (ff_cold, AVDD first) and passed on
   the retry.
+- A tone segment that stops no longer runs again from its start. Its whole frames stand, and the rest of its
+  kept frames run as a segment of their own, with its own lead-in, in the segment's folder `rest/`
+  (benches/tone_segments.py, `imacal.segment.split`). At trtol 50 segment 22 stops in every run; alone, it stopped
+  after 22 of its 54 kept frames, and its rest of 40 frames ran through with no code error.

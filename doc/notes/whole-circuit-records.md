@@ -50,6 +50,8 @@ stop time (imacal/runner.py). The raw error of a levels window against the word'
 pin less 1.5 V + 1.2 V x word / 32768. Each levels word runs in its own folder `wordK/`, whose `word.inc` is
 made as a tone segment's is, for the static program of word K, with `+level=K` among the plusargs.
 
-Each tone segment runs in its own folder `segmentJ/` and writes `whole_record.txt` there. Its `segment.inc`
+Each tone segment runs in its own folder `segmentJ/` and writes `whole_record.txt` there. A segment whose
+transient stops early keeps the whole frames of that record, and the rest of its kept frames run in
+`segmentJ/rest/` as a segment of their own, with its own lead-in (`imacal.segment.split`). Its `segment.inc`
 holds `.param first_frame lead_in kept stop`, the `.model logic` line whose sim_args carry the state of
 its first frame as plusargs, and the `.ic` of VO, VG and the pin from the ideal DAC before that frame.

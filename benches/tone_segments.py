@@ -10,8 +10,8 @@ from imacal import runner, segment, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "tone.sp"
 SEGMENT_TIMEOUT = 3 * 3600
-# Eight segments side by side; one stopped by 'timestep too small' goes on from where it stopped.
-SEGMENTS = 8
+# Short segments, eight at a time, so that a segment stopped by 'timestep too small' costs little.
+SEGMENTS = 24
 WORKERS = 8
 
 
@@ -47,7 +47,7 @@ def main():
         return 2
     work = Path(found[0])
 
-    # SEGMENTS SIDE BY SIDE
+    # SEGMENTS, EIGHT AT A TIME
     tone.prepare(work, SEGMENTS)
     parts = {tone.segment_folder(work, part): part for part in segment.plan(SEGMENTS)}
     wall = time.time()

@@ -17,7 +17,9 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 The figures come from the CI run of commit e2b0a13 on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
 took 27 minutes. Both signoff/buffer.toml and signoff/imacal.toml ended `SIGNOFF OPEN`. The CI run of 01fc3ab,
-with the same decks, gave the same figures in 23 minutes. The figures are schematic
+with the same decks, gave the same figures in 23 minutes, and the CI run of 7921e60 (the decks of the present
+commit, which add the tone's rest folders) ended `SIGNOFF OPEN` in 35 minutes, over the 30 that CI allows: the
+machine ran at two thirds of the speed (259 core-minutes of CPU against 173). The figures are schematic
 figures (with estimated wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits
 the row.
 

@@ -59,3 +59,7 @@ failure more frequent, and at 50 too frequent:
   kept frames run as a segment of their own, with its own lead-in, in the segment's folder `rest/`
   (benches/tone_segments.py, `imacal.segment.split`). At trtol 50 segment 22 stops in every run; alone, it stopped
   after 22 of its 54 kept frames, and its rest of 40 frames ran through with no code error.
+- With eight tone segments and chgtol at its default (commit ede4f17, reverted), seven of the eight segments
+  stopped, and the rests of three stopped again on their retry (`reltol=5e-4 xtrtol=7`, still without chgtol),
+  so the tone gave no figure. chgtol=1e-15 stays in every whole-circuit deck. A rest that stops runs again
+  from its own start; it does not go on from where it stopped.

@@ -9,7 +9,7 @@ speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(erro
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 
-.PHONY: all build typ corners crossings layout extract sndr logic test check clean
+.PHONY: all build typ corners crossings layout merged extract sndr logic test check clean
 
 all: build
 
@@ -44,10 +44,19 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/imacal_buffer.py
 
-extract: layout
-	$(SIGNOFF) extract signoff/buffer.toml imacal_buffer
-	@echo "buffer_loop at tt on the extracted layout (build/extracted/imacal_buffer.spice)"
-	$(SIGNOFF) sim signoff/buffer.toml buffer_loop --corner tt
+# Every bench simulates the extraction with its parallel fingers merged, which signoff checks against
+# the schematic and Magic's capacitance. Magic's own extraction is taken with the merged paths blanked.
+DRAWN := imacal_buffer
+
+merged: layout
+	$(SIGNOFF) extract $(DRAWN:imacal_%=-D merged_%=) signoff/buffer.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
+
+extract: merged
+	@echo "buffer_loop and thd at tt on the extracted layout, parallel fingers merged"
+	$(SIGNOFF) sim signoff/buffer.toml buffer_loop --corner tt --at speed=0
+	$(SIGNOFF) sim signoff/buffer.toml buffer_loop --corner tt --at speed=1
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt
 
 # NOT BUILT YET
 sndr:
@@ -64,7 +73,7 @@ logic: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test merged
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

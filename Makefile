@@ -38,11 +38,12 @@ crossings: build
 	@echo "each block's shortest bench at the crossings of the ranges, schematic with estimated wire loads"
 	$(SIGNOFF) run crossings/crossings.toml
 
-# DRAWN BUFFER
+# DRAWN BUFFER AND BIAS
 PYTHON_EXE ?= python3
 
 layout:
 	$(PYTHON_EXE) layout/imacal_buffer.py
+	$(PYTHON_EXE) layout/imacal_bias.py
 
 extract: layout
 	$(SIGNOFF) extract signoff/buffer.toml imacal_buffer

@@ -26,8 +26,4 @@ xmo1 ib_ota nb avss avss sg13_hv_nmos w=4u l=4u ng=2 ; two units, 5 uA slow
 xmo2 ib_ota nf avss avss sg13_hv_nmos w=14u l=4u ng=7 ; seven units, 23 uA fast in all
 xmb1 ib_buf nb avss avss sg13_hv_nmos w=8u l=4u ng=4 ; four units, 10 uA slow
 xmb2 ib_buf nf avss avss sg13_hv_nmos w=16u l=4u ng=8 ; eight units, 30 uA fast in all
-
-* WIRE LOADS
-xwn nb avss cparasitic c=30f ; estimate, gate line to the sinks
-xwp pb avss cparasitic c=10f ; estimate
 .ends imacal_bias

@@ -8,23 +8,34 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/layout/imacal_buffer.gds"
-PORTS = ["avdd", "avss", "inp", "inn", "out", "ib", "speed_h"]
+PORTS = {
+    "imacal_buffer": ["avdd", "avss", "inp", "inn", "out", "ib", "speed_h"],
+    "imacal_bias": ["avdd", "avss", "speed_h", "ib_ota", "ib_buf"],
+}
+# PCells of each kind: MOS, cmim, rppd
+DEVICES = {
+    # 39 MOS of the schematic, less one for each interdigitated pair of mirrors, plus four dummies.
+    "imacal_buffer": (39 - 2 + 4, 4, 2),
+    # 15 MOS of the schematic in 15 PCells (xmn2 in four quarters; xmn1, xmb1 and xmo1 in two halves; xmb2 with
+    # xmo2; xmp1 with xmp2), plus four dummies; xr between two dummies.
+    "imacal_bias": (15 + 4, 0, 3),
+}
 METALS = {8, 10, 30, 50, 67, 126}
 
 
-@pytest.fixture(scope="module")
-def drawn():
+@pytest.fixture(scope="module", params=sorted(PORTS))
+def drawn(request):
     if "PDK_ROOT" not in os.environ:
         pytest.skip("the IHP kit is not installed here")
-    subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), "layout/imacal_buffer.py"], cwd=ROOT, check=True)
+    name = request.param
+    subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), f"layout/{name}.py"], cwd=ROOT, check=True)
     layout = db.Layout()
-    layout.read(str(GDS))
-    return layout, layout.cell("imacal_buffer")
+    layout.read(str(ROOT / f"build/layout/{name}.gds"))
+    return name, layout, layout.cell(name)
 
 
 def test_every_port_is_labelled_on_its_metal(drawn):
-    layout, top = drawn
+    name, layout, top = drawn
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -33,12 +44,10 @@ def test_every_port_is_labelled_on_its_metal(drawn):
             for text in top.shapes(index).each():
                 if text.is_text() and metal.interacting(db.Region(db.Box(text.text.position(), text.text.position()).enlarged(1))):
                     found[text.text.string] = info.layer
-    assert sorted(found) == sorted(PORTS)
+    assert sorted(found) == sorted(PORTS[name])
 
 
 def test_devices_placed(drawn):
-    # 39 MOS of the schematic, less one for each interdigitated pair of mirrors, plus four dummies.
-    layout, top = drawn
+    name, layout, top = drawn
     kinds = Counter(layout.cell(inst.cell_index).name.split("$")[0] for inst in top.each_inst())
-    assert kinds["pmosHV"] + kinds["nmosHV"] == 39 - 2 + 4
-    assert kinds["cmim"] == 4 and kinds["rppd"] == 2
+    assert (kinds["pmosHV"] + kinds["nmosHV"], kinds["cmim"], kinds["rppd"]) == DEVICES[name]

@@ -1,9 +1,11 @@
-# Drawn buffer
+# Drawn buffer and bias
 
-`make layout` runs imacal_buffer.py, which writes build/layout/imacal_buffer.gds from the kit's PCells; `make extract`
-extracts it and runs buffer_loop at tt on the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png.
+`make layout` runs imacal_buffer.py and imacal_bias.py, which write build/layout/imacal_buffer.gds and
+build/layout/imacal_bias.gds from the kit's PCells; `make extract` extracts the buffer and runs buffer_loop at tt on
+the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png and doc/imacal_bias_layout.png. Both
+scripts take their rows, channel, tap rings and via stacks from drawing.py.
 
-## Floorplan
+## Buffer floorplan
 
 - PMOS row above, NMOS row below, and between them one channel of Metal4 tracks, one a net. Each terminal's Metal2 bar
   drops a Metal3 stub onto its track; PMOS stubs sit on even points of a 0.65 um grid and NMOS stubs on odd ones, so
@@ -15,7 +17,7 @@ extracts it and runs buffer_loop at tt on the extracted netlist. plot_layout.py 
 - Right of the rows: xccp and xccn at the channel, xcmp and xcmn beyond them, then the two straight 78 um rppd.
   Top plates reach their tracks through TopVia1 and Via4; all bottom plates (out) share two Metal5 straps.
 
-## Results
+## Buffer results
 
 We ran these in a copy of the project whose schematic has its four cparasitic wire estimates removed (see the note
 on LVS and the schematic's wire estimates), as the schematic now has. Figures come from the extracted layout
@@ -30,3 +32,34 @@ takes seconds where "rc" took 544 s; it reads buffer_pm 59.04 deg worst (ff_hot,
 | buffer_loop pm_deg | same, five corners, both modes, no mismatch | 57.98 (ff_hot, fast) to 64.44 deg (ss_hot, slow) |
 | buffer_loop pm_deg, schematic | signoff sim --schematic, tt slow / tt fast / ff_hot fast | 62.97 / 62.52 / 59.19 deg |
 | buffer_loop pm_deg, extracted | signoff run, tt slow / tt fast / ff_hot fast | 62.18 / 61.45 / 57.98 deg |
+
+## Bias floorplan
+
+- The buffer's scheme at a smaller size: the PMOS row in one avdd well with its ntap1 ring above, the NMOS row in a
+  ptap1 ring below, and a channel of nine Metal4 tracks between them (257 x 46 um).
+- PMOS row: xmp1 and xmp2 in one four-finger PCell, ABBA, with xmp1's drains at the ends and xmp2's shared drain in
+  the middle, and a shorted dummy finger at each side; then the start-up pull-up xms1 and the SPEED inverter's PMOS.
+- NMOS row: one array of 2 um by 4 um units on nb and nf with a shorted dummy at each end. xmn2 (on nr) stands in
+  four quarters of four fingers; between them xmn1 and the slow sinks xmb1 and xmo1 share two mirrored five-finger
+  halves (A A Q Q O and O Q Q A A), and the fast sinks xmb2 and xmo2 alternate in one 15-finger PCell in the middle.
+  xms2, xms3, xpass, xpull and xinvn follow.
+- xr, a straight rppd of 112 um, lies along the channel right of the PMOS well between two dummies of its size whose
+  heads are on avss. Its left head drops onto the nr track; its right head, joined to the dummies' right heads,
+  runs down to the avss rail on a grid point that the NMOS row leaves free.
+- Devices whose fingers are too short for one Metal2 bar a net (xms1, xms3, the SPEED switches and inverter, the two
+  halves and the fast sinks) have their bars past the far end of the fingers.
+
+## Bias results
+
+From `signoff run signoff/buffer.toml` at commit c90b70b, outside CI; the bias is extracted
+with capacitance alone, like the buffer, and no longer holds its wire estimates (30 fF on nb, 10 fF on pb).
+
+| Check or figure | Run | Result |
+|---|---|---|
+| drc, lvs, pex | signoff run signoff/buffer.toml | pass, both cells |
+| faults (the buffer's planted LVS fault) | same | caught |
+| area | same | 11,745 um2 (257 x 46 um) |
+| wiring capacitance | same | 442 fF in all; nb 124 fF, pb 71 fF, the three rppd bodies 97 fF (floating nodes) |
+| buffer_loop pm_deg, extracted buffer and bias | same, five corners, both modes, no mismatch | 59.04 (ff_hot, fast) to 64.88 deg (ss_hot, slow) |
+
+buffer_pm reads as it did with the bias from its schematic: the buffer's loop does not see the bias's wiring.

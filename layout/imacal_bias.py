@@ -65,27 +65,29 @@ for x in d.row("p", 0).grid_points(n_left + 0.5, right - 0.5)[::16]:
 # RESISTOR
 # xr (rppd w=2u l=112u) lies along the channel, right of the PMOS well, between two dummies of its size whose
 # heads are on avss. Its left head drops onto nr; its right head, joined to the dummies' right heads, runs down
-# to the avss rail on an even grid point, clear of the NMOS row's stubs.
+# to the avss rail.
 LENGTH, WIDTH, PITCH = 112.0, 2.0, 3.0
 res_left = p_right + 6.0
 res_y = d.p_ring_y + 2.0  # bottom edge of the lower dummy
 assert res_left + LENGTH + 3.0 < right and res_y + 2 * PITCH + WIDTH < d.p_ring_top + RING
-even = d.row("p", 0).grid_points
+left_head, right_head = res_left - 0.28, res_left + LENGTH + 0.28  # centres of the Metal1 heads
 for k in range(3):
-    y = res_y + k * PITCH
-    d.place("rppd", res_left + LENGTH, y, rotation=1, w=f"{WIDTH}u", l=f"{LENGTH}u", b=0)
-    for x in (res_left - 0.28, res_left + LENGTH + 0.28):  # centres of the Metal1 heads
-        d.via(1, x, y + WIDTH / 2)
+    y = res_y + k * PITCH + WIDTH / 2
+    # A quarter turn lays the PCell's length along x, left of its origin.
+    d.place("rppd", res_left + LENGTH, y - WIDTH / 2, rotation=1, w=f"{WIDTH}u", l=f"{LENGTH}u", b=0)
+    d.via(1, left_head, y)
+    d.via(1, right_head, y)
     if k != 1:  # dummy: its heads joined on Metal2
-        d.rect(METAL[2], res_left - 0.48, y + WIDTH / 2 - 0.2, res_left + LENGTH + 0.48, y + WIDTH / 2 + 0.2)
-right_head = res_left + LENGTH + 0.28
+        d.rect(METAL[2], left_head - 0.2, y - 0.2, right_head + 0.2, y + 0.2)
 d.rect(METAL[1], right_head - 0.15, res_y + 0.02, right_head + 0.15, res_y + 2 * PITCH + WIDTH - 0.02)
+# Stubs on the PMOS row's grid points, which the NMOS row's stubs leave free
+free = d.row("p", 0)
 y = res_y + PITCH + WIDTH / 2
-for head, net, xs in [(res_left - 0.28, "nr", even(res_left - 2.2, res_left - 0.8)[-1]),
-                      (right_head, "avss", even(right_head + 0.8, right_head + 2.2)[0])]:
+for head, net, xs in [(left_head, "nr", free.grid_points(left_head - 1.9, left_head - 0.5)[-1]),
+                      (right_head, "avss", free.grid_points(right_head + 0.5, right_head + 1.9)[0])]:
     d.rect(METAL[2], head, y - 0.2, xs, y + 0.2)
     d.via(2, xs, y)
-    d.metal3_stub(xs, y, track_y["nr"] if net == "nr" else d.avss_y, net)
+    d.metal3_stub(xs, y, free.target(net), net)
 
 # TRACKS
 d.tracks()

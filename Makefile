@@ -47,7 +47,7 @@ layout:
 
 # Every bench simulates the extraction with its parallel fingers merged, which signoff checks against
 # the schematic and Magic's capacitance. Magic's own extraction is taken with the merged paths blanked.
-DRAWN := imacal_buffer
+DRAWN := imacal_buffer imacal_bias
 
 merged: layout
 	$(SIGNOFF) extract $(DRAWN:imacal_%=-D merged_%=) signoff/buffer.toml $(DRAWN)

@@ -147,3 +147,89 @@ signoff/pending or in the notes below the table.
      - Each segment's codes are compared with one continuous bit-true run by absolute frame index, and the kept
        record holds exactly 1280 frames.
      - tests/test_segment.py with the planted patches segment_state_late.patch and wrapper_pointer_missing.patch.
+
+Review of the third landing and of the model plan
+-------------------------------------------------
+
+The landed project was cloned and its CI run again, its records and waveforms read, and held-out checks made
+(the tone's SNDR from the segment records by another script, THD from the thd records, the buffer's ringing over
+mismatch, the RTL over 51,200 frames). The plan of the real-number model was then read and worked through by
+arithmetic and short runs. R23 and R25 to R28 concern the model, which does not exist yet: their test or run is
+the bench that will bring them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - In signoff/buffer.toml (kind analog) buffer_pm read "met on the schematic" although the buffer was
+       extracted, because buffer_loop holds the undrawn bias; buffer_thd in signoff/imacal.toml ran on the
+       buffer's schematic with no pending row.
+     - high
+     - The bias is drawn by layout/imacal_bias.py. Both drawn cells carry their layout keys in both
+       configurations, and every bench simulates their extractions.
+     - ``signoff run signoff/buffer.toml`` (DRC and LVS of both cells, buffer_pm extracted at every corner in
+       both modes); buffer_thd and every whole-circuit row of signoff/imacal.toml on the extracted cells.
+   * - R20
+     - Tone segment 22 stopped at 13.6288 us with "Timestep too small, trouble with node vrefp", and the
+       retries of the command benches hid the cause.
+     - medium
+     - Open: the cause is not found yet (doc/notes/tone-segment-stopped-at-vrefp.md); the command benches
+       still run a stopped transient once more.
+     - The command logs of the whole-circuit benches.
+   * - R21
+     - The whole-circuit decks run at trtol 50, which moves the tone by 2.7 dB and the settled levels by up to
+       1.1 mV; the model's 2 mV agreement row cannot be judged at that tolerance.
+     - medium
+     - The function rows keep their tolerance. Every bench's tolerance and what its figure moves by against a
+       tighter run stand in doc/notes/whole-circuit-run-time.md; the model's parameter runs and the agreement
+       bench will run at the usual tolerance.
+     - The table in that note (settle and thd run once more at tighter tolerance).
+   * - R22
+     - A 1280-frame rectangular window reads 61 dB on ideal codes when the window's levels sum to one, against
+       101 dB when they sum to zero.
+     - high
+     - Open: the tone's kept frames sum to zero today, and nothing yet refuses a window that does not.
+     - None yet.
+   * - R23
+     - One sndr run with settle-style transients in both modes takes about 46 minutes, over signoff's 30.
+     - high
+     - The OTA's time constant from the ota_loop AC run, slew and injection from one fast frame each at a
+       coarse step; one run timed at ss_cold before it is committed.
+     - The sndr bench, printing cpu_s.
+   * - R24
+     - The extracted buffer holds 225 MOS, one a finger, against 39 in its schematic, which made a thd run about
+       three times slower and would slow every whole-circuit deck.
+     - high
+     - ``make merged`` joins the parallel fingers of signoff's own extraction (layout/merge_fingers.py), every
+       capacitor kept, and both configurations name the copy in ``extracted``; signoff checks it against the
+       schematic and Magic's capacitance.
+     - tests/test_merge_fingers.py; the comparison on buffer_loop and thd at tt and ss_cold in
+       doc/notes/extracted-fingers-merged.md.
+   * - R25
+     - From an ideal initial state the pin keeps 0.8^k of its error after k frames, so the agreement bench
+       could neither settle nor fit.
+     - medium
+     - Each code's level from the charge-transfer error (1 + a) e[n] - a e[n-1], as midscale reads it.
+     - The agree bench at every corner.
+   * - R26
+     - cap_cmim draws its mismatch inside its subcircuit, so the netlist text gives every unit the same size.
+     - low
+     - The units, CF and the parasitic at VG come from a charge run of the array in each sample.
+     - The sndr bench over four samples.
+   * - R27
+     - A DC sweep of the PH2 loop leaves VG floating, and the operating point fails.
+     - low
+     - VG swept open loop about VCM, or the loop closed at DC through 1 GOhm across CF.
+     - The OTA parameter run, printing the gain at 0.3, 1.5 and 2.7 V.
+   * - R28
+     - A unit capacitor shrunk by 10% moves no model row, since the model reads the same shrunk unit.
+     - low
+     - The model's planted fault is a slip that its rows see, for example one bit's level shifter with its
+       outputs swapped.
+     - Its [[fault]] entry.

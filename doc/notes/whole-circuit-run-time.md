@@ -96,3 +96,24 @@ help, and only the solver's truncation tolerance gave them in any number.
 - What is left: about 200 core-minutes fill 25 of CI's 30 minutes, and the model, agreement and flow benches
   are still to come. The retries cost about 12 core-minutes, more than half of it in the tone segment that
   stops at trtol 50 in every run and is rerun from its start at trtol 7.
+
+## Tolerances by bench
+
+The whole-circuit decks keep their loose truncation tolerance for the function rows alone. No figure that the
+model will be held to comes from them: the model's parameter runs and its agreement bench are to run at the
+usual tolerance (trtol 7, reltol 1e-4 or tighter). Each bench's figure against a tighter run:
+
+| bench | tolerance | figure | against a tighter run |
+|---|---|---|---|
+| settle | gear, reltol 1e-4, trtol 7, 0.2 ns step | 67.372 ns at tt | 67.371 ns at reltol 1e-5 and a 0.1 ns step |
+| thd | gear, reltol 1e-5, 0.5 us step | -71.74 dBc at ss_cold | -71.74 dBc at reltol 1e-6 and a 0.25 us step |
+| ota_loop, buffer_loop, buffer_step | AC and DC analyses | | no time step |
+| startup | gear, reltol 1e-4, 20 ns step | settled within the ramp | not run tighter |
+| buffer_ring | gear, reltol 1e-4, 2 ns step | 0.078 mV ringing worst | not run tighter |
+| powerup | gear, reltol 1e-4, 50 ns step | 0 ns overlap | the same figures with a 10 ns step (fourth round) |
+| midscale | gear, trtol 50, chgtol 1e-15 | mean pin error | 0.03 mV from trtol 7 (fourth round table) |
+| levels | gear, trtol 50, chgtol 1e-15 | settled levels at tt, fast | 0.6 to 1.1 mV more negative than at trtol 7 |
+| tone | gear, trtol 50, chgtol 1e-15 | 72.98 dB at tt | 75.66 dB at trtol 7 in eight longer segments |
+
+The settle and thd figures come from `signoff sim` on the extracted buffer (commits 5224bfe and bfa82d9), each
+deck then run again by ngspice alone with the tighter options.

@@ -21,15 +21,15 @@ $(COSIM): $(RTL) benches/imacal_cosim.sv
 	iverilog -g2012 -I rtl -s imacal_cosim -o $@ benches/imacal_cosim.sv $(filter %.sv,$(RTL))
 
 # WHOLE CIRCUIT AT TYPICAL
-typ: build
-	@echo "whole circuit at tt, $(SPEED) mode, schematic with estimated wire loads"
+typ: build merged
+	@echo "whole circuit at tt, $(SPEED) mode: the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
 	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit) --samples 0
 	$(SIGNOFF) sim $(CONFIG) levels --corner tt --at speed=$(speed_bit)
 	$(if $(filter fast,$(SPEED)),$(SIGNOFF) sim $(CONFIG) tone --corner tt,@echo "the tone runs in the fast mode only")
 
 # EVERY CORNER
-corners: build
-	@echo "every bench at every corner, schematic with estimated wire loads"
+corners: build merged
+	@echo "every bench at every corner: the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
 	$(SIGNOFF) run $(CONFIG) --only spec
 
 # CROSSINGS OF THE RANGES

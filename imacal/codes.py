@@ -78,6 +78,13 @@ def _bit_true(program, frames):
     return levels, therms
 
 
+def bit_true_levels(program, frames):
+    """Quantizer levels, -4 to 4, of frames 0 to frames - 1 of one continuous run, frame 0 as in bit_true_therm."""
+    if frames < 1:
+        raise ValueError(f"frames must be positive, got {frames}")
+    return _bit_true(program, int(frames))[0]
+
+
 def bit_true_therm(program, frames):
     """THERM of frames 0 to frames - 1 of one continuous run, frame 0 at the first DIN_TAKE after reset."""
     if frames < 1:

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.signal import windows
 
 WINDOWS = {"none": 0, "hann": 1, "hann2": 2}
 
@@ -11,15 +12,22 @@ def _window(name, length):
     return hann ** WINDOWS[name]
 
 
-def in_band_spectrum(samples, window="hann"):
-    """Power spectrum of a coherent record, one-sided, in bins of fs/N."""
+def _record(samples, length=None):
     data = np.asarray(samples, dtype=float)
     if data.ndim != 1:
         raise ValueError(f"samples must be one-dimensional, got shape {data.shape}")
     if data.size < 16:
         raise ValueError(f"too few samples ({data.size}) for a spectrum")
+    if length is not None and data.size != length:
+        raise ValueError(f"the record holds {data.size} samples, {length} needed")
     if not np.all(np.isfinite(data)):
         raise ValueError("samples contain NaN or infinity")
+    return data
+
+
+def in_band_spectrum(samples, window="hann"):
+    """Power spectrum of a coherent record, one-sided, in bins of fs/N."""
+    data = _record(samples)
     spectrum = np.abs(np.fft.rfft(data * _window(window, data.size))) ** 2
     return spectrum
 
@@ -64,6 +72,37 @@ def sndr_db(samples, tone_bin, band_bins, window="hann"):
     noise_power += hidden * np.median(spectrum[noise_bins]) / np.log(2)
     if signal_power <= 0:
         raise ValueError("no signal power at the tone bin")
+    if noise_power <= 0:
+        raise ValueError("in-band noise is exactly zero; the record cannot be judged")
+    return float(10 * np.log10(signal_power / noise_power))
+
+
+# MODEL RECORD
+# 40 whole periods of the 1280-frame tone. A rectangular window is not safe even on whole periods: the
+# modulator's first integrator need not end where it started, and a record whose levels sum to +1 or -1
+# then leaks into the band. The periodic Blackman window puts a coherent tone into its bin and two on
+# each side, and DC into bins 0 to 2.
+MODEL_FRAMES = 51200
+MODEL_SIGNAL_BINS = (37, 43)
+MODEL_BAND_BINS = (3, 200)
+MODEL_BAND_WIDTH = 200  # bins from DC to fs / (2 OSR)
+
+
+def model_sndr_db(samples):
+    """In-band SNDR in dB of the model's record of MODEL_FRAMES frames, with a Blackman window.
+
+    The signal is bins 37 to 43. Noise and distortion, harmonics included, are the bins 3 to 200
+    less the signal's; the nine band bins that the tone and the window's DC leakage hide are counted
+    at the mean of the others, so white noise reads its in-band power.
+    """
+    data = _record(samples, MODEL_FRAMES)
+    spectrum = np.abs(np.fft.rfft(data * windows.blackman(data.size, sym=False))) ** 2
+    first, last = MODEL_SIGNAL_BINS
+    signal_power = spectrum[first:last + 1].sum()
+    noise_bins = np.setdiff1d(np.arange(MODEL_BAND_BINS[0], MODEL_BAND_BINS[1] + 1), np.arange(first, last + 1))
+    noise_power = spectrum[noise_bins].mean() * MODEL_BAND_WIDTH
+    if signal_power <= 0:
+        raise ValueError("no signal power in bins 37 to 43")
     if noise_power <= 0:
         raise ValueError("in-band noise is exactly zero; the record cannot be judged")
     return float(10 * np.log10(signal_power / noise_power))

@@ -15,6 +15,7 @@ INCLUDE = "segment.inc"
 REST = "rest"
 TONE_BIN = 1
 BAND_BINS = 5
+HELD_SHARE = 0.5  # of a fast frame before PH2
 COLUMNS = codes.CODE_COLUMNS + ("v(out)",)
 
 
@@ -82,6 +83,31 @@ def tone_sndr(samples):
     return sndr_db(samples, TONE_BIN, BAND_BINS, window="none")
 
 
+def ideal_pin(program=segment.TONE_PROGRAM, first_kept=segment.FIRST_KEPT, kept=segment.KEPT_FRAMES):
+    """Frame means of an ideal DAC's pin over the kept frames, for the bit-true codes from reset.
+
+    The pin holds the last frame's VO until PH2, half way through a fast frame, and this frame's VO after it.
+    """
+    if first_kept < 1:
+        raise ValueError(f"the first kept frame must follow reset's frame 0, got {first_kept}")
+    output = codes.ideal_output(codes.bit_true_therm(program, first_kept + kept), codes.VCM)
+    return HELD_SHARE * output[first_kept - 1:-1] + (1 - HELD_SHARE) * output[first_kept:]
+
+
+def ideal_sqnr(program=segment.TONE_PROGRAM, first_kept=segment.FIRST_KEPT, kept=segment.KEPT_FRAMES):
+    """tone_sndr of an ideal DAC's pin over the kept frames; a window whose levels do not sum to zero is refused.
+
+    We measure the ideal DAC's pin, not the levels: the DCT's VO need not end the window where it started either,
+    which the levels don't show (85 dB against 100 dB over the bench's kept frames).
+    """
+    levels = codes.bit_true_levels(program, first_kept + kept)[first_kept:]
+    total = int(levels.sum())
+    if total:
+        raise ToneError(f"the levels of kept frames {first_kept} to {first_kept + kept - 1} sum to {total:+d}, "
+                        "not zero, so the rectangular window would read the modulator's own noise as leakage")
+    return tone_sndr(ideal_pin(program, first_kept, kept))
+
+
 def evaluate(folder, count, program=segment.TONE_PROGRAM):
     """Read every segment's record under folder and return the figures and one line per segment."""
     parts = []
@@ -103,12 +129,15 @@ def evaluate(folder, count, program=segment.TONE_PROGRAM):
                          f"kept from {piece.first_kept}, {part_errors} code errors"
                          + ("" if len(pieces) == 1 else f", from {name.parent.name}/{name.name}"))
     samples = join(parts)
-    return {"sndr_db": tone_sndr(samples), "code_errors": errors, "frames": samples.size}, lines
+    figures = {"sndr_db": tone_sndr(samples), "ideal_sqnr_db": ideal_sqnr(program), "code_errors": errors,
+               "frames": samples.size}
+    return figures, lines
 
 
 def report(figures, lines):
     """Text of the segment lines and the figures, one `name = value` a line."""
-    return "\n".join([*lines, f"sndr_db = {figures['sndr_db']:.2f}", f"code_errors = {figures['code_errors']}",
+    return "\n".join([*lines, f"sndr_db = {figures['sndr_db']:.2f}",
+                      f"ideal_sqnr_db = {figures['ideal_sqnr_db']:.2f}", f"code_errors = {figures['code_errors']}",
                       f"frames = {figures['frames']}"])
 
 

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 
@@ -5,7 +6,7 @@ import numpy as np
 import pytest
 
 import whole_record
-from imacal import codes, record, segment, tone
+from imacal import codes, record, runner, segment, tone
 
 ROOT = whole_record.codes.__file__.rsplit("/imacal/", 1)[0]
 COUNT = 4
@@ -98,6 +99,59 @@ def test_code_errors_are_counted():
     assert measured(part, shift=1)[2] > part.frames // 2
 
 
+# IDEAL CODES OF THE KEPT WINDOW
+def window_sums(frames=3 * segment.KEPT_FRAMES):
+    """Sum of the bit-true levels of the tone over the kept window from each start frame."""
+    levels = codes.bit_true_levels(2, frames)
+    return np.convolve(levels, np.ones(segment.KEPT_FRAMES, dtype=np.int64), "valid")
+
+
+def levels_sndr(first_kept):
+    levels = codes.bit_true_levels(2, first_kept + segment.KEPT_FRAMES)[first_kept:]
+    return tone.tone_sndr(levels.astype(float))
+
+
+def test_ideal_pin_is_the_frame_mean_of_an_ideal_dac():
+    # A record of the ideal DCT DAC, which settles in PH2 with a 10 ns time constant
+    part = segment.Segment(0, 0, 8, 64)
+    columns, _ = whole_record.make(codes.bit_true_therm(2, part.frames))
+    _, means, _ = tone.measure_segment(whole_record.parse(columns), part)
+    assert means == pytest.approx(tone.ideal_pin(2, part.first_kept, part.kept), abs=3e-3)
+
+
+def test_balanced_window_reads_high():
+    sums = window_sums()
+    assert sums[segment.FIRST_KEPT] == 0
+    assert tone.ideal_sqnr() == pytest.approx(85.06, abs=0.05)
+    assert levels_sndr(segment.FIRST_KEPT) > 95
+    later = segment.FIRST_KEPT + 1 + int(np.flatnonzero(sums[segment.FIRST_KEPT + 1:] == 0)[0])
+    assert levels_sndr(later) > 95
+    assert tone.ideal_sqnr(first_kept=later) > 64
+
+
+@pytest.mark.parametrize("total", [1, -1])
+def test_unbalanced_window_is_refused(total):
+    sums = window_sums()
+    first_kept = segment.FIRST_KEPT + int(np.flatnonzero(sums[segment.FIRST_KEPT:] == total)[0])
+    # the modulator's own noise leaks through the rectangular window
+    assert levels_sndr(first_kept) < 65
+    with pytest.raises(tone.ToneError, match=re.escape(f"kept frames {first_kept} to {first_kept + 1279} sum to {total:+d},")):
+        tone.ideal_sqnr(first_kept=first_kept)
+
+
+def test_bench_prints_no_figure_for_an_unbalanced_window(tmp_path, capsys):
+    # A static word's kept levels are far from summing to zero
+    write_segments(tmp_path)
+    program = codes.static_program(3)
+    total = int(codes.bit_true_levels(program, segment.FIRST_KEPT + segment.KEPT_FRAMES)[segment.FIRST_KEPT:].sum())
+    assert runner.print_figures("tone", lambda: tone.evaluate(tmp_path, COUNT, program), tone.report, 0) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.splitlines() == [
+        f"tone: the levels of kept frames 64 to 1343 sum to {total:+d}, not zero, so the rectangular window "
+        "would read the modulator's own noise as leakage; no figure"]
+
+
 # WHOLE SCRIPT
 def write_segments(folder, spoil=None):
     for part in segment.plan(COUNT):
@@ -122,6 +176,8 @@ def test_script_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "sndr_db = 60.00" in lines
+    # the ideal DAC's pin for the bit-true codes of the kept frames
+    assert "ideal_sqnr_db = 85.06" in lines
     assert "code_errors = 0" in lines
     assert "frames = 1280" in lines
 

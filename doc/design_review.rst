@@ -147,3 +147,12 @@ signoff/pending or in the notes below the table.
      - Each segment's codes are compared with one continuous bit-true run by absolute frame index, and the kept
        record holds exactly 1280 frames.
      - tests/test_segment.py with the planted patches segment_state_late.patch and wrapper_pointer_missing.patch.
+   * - R22
+     - A rectangular window over one tone period reads the modulator's own noise as leakage when the window's
+       levels sum to +1 or -1 (about 60 dB on ideal codes against about 100 dB when they sum to zero).
+     - high
+     - The tone bench refuses a kept window whose levels do not sum to zero and prints ``ideal_sqnr_db``, the
+       same measure on an ideal DAC's pin for the bit-true codes of its kept frames. The model's SNDR uses a
+       Blackman window over 51,200 frames (doc/notes/tone-window-on-ideal-codes.md).
+     - tests/test_tone.py on bit-true windows that sum to zero and to +1 and -1; tests/test_spectrum.py on the
+       bit-true stream from two start frames, within 1 dB of the Hann-squared measure of imacal/ntf.py.

@@ -68,6 +68,13 @@ The midscale error is the charge-transfer error of each frame, (1 + a) e[n] - a 
 the ideal DCT output and a = CF/sum(Cu) = 4. In steady state it equals the pin's error, and it does not wait for
 the DCT's pole, so four frames are averaged from the fourth frame after reset.
 
+The tone is read through a rectangular window over one period, which reads the modulator's own noise as leakage
+when the kept frames' levels do not sum to zero. The tone bench refuses such a window and prints
+`ideal_sqnr_db` beside `sndr_db`: the same measure on an ideal DAC's pin for the bit-true codes of its kept
+frames, 85.06 dB for frames 64 to 1343 (bit-true loop in Python, no simulation). Even a window that sums to zero
+can read as little as 63.6 dB on an ideal DAC, since the DCT's own state need not end where it started
+(doc/notes/tone-window-on-ideal-codes.md). The model's SNDR uses a Blackman window over 40 periods instead.
+
 ### Drawn buffer
 
 layout/imacal_buffer.py draws the buffer (797 x 201 um, doc/imacal_buffer_layout.png). A run of

@@ -135,7 +135,8 @@ def test_unbalanced_window_is_refused(total):
     first_kept = segment.FIRST_KEPT + int(np.flatnonzero(sums[segment.FIRST_KEPT:] == total)[0])
     # the modulator's own noise leaks through the rectangular window
     assert levels_sndr(first_kept) < 65
-    with pytest.raises(tone.ToneError, match=re.escape(f"kept frames {first_kept} to {first_kept + 1279} sum to {total:+d},")):
+    message = f"kept frames {first_kept} to {first_kept + segment.KEPT_FRAMES - 1} sum to {total:+d},"
+    with pytest.raises(tone.ToneError, match=re.escape(message)):
         tone.ideal_sqnr(first_kept=first_kept)
 
 

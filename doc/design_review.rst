@@ -194,8 +194,14 @@ the bench that will bring them.
      - A 1280-frame rectangular window reads 61 dB on ideal codes when the window's levels sum to one, against
        101 dB when they sum to zero.
      - high
-     - Open: the tone's kept frames sum to zero today, and nothing yet refuses a window that does not.
-     - None yet.
+     - The tone bench refuses a kept window whose levels do not sum to zero and prints ``ideal_sqnr_db``, the
+       same measure on an ideal DAC's pin for the bit-true codes of its kept frames. A zero sum alone is not
+       enough, since the DCT need not end the window where it started (63.6 dB on an ideal pin for the worst
+       such window), so an own row holds ``ideal_sqnr_db`` at 84 dB or more. The model's SNDR uses a Blackman
+       window over 51,200 frames (doc/notes/tone-window-on-ideal-codes.md).
+     - Row tone_window_ideal_sqnr; tests/test_tone.py on bit-true windows that sum to zero and to +1 and -1;
+       tests/test_spectrum.py on the bit-true stream from two start frames, within 1 dB of the Hann-squared
+       measure of imacal/ntf.py.
    * - R23
      - One sndr run with settle-style transients in both modes takes about 46 minutes, over signoff's 30.
      - high

@@ -4,6 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/imacal.toml
 BUILD := build
 
+# numpy's BLAS would start a thread a core in every test and post script, while signoff already runs
+# eight benches at once.
+export OPENBLAS_NUM_THREADS = 1
+
 speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(error SPEED must be slow or fast)))
 
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv

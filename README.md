@@ -76,15 +76,16 @@ can read as little as 63.6 dB on an ideal DAC, since the DCT's own state need no
 (doc/notes/tone-window-on-ideal-codes.md), so our own row tone_window_ideal_sqnr holds it at 84 dB or more. The
 model's SNDR uses a Blackman window over 40 periods instead.
 
-### Drawn buffer
+### Drawn cells
 
-layout/imacal_buffer.py draws the buffer (797 x 201 um, doc/imacal_buffer_layout.png). A run of
-`signoff run signoff/buffer.toml` outside CI, on the merged tree, passed DRC and LVS, and LVS caught the planted
-fault (one half of a PMOS input device wired to the other side of the pair). On the extracted netlist buffer_loop
-read 59.04 to 64.88 deg over the five corners and both modes with capacitance alone, which CI uses, and 57.98 to
-64.44 deg with wire resistance too (544 s of extraction). The row stays open because buffer_loop also holds
-imacal_bias, which is not drawn. The whole-circuit rows still run the buffer's schematic, which lost its four
-wire estimates to the drawing.
+layout/imacal_buffer.py draws the buffer (797 x 201 um, doc/imacal_buffer_layout.png) and layout/imacal_bias.py
+the bias (257 x 46 um, doc/imacal_bias_layout.png), both from the kit's PCells with the helpers of
+layout/drawing.py. signoff/buffer.toml checks both in DRC and LVS and judges buffer_pm on their extractions;
+signoff/imacal.toml names both layouts, so buffer_thd and every whole-circuit row run the extracted buffer and
+bias with the other blocks from their schematics. Every bench simulates the extractions with each device's
+parallel fingers merged (`make merged`, layout/merge_fingers.py): the buffer's 225 MOS become 37, with every
+capacitor kept, and buffer_loop and thd read the same figures as from the per-finger netlist within 0.06 deg and
+0.01 dB in about a third of the time (doc/notes/extracted-fingers-merged.md).
 
 ## Use
 
@@ -99,18 +100,19 @@ The test command, which CI runs after `.ci/run` has installed the packages, is:
 make check
 ```
 
-It builds the logic for the co-simulation, draws the buffer, runs the project's pytest tests, then runs
+It builds the logic for the co-simulation, draws and extracts the buffer and the bias, runs the project's pytest tests, then runs
 `signoff run` whole on every configuration in signoff/ and prints signoff/pending.
 
 | target | what it does | figures from |
 |---|---|---|
-| `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic |
-| `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic |
+| `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic, with the buffer and bias extracted |
+| `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic, with the buffer and bias extracted |
 | `make logic` | the NTF script, the logic bench and the reset test | RTL and bit-true model |
-| `make check` | tests and sign-off, as CI runs them | schematic, and the extracted buffer in signoff/buffer.toml |
+| `make check` | tests and sign-off, as CI runs them | schematic, with the buffer and bias extracted |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | schematic |
-| `make layout` | draws build/layout/imacal_buffer.gds | |
-| `make extract` | extracts the buffer and runs buffer_loop at tt on it | extracted layout |
+| `make layout` | draws build/layout/imacal_buffer.gds and imacal_bias.gds | |
+| `make merged` | extracts both drawn cells with signoff and merges their parallel fingers into build/merged/ | |
+| `make extract` | `make merged`, then buffer_loop in both modes and thd at tt on the extracted cells | extracted layout |
 | `make sndr SPEED=slow` or `SPEED=fast` | not built yet: the real-number model is listed in signoff/pending | |
 
 ## Layout of the repository
@@ -122,7 +124,7 @@ It builds the logic for the co-simulation, draws the buffer, runs the project's 
 | benches/ | ngspice decks, their shared fixtures, the co-simulation wrapper and post scripts |
 | imacal/ | the NTF design and bit-true loop, the wrdata reader, code and spectrum measures |
 | signoff/ | the locked limits, the configurations and the pending list |
-| layout/ | the buffer's drawing script and the script of its picture |
+| layout/ | the drawing scripts of the buffer and the bias, their shared helpers, the finger merge and the script of the pictures |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |
 | doc/ | the design review table and notes on design failures |

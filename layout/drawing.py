@@ -104,6 +104,23 @@ class Drawing:
                 if pcell == "ptap1":
                     self.rect(PSD, x - 0.03, y - 0.13, x + RING + 0.03, y + 0.13)
 
+    def wells_and_rails(self, p_wells, n_left, right, avdd_ties):
+        """NWell, thick oxide and an ntap1 ring for each PMOS well (x1, x2), thick oxide and one ptap1 ring for
+        the NMOS row, and Metal4 rails over the outer ring bars. The avss ring is tied to its rail along the
+        whole row, the avdd rings only within avdd_ties (x1, x2), on the grid points the other row's stubs use."""
+        for x1, x2 in p_wells:
+            self.rect(NWELL, x1 - 0.24, self.p_ring_y - 0.24, x2 + 0.24, self.p_ring_top + RING + 0.24)
+            self.rect(TGO, x1 + RING + 0.5, self.p_ring_y + RING + 0.5, x2 - RING - 0.5, self.p_ring_top - 0.5)
+            self.ring("ntap1", x1, self.p_ring_y, x2, self.p_ring_top + RING)
+        self.rect(TGO, n_left + RING + 0.5, self.n_ring_bottom + 0.5, right - RING - 0.5, self.n_ring_y - RING - 0.5)
+        self.ring("ptap1", n_left, self.n_ring_bottom - RING, right, self.n_ring_y)
+        self.rect(METAL[4], p_wells[0][0], self.avdd_y - RAIL_WIDTH / 2, p_wells[-1][1], self.avdd_y + RAIL_WIDTH / 2)
+        self.rect(METAL[4], n_left, self.avss_y - RAIL_WIDTH / 2, right, self.avss_y + RAIL_WIDTH / 2)
+        for x in self.row("n", 0).grid_points(avdd_ties[0] + 0.5, avdd_ties[1] - 0.5)[::16]:
+            self.stack(x, self.avdd_y, 1, 4)
+        for x in self.row("p", 0).grid_points(n_left + 0.5, right - 0.5)[::16]:
+            self.stack(x, self.avss_y, 1, 4)
+
     def tracks(self):
         for net, xs in self.taps.items():
             if xs:

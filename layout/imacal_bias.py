@@ -1,6 +1,6 @@
 """Draws the bias generator imacal_bias from the IHP kit's PCells and writes build/layout/imacal_bias.gds."""
 
-from drawing import METAL, NWELL, TGO, RING, RAIL_WIDTH, Drawing, alternate
+from drawing import METAL, RING, Drawing, alternate
 
 # CHANNEL
 TRACKS = ["pb", "nb", "st", "speed_l", "speed_h", "nr", "nf", "ib_ota", "ib_buf"]
@@ -46,21 +46,8 @@ n.mos("xpull", 1, 0.45, 1, ["avss", "nf"], "speed_l")
 n.mos("xinvn", 0.5, 0.45, 1, ["avss", "speed_l"], "speed_h")
 right = n.x - 2.0 - 0.6 + 2.5 + RING
 
-# WELL, THICK OXIDE AND TAP RINGS
-d.rect(NWELL, p_left - 0.24, d.p_ring_y - 0.24, p_right + 0.24, d.p_ring_top + RING + 0.24)
-d.rect(TGO, p_left + RING + 0.5, d.p_ring_y + RING + 0.5, p_right - RING - 0.5, d.p_ring_top - 0.5)
-d.ring("ntap1", p_left, d.p_ring_y, p_right, d.p_ring_top + RING)
-d.rect(TGO, n_left + RING + 0.5, d.n_ring_bottom + 0.5, right - RING - 0.5, d.n_ring_y - RING - 0.5)
-d.ring("ptap1", n_left, d.n_ring_bottom - RING, right, d.n_ring_y)
-
-# SUPPLY RAILS
-# Metal4 over the outer ring bars, tied to the rings on the grid points that each row's stubs leave free.
-d.rect(METAL[4], p_left, d.avdd_y - RAIL_WIDTH / 2, p_right, d.avdd_y + RAIL_WIDTH / 2)
-d.rect(METAL[4], n_left, d.avss_y - RAIL_WIDTH / 2, right, d.avss_y + RAIL_WIDTH / 2)
-for x in d.row("n", 0).grid_points(p_left + 0.5, p_right - 0.5)[::16]:
-    d.stack(x, d.avdd_y, 1, 4)
-for x in d.row("p", 0).grid_points(n_left + 0.5, right - 0.5)[::16]:
-    d.stack(x, d.avss_y, 1, 4)
+# WELL, TAP RINGS AND SUPPLY RAILS
+d.wells_and_rails([(p_left, p_right)], n_left, right, (p_left, p_right))
 
 # RESISTOR
 # xr (rppd w=2u l=112u) lies along the channel, right of the PMOS well, between two dummies of its size whose

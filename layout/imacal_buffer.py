@@ -1,6 +1,6 @@
 """Draws the class-AB buffer imacal_buffer from the IHP kit's PCells and writes build/layout/imacal_buffer.gds."""
 
-from drawing import METAL, VIA, NWELL, TGO, RING, RAIL_WIDTH, Drawing, alternate, interdigitated
+from drawing import METAL, VIA, RING, Drawing, alternate, interdigitated
 
 # CHANNEL
 TRACKS = ["ib", "xcp", "xp", "tailp", "vcp", "vcn", "vabp", "vabn", "inp", "inn", "na", "ftl", "ftr", "pg",
@@ -80,23 +80,9 @@ n_right = n.x - 2.0 - 0.6 + 2.5 + RING
 # Align the right ends of both rows' rings.
 right = max(main_right, n_right)
 
-# WELLS, THICK OXIDE AND TAP RINGS
-for x1, x2 in [(pair_left, pair_right), (main_left, right)]:
-    d.rect(NWELL, x1 - 0.24, d.p_ring_y - 0.24, x2 + 0.24, d.p_ring_top + RING + 0.24)
-    d.rect(TGO, x1 + RING + 0.5, d.p_ring_y + RING + 0.5, x2 - RING - 0.5, d.p_ring_top - 0.5)
-    d.ring("ntap1", x1, d.p_ring_y, x2, d.p_ring_top + RING)
-d.rect(TGO, n_left + RING + 0.5, d.n_ring_bottom + 0.5, right - RING - 0.5, d.n_ring_y - RING - 0.5)
-d.ring("ptap1", n_left, d.n_ring_bottom - RING, right, d.n_ring_y)
-
-# SUPPLY RAILS
-# Metal4 over the outer ring bars; the avdd ring and the avss ring are tied to them every 10 um or so,
-# on the grid points that this row's stubs leave free.
-d.rect(METAL[4], pair_left, d.avdd_y - RAIL_WIDTH / 2, right, d.avdd_y + RAIL_WIDTH / 2)
-d.rect(METAL[4], n_left, d.avss_y - RAIL_WIDTH / 2, right, d.avss_y + RAIL_WIDTH / 2)
-for x in d.row("n", 0).grid_points(main_left + 0.5, right - 0.5)[::16]:
-    d.stack(x, d.avdd_y, 1, 4)
-for x in d.row("p", 0).grid_points(n_left + 0.5, right - 0.5)[::16]:
-    d.stack(x, d.avss_y, 1, 4)
+# WELLS, TAP RINGS AND SUPPLY RAILS
+# The pair's well is tied to tailp, so only the main well's ring is tied to the avdd rail.
+d.wells_and_rails([(pair_left, pair_right), (main_left, right)], n_left, right, (main_left, right))
 
 # CAPACITORS AND DAMPING RESISTORS
 # Right of the rows, the big Miller caps next to the channel and the damping pairs beyond them.

@@ -21,10 +21,11 @@ def main():
     # signoff runs eight benches at once already
     folders = levels.prepare(work, speed)
     wall = time.time()
-    if not runner.run_parts("levels", DECK, folders, levels.INCLUDE, levels.RECORD, levels.COLUMNS, WORD_TIMEOUT, 1):
+    reruns = runner.run_parts("levels", DECK, folders, levels.INCLUDE, levels.RECORD, levels.COLUMNS, WORD_TIMEOUT, 1)
+    if reruns is None:
         return 1
 
-    return runner.print_figures("levels", lambda: levels.evaluate(work), levels.report, wall)
+    return runner.print_figures("levels", lambda: levels.evaluate(work), levels.report, wall, reruns)
 
 
 if __name__ == "__main__":

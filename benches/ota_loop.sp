@@ -5,8 +5,8 @@ vsup avdd 0 {vdd}
 vspeed speedx 0 {speed*vdd}
 rspeed speedx speed_h 10k
 vcm vcmx 0 1.5
-rcm vcmx vcm 20
-ccm vcm 0 100n
+xcmboard vcmx vcm imacal_reference_board
+.include $ROOT/benches/fixtures/references.inc
 
 * BIAS AND OTA
 xbias avdd 0 speed_h ib_ota ib_buf imacal_bias

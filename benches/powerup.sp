@@ -13,13 +13,11 @@ vdvdd dvdd 0 pwl(0 0 {order < 0.5 ? 100u : 0} 0 {order < 0.5 ? second : first} {
 vrefp refp 0 pwl(0 0 {avdd_start} 0 {avdd_up} 2.7)
 vrefn refn 0 pwl(0 0 {avdd_start} 0 {avdd_up} 0.3)
 vcm cmsource 0 pwl(0 0 {avdd_start} 0 {avdd_up} 1.5)
-rrefp refp vrefppin 20
-rrefn refn vrefn 20
-rcm cmsource vcm 20
-crefp vrefppin 0 100n
-crefn vrefn 0 100n
-ccm vcm 0 100n
-vsense vrefppin vrefp 0
+xrefpboard refp vrefppad imacal_reference_board
+xrefnboard refn vrefn imacal_reference_board
+xcmboard cmsource vcm imacal_reference_board
+.include $ROOT/benches/fixtures/references.inc
+vsense vrefppad vrefp 0
 
 * LOGIC HELD IN RESET
 xdrvph1 ph1 0 dvdd 0 sg13g2_buf_2

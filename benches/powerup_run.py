@@ -31,7 +31,7 @@ def main():
         return 1
     if attempt:
         print(f"powerup: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
-    print(f"attempts = {attempt + 1}")
+    print(f"reruns = {attempt}")
     log = folder / ("run.log" if attempt == 0 else "run_retry.log")
     figures = [line for line in log.read_text().splitlines() if FIGURE.match(line)]
     if not figures:

@@ -7,12 +7,10 @@ vhalf half 0 {dvdd/2}
 vrefp refp 0 2.7
 vrefn refn 0 0.3
 vcm cmsource 0 1.5
-rrefp refp vrefp 20
-rrefn refn vrefn 20
-rcm cmsource vcm 20
-crefp vrefp 0 100n
-crefn vrefn 0 100n
-ccm vcm 0 100n
+xrefpboard refp vrefp imacal_reference_board
+xrefnboard refn vrefn imacal_reference_board
+xcmboard cmsource vcm imacal_reference_board
+.include $ROOT/benches/fixtures/references.inc
 
 * LOGIC STIMULUS
 * Fast frames of eight 48.83 ns slots: PH1 in slots 1 and 2, PH2 in slots 4 to 7.

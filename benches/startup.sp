@@ -6,8 +6,8 @@ vsup avdd 0 pwl(0 0 10u {vdd})
 vspeed speedx 0 pwl(0 0 10u {speed*vdd})
 rspeed speedx speed_h 10k
 vcm vcmx 0 1.5
-rcm vcmx vcm 20
-ccm vcm 0 100n
+xcmboard vcmx vcm imacal_reference_board
+.include $ROOT/benches/fixtures/references.inc
 vmid mid 0 1.65
 
 * BIAS

@@ -18,8 +18,9 @@ WORKERS = 8
 def run_segment(folder, deck, timeout, whole, part):
     """Run one segment; one that stops early goes on from its first missing kept frame, in its rest folder.
 
-    Returns 0 for a segment that ran through, 1 or 2 for one that went on (2 when the rest itself needed
-    the retry), and None for one that failed.
+    Returns the number of transients run again: 0 for a segment that ran through (or stopped after its
+    last kept frame), 1 for one whose rest ran or which ran again whole, 2 when the rest itself needed
+    the retry, and None for one that failed.
     """
     if runner.run_deck(folder, deck, timeout) and whole(folder):
         return 0
@@ -33,7 +34,7 @@ def run_segment(folder, deck, timeout, whole, part):
     print(f"{folder.name}: its transient stopped early after {head.kept} kept frames; "
           f"frames from {rest.first_kept} go on in {tone.REST}/")
     if not rest.kept:
-        return 1
+        return 0
     attempt = runner.run_with_retry(rest_folder, runner.write_part_deck(DECK, rest_folder, tone.INCLUDE),
                                     timeout, whole)
     if attempt:
@@ -51,10 +52,11 @@ def main():
     tone.prepare(work, SEGMENTS)
     parts = {tone.segment_folder(work, part): part for part in segment.plan(SEGMENTS)}
     wall = time.time()
-    if not runner.run_parts("tone", DECK, list(parts), tone.INCLUDE, tone.RECORD, tone.COLUMNS, SEGMENT_TIMEOUT,
-                            WORKERS, run=lambda folder, *arguments: run_segment(folder, *arguments, parts[folder])):
+    reruns = runner.run_parts("tone", DECK, list(parts), tone.INCLUDE, tone.RECORD, tone.COLUMNS, SEGMENT_TIMEOUT,
+                              WORKERS, run=lambda folder, *arguments: run_segment(folder, *arguments, parts[folder]))
+    if reruns is None:
         return 1
-    return runner.print_figures("tone", lambda: tone.evaluate(work, SEGMENTS), tone.report, wall)
+    return runner.print_figures("tone", lambda: tone.evaluate(work, SEGMENTS), tone.report, wall, reruns)
 
 
 if __name__ == "__main__":

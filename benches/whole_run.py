@@ -45,7 +45,7 @@ def main(argv):
         return 1
     if attempt:
         print(f"{bench}: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
-    print(f"attempts = {attempt + 1}")
+    print(f"reruns = {attempt}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return whole_post.main(["whole_post.py", bench])

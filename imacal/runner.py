@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-# A whole-circuit transient stops now and then with 'timestep too small' at vrefp, just as a
-# reference switch turns on; any change of the step sequence passes that instant.
+# A whole-circuit transient stops now and then with 'timestep too small': a Newton attempt at a
+# switching edge ends in NaN, and every smaller step starts the OSDI devices from that NaN again.
+# A run with other options takes another step sequence, which has passed every such instant so far.
 RETRY_OPTIONS = ".options reltol=5e-4 xtrtol=7"
 
 
@@ -94,7 +95,8 @@ def run_parts(bench, deck, folders, include, record, columns, timeout, workers=N
     """Run deck in each folder as write_part_deck writes it.
 
     A part whose transient stops early runs once more (or as run, when given, decides), and a line names
-    it. Returns False after naming the parts that failed.
+    it. Returns the number of transients run again over all parts, or None after naming the parts that
+    failed.
     """
     for folder in folders:
         name = write_part_deck(deck, folder, include)
@@ -106,18 +108,22 @@ def run_parts(bench, deck, folders, include, record, columns, timeout, workers=N
     failed = [Path(folder).name for folder, attempt in zip(folders, results) if attempt is None]
     if failed:
         print(f"{bench}: ngspice failed in {', '.join(failed)}", file=sys.stderr)
-        return False
-    return True
+        return None
+    return sum(results)
 
 
-def print_figures(bench, evaluate, report, wall):
-    """Print the report of evaluate() and the run's wall and CPU time; 1 with no figure when evaluate fails."""
+def print_figures(bench, evaluate, report, wall, reruns):
+    """Print the report of evaluate(), the transients run again, and the run's wall and CPU time.
+
+    Returns 1 with no figure when evaluate fails.
+    """
     try:
         figures, lines = evaluate()
     except (OSError, ValueError) as error:
         print(f"{bench}: {error}; no figure", file=sys.stderr)
         return 1
     print(report(figures, lines))
+    print(f"reruns = {reruns}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     return 0

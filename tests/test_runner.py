@@ -79,3 +79,38 @@ def test_powerup_command_without_signoff_gives_no_figure(tmp_path):
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 2 and "overlap_ns" not in result.stdout
+
+
+def parts(tmp_path, monkeypatch, count):
+    monkeypatch.setattr(runner, "write_part_deck", lambda deck, folder, include: "run.sp")
+    return [tmp_path / f"part{index}" for index in range(count)]
+
+
+def test_parts_count_the_transients_run_again(tmp_path, monkeypatch):
+    folders = parts(tmp_path, monkeypatch, 3)
+    reruns = dict(zip(folders, [0, 2, 1]))
+    total = runner.run_parts("bench", "deck.sp", folders, "part.inc", "record.txt", (), 60,
+                             run=lambda folder, *arguments: reruns[folder])
+    assert total == 3
+
+
+def test_a_failed_part_gives_no_count(tmp_path, monkeypatch, capsys):
+    folders = parts(tmp_path, monkeypatch, 3)
+    reruns = dict(zip(folders, [2, None, 0]))
+    total = runner.run_parts("bench", "deck.sp", folders, "part.inc", "record.txt", (), 60,
+                             run=lambda folder, *arguments: reruns[folder])
+    assert total is None and "part1" in capsys.readouterr().err
+
+
+def test_figures_carry_the_reruns(capsys):
+    assert runner.print_figures("bench", lambda: ({"x": 1}, []), lambda figures, lines: "x = 1", 0, 3) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["x = 1", "reruns = 3"]
+
+
+def test_no_reruns_are_printed_without_figures(capsys):
+    def evaluate():
+        raise ValueError("record garbled")
+    assert runner.print_figures("bench", evaluate, lambda figures, lines: "", 0, 1) == 1
+    captured = capsys.readouterr()
+    assert "reruns" not in captured.out and "record garbled" in captured.err

@@ -1,5 +1,63 @@
 # Tone segment stopped with a time step of 1e-19 s at vrefp
 
+## Cause
+
+The failing attempt ends in NaN, and ngspice starts every retry of the OSDI devices from that NaN.
+The node vrefp is only named because it is the first node of the core in ngspice's numbering. The
+references' 100 nF plays no part.
+
+We ran tone segment 22 (frames 1229 to 1290, tt, fast mode, the segment that stopped in the CI run of
+5b6fec3) by ngspice alone, on the schematic, and through the ngspice shared library with a step
+callback that logs each rejected attempt and reads the last two Newton iterates:
+
+- The run stops at 13.6288 us, as in CI, about 5 ns after PH1 rises, as the gated top-plate phase
+  turns the reference switches on. The attempt with a 1.28 ns step fails Newton, and so does every
+  attempt after it, each at an eighth of the step before, down to 4.9e-19 s. No attempt in that series
+  is rejected for truncation error.
+- In each of those attempts the last two iterates hold NaN at 2404 of the 2829 unknowns: every node and
+  internal node of the core, vrefp, vrefn and vcm included. Only the bridges, the logic's stimulus and
+  the sources are finite. ngspice's convergence test names the first NaN node, and the core's first node
+  in ngspice's numbering is vrefp. No NaN appears anywhere else in the run.
+- ngspice does not put the last accepted solution back after a rejected attempt. Built-in devices start
+  a new attempt from their own stored states, but the OSDI devices (PSP and the r3_cmc resistors) read
+  the solution vector, which still holds the failed attempt's NaN iterate. So once one attempt ends in
+  NaN, every smaller step fails too.
+- The same run with the last accepted solution written back after an attempt that ended in NaN, and
+  nothing else changed, takes the same step sequence up to 13.6288 us. Its next attempt (160 ps)
+  converges, and the run goes on normally past that edge.
+- Other tests of the decoupling:
+
+| change at the 100 nF of VREFP | result |
+| --- | --- |
+| none | stops at 13.6288 us, "vrefp" |
+| the capacitor returned to a -10 V source (12.7 V across it, the same circuit) | stops at 13.6288 us, "vrefp" |
+| returned to a -100 V source (102.7 V across it) | runs through |
+| returned to the 2.7 V source node (0 V across it) | runs through |
+| board network (references.inc) in place of 20 Ohm and 100 nF | stops at 3.47 us, "xrefpboard.board", the first node of the core in that deck |
+
+  Forty times the charge on the capacitor gives one pass and one failure, and the same charge in a board
+  network still fails. Rounding of the capacitor's charge against C/h does not explain it. Like the
+  1 nF capacitor and trtol 7 that passed before, these changes only move the step sequence.
+
+- The NaN itself appears inside the Newton iterations of that 1.28 ns attempt, at the turn-on of the
+  reference switches. We have not found which device produces it first: after the first solve the NaN
+  has spread through the whole core.
+
+What follows for the benches:
+
+- The failure is a numerical one of the simulator (a NaN iterate kept for the retries), not of the circuit,
+  and not of the reference network. A bench network can't remove it.
+- The retry with other options stays as a backstop. Every command bench now prints `reruns = N`, the
+  number of transients it ran again.
+- Writing the last accepted solution back after a failed attempt fixes it at its root. That needs the
+  shared library and the layout of ngspice's circuit structure (offsets in this build), which is not a
+  public interface, so the benches do not do it.
+
+## Earlier notes
+
+The causes named below were guesses from perturbations of the step sequence; the section above
+replaces them.
+
 With the edge marks in place, segment 6 of the tone still stopped at 3.08 us with "Timestep too small ...
 trouble with node vrefp", with no time reversal in its log. The same segment without the edge marks ran past
 that point, so the failure depends on the history of time steps, not on a fault of the circuit.

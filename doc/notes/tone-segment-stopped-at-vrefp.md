@@ -39,6 +39,13 @@ callback that logs each rejected attempt and reads the last two Newton iterates:
   network still fails. Rounding of the capacitor's charge against C/h does not explain it. Like the
   1 nF capacitor and trtol 7 that passed before, these changes only move the step sequence.
 
+- The power-up deck at ff_cold, AVDD first, with the board network stops the same way at 104.6 us as
+  DVDD rises, and its retry too: a 47 ns attempt ends with NaN at 2524 unknowns, and so does every
+  smaller one. Writing back the last accepted solution alone does not carry it past, since the OSDI
+  devices also read their limiting states from the current state vector. Writing back the solution and
+  copying the last accepted states into the current ones does: the next attempt (5.9 ns) converges and
+  the run reaches 200 us with one such repair, reading iref_ua = 2.19e-5 (2.17e-5 with 20 Ohm and 100 nF,
+  on its retry).
 - The NaN itself appears inside the Newton iterations of that 1.28 ns attempt, at the turn-on of the
   reference switches. We have not found which device produces it first: after the first solve the NaN
   has spread through the whole core.
@@ -49,9 +56,30 @@ What follows for the benches:
   and not of the reference network. A bench network can't remove it.
 - The retry with other options stays as a backstop. Every command bench now prints `reruns = N`, the
   number of transients it ran again.
-- Writing the last accepted solution back after a failed attempt fixes it at its root. That needs the
-  shared library and the layout of ngspice's circuit structure (offsets in this build), which is not a
-  public interface, so the benches do not do it.
+- Writing the last accepted solution and states back after an attempt that ended in NaN fixes it at its
+  root. That needs the shared library and the layout of ngspice's circuit structure (offsets in this
+  build), which is not a public interface, so the benches do not do it yet.
+
+## Board network
+
+benches/fixtures/references.inc now gives every deck that drives VREFP, VREFN or VCM the network a
+board presents: the source behind 20 Ohm, 100 nF with 30 mOhm and 0.6 nH, 1 nH and 20 mOhm of trace
+and lead, 1.5 nH and 75 mOhm of bond wire, and a 1 pF pad through the 5 Ohm of its ESD diodes. Without
+that 5 Ohm the 3.1 nH from the capacitor to the pad and the pad's 1 pF ring at 2.9 GHz with a Q near
+450, a decay time of 50 ns against the 98 ns of PH1 in the fast mode, and the deck at trtol 7 ran
+more than three times as long.
+
+| 9-frame midscale deck, tt, fast, schematic, four runs at once | CPU at trtol 50 | error_mv at trtol 50 | CPU at trtol 7 | error_mv at trtol 7 |
+| --- | --- | --- | --- | --- |
+| 20 Ohm and 100 nF at the port | 33.2 s | 0.19 | 114 s | 0.090 |
+| board network, pad without its ESD resistance | 33.8 s | -0.02 | over 300 s (stopped) | |
+| board network (references.inc) | 34.4 s | -0.18 | 222 s | 0.041 |
+
+At trtol 7 the two networks read the same midscale error within 0.05 mV, so the 0.37 mV between them
+at trtol 50 is the solver's tolerance (note "Whole-circuit decks ran ten times too long", fourth
+round), not the network. The whole-circuit
+decks run at trtol 50, where the network costs no time; the retry at trtol 7 costs about twice as much
+as before.
 
 ## Earlier notes
 

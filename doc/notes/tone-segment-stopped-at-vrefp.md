@@ -1,5 +1,91 @@
 # Tone segment stopped with a time step of 1e-19 s at vrefp
 
+## Cause
+
+The failing attempt ends in NaN, and ngspice starts every retry of the OSDI devices from that NaN.
+The node vrefp is only named because it is the first node of the core in ngspice's numbering. The
+references' 100 nF plays no part.
+
+We ran tone segment 22 (frames 1229 to 1290, tt, fast mode, the segment that stopped in the CI run of
+5b6fec3) by ngspice alone, on the schematic, and through the ngspice shared library with a step
+callback that logs each rejected attempt and reads the last two Newton iterates:
+
+- The run stops at 13.6288 us, as in CI, about 5 ns after PH1 rises, as the gated top-plate phase
+  turns the reference switches on. The attempt with a 1.28 ns step fails Newton, and so does every
+  attempt after it, each at an eighth of the step before, down to 4.9e-19 s. No attempt in that series
+  is rejected for truncation error.
+- In each of those attempts the last two iterates hold NaN at 2404 of the 2829 unknowns: every node and
+  internal node of the core, vrefp, vrefn and vcm included. Only the bridges, the logic's stimulus and
+  the sources are finite. ngspice's convergence test names the first NaN node, and the core's first node
+  in ngspice's numbering is vrefp. No NaN appears anywhere else in the run.
+- ngspice does not put the last accepted solution back after a rejected attempt. Built-in devices start
+  a new attempt from their own stored states, but the OSDI devices (PSP and the r3_cmc resistors) read
+  the solution vector, which still holds the failed attempt's NaN iterate. So once one attempt ends in
+  NaN, every smaller step fails too.
+- The same run with the last accepted solution written back after an attempt that ended in NaN, and
+  nothing else changed, takes the same step sequence up to 13.6288 us. Its next attempt (160 ps)
+  converges, and the run goes on normally past that edge.
+- Other tests of the decoupling:
+
+| change at the 100 nF of VREFP | result |
+| --- | --- |
+| none | stops at 13.6288 us, "vrefp" |
+| the capacitor returned to a -10 V source (12.7 V across it, the same circuit) | stops at 13.6288 us, "vrefp" |
+| returned to a -100 V source (102.7 V across it) | runs through |
+| returned to the 2.7 V source node (0 V across it) | runs through |
+| board network (references.inc) in place of 20 Ohm and 100 nF | stops at 3.47 us, "xrefpboard.board", the first node of the core in that deck |
+
+  Forty times the charge on the capacitor gives one pass and one failure, and the same charge in a board
+  network still fails. Rounding of the capacitor's charge against C/h does not explain it. Like the
+  1 nF capacitor and trtol 7 that passed before, these changes only move the step sequence.
+
+- The power-up deck at ff_cold, AVDD first, with the board network stops the same way at 104.6 us as
+  DVDD rises, and its retry too: a 47 ns attempt ends with NaN at 2524 unknowns, and so does every
+  smaller one. Writing back the last accepted solution alone does not carry it past, since the OSDI
+  devices also read their limiting states from the current state vector. Writing back the solution and
+  copying the last accepted states into the current ones does: the next attempt (5.9 ns) converges and
+  the run reaches 200 us with one such repair, reading iref_ua = 2.19e-5 (2.17e-5 with 20 Ohm and 100 nF,
+  on its retry).
+- The NaN itself appears inside the Newton iterations of that 1.28 ns attempt, at the turn-on of the
+  reference switches. We have not found which device produces it first: after the first solve the NaN
+  has spread through the whole core.
+
+What follows for the benches:
+
+- The failure is a numerical one of the simulator (a NaN iterate kept for the retries), not of the circuit,
+  and not of the reference network. A bench network can't remove it.
+- The retry with other options stays as a backstop. Every command bench now prints `reruns = N`, the
+  number of transients it ran again.
+- Writing the last accepted solution and states back after an attempt that ended in NaN fixes it at its
+  root. That needs the shared library and the layout of ngspice's circuit structure (offsets in this
+  build), which is not a public interface, so the benches do not do it yet.
+
+## Board network
+
+benches/fixtures/references.inc now gives every deck that drives VREFP, VREFN or VCM the network a
+board presents: the source behind 20 Ohm, 100 nF with 30 mOhm and 0.6 nH, 1 nH and 20 mOhm of trace
+and lead, 1.5 nH and 75 mOhm of bond wire, and a 1 pF pad through the 5 Ohm of its ESD diodes. Without
+that 5 Ohm the 3.1 nH from the capacitor to the pad and the pad's 1 pF ring at 2.9 GHz with a Q near
+450, a decay time of 50 ns against the 98 ns of PH1 in the fast mode, and the deck at trtol 7 ran
+more than three times as long.
+
+| 9-frame midscale deck, tt, fast, schematic, four runs at once | CPU at trtol 50 | error_mv at trtol 50 | CPU at trtol 7 | error_mv at trtol 7 |
+| --- | --- | --- | --- | --- |
+| 20 Ohm and 100 nF at the port | 33.2 s | 0.19 | 114 s | 0.090 |
+| board network, pad without its ESD resistance | 33.8 s | -0.02 | over 300 s (stopped) | |
+| board network (references.inc) | 34.4 s | -0.18 | 222 s | 0.041 |
+
+At trtol 7 the two networks read the same midscale error within 0.05 mV, so the 0.37 mV between them
+at trtol 50 is the solver's tolerance (note "Whole-circuit decks ran ten times too long", fourth
+round), not the network. The whole-circuit
+decks run at trtol 50, where the network costs no time; the retry at trtol 7 costs about twice as much
+as before.
+
+## Earlier notes
+
+The causes named below were guesses from perturbations of the step sequence; the section above
+replaces them.
+
 With the edge marks in place, segment 6 of the tone still stopped at 3.08 us with "Timestep too small ...
 trouble with node vrefp", with no time reversal in its log. The same segment without the edge marks ran past
 that point, so the failure depends on the history of time steps, not on a fault of the circuit.

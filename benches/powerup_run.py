@@ -26,13 +26,13 @@ def main():
     # The deck itself refuses a record short of 200 us and exits non-zero.
     attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, lambda _: True)
     if attempt is None:
-        print(f"powerup: the transient failed twice, the second time with {runner.RETRY_OPTIONS}; no figure",
+        print(f"powerup: the transient failed with its own options and with each set of {runner.RETRY_OPTIONS}; no figure",
               file=sys.stderr)
         return 1
     if attempt:
-        print(f"powerup: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+        print(f"powerup: the transient stopped early and passed with {runner.RETRY_OPTIONS[attempt - 1]}")
     print(f"reruns = {attempt}")
-    log = folder / ("run.log" if attempt == 0 else "run_retry.log")
+    log = folder / f"{Path(runner.attempt_deck('run.sp', attempt)).stem}.log"
     figures = [line for line in log.read_text().splitlines() if FIGURE.match(line)]
     if not figures:
         print(f"powerup: no figure in {log}", file=sys.stderr)

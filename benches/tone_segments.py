@@ -19,8 +19,8 @@ def run_segment(folder, deck, timeout, whole, part):
     """Run one segment; one that stops early goes on from its first missing kept frame, in its rest folder.
 
     Returns the number of transients run again: 0 for a segment that ran through (or stopped after its
-    last kept frame), 1 for one whose rest ran or which ran again whole, 2 when the rest itself needed
-    the retry, and None for one that failed.
+    last kept frame), the retry that passed for one that ran again whole, one more than its own retries
+    for one whose rest ran, and None for one that failed.
     """
     if runner.run_deck(folder, deck, timeout) and whole(folder):
         return 0
@@ -29,8 +29,11 @@ def run_segment(folder, deck, timeout, whole, part):
     if rest.kept == part.kept:
         # no kept frame came through: the whole segment runs once more with the retry options
         shutil.rmtree(rest_folder)
-        print(f"{folder.name}: its transient stopped early and was run again with {runner.RETRY_OPTIONS}")
-        return 1 if runner.run_deck(folder, runner.retry_deck(folder, deck), timeout) and whole(folder) else None
+        print(f"{folder.name}: its transient stopped before its first kept frame and runs again whole")
+        for attempt in range(1, len(runner.RETRY_OPTIONS) + 1):
+            if runner.run_deck(folder, runner.retry_deck(folder, deck, attempt), timeout) and whole(folder):
+                return attempt
+        return None
     print(f"{folder.name}: its transient stopped early after {head.kept} kept frames; "
           f"frames from {rest.first_kept} go on in {tone.REST}/")
     if not rest.kept:
@@ -38,7 +41,7 @@ def run_segment(folder, deck, timeout, whole, part):
     attempt = runner.run_with_retry(rest_folder, runner.write_part_deck(DECK, rest_folder, tone.INCLUDE),
                                     timeout, whole)
     if attempt:
-        print(f"{folder.name}/{tone.REST}: its transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+        print(f"{folder.name}/{tone.REST}: its transient stopped early and passed with {runner.RETRY_OPTIONS[attempt - 1]}")
     return None if attempt is None else 1 + attempt
 
 

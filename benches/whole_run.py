@@ -40,11 +40,11 @@ def main(argv):
     wall = time.time()
     attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, whole)
     if attempt is None:
-        print(f"{bench}: the transient failed twice, the second time with {runner.RETRY_OPTIONS}; no figure",
+        print(f"{bench}: the transient failed with its own options and with each set of {runner.RETRY_OPTIONS}; no figure",
               file=sys.stderr)
         return 1
     if attempt:
-        print(f"{bench}: the transient stopped early and was run again with {runner.RETRY_OPTIONS}")
+        print(f"{bench}: the transient stopped early and passed with {runner.RETRY_OPTIONS[attempt - 1]}")
     print(f"reruns = {attempt}")
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")

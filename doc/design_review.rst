@@ -179,9 +179,13 @@ the bench that will bring them.
      - Tone segment 22 stopped at 13.6288 us with "Timestep too small, trouble with node vrefp", and the
        retries of the command benches hid the cause.
      - medium
-     - Open: the cause is not found yet (doc/notes/tone-segment-stopped-at-vrefp.md); the command benches
-       still run a stopped transient once more.
-     - The command logs of the whole-circuit benches.
+     - Cause found: a Newton attempt at a switching edge ends in NaN, and ngspice starts every smaller step's
+       OSDI devices from that NaN again, so the step shrinks to nothing; vrefp is only the first node in the
+       numbering (doc/notes/tone-segment-stopped-at-vrefp.md). The cause lies in the simulator, so the
+       retries with other options stay, and each command bench prints ``reruns``. The benches now drive the
+       references through a board's network (benches/fixtures/references.inc).
+     - ``reruns`` of the tone, levels, midscale and powerup benches in the CI run that the README names;
+       tests/test_runner.py.
    * - R21
      - The whole-circuit decks run at trtol 50, which moves the tone by 2.7 dB and the settled levels by up to
        1.1 mV; the model's 2 mV agreement row cannot be judged at that tolerance.

@@ -15,8 +15,9 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
 # A whole-circuit transient stops now and then with 'timestep too small': a Newton attempt at a
 # switching edge ends in NaN, and every smaller step starts the OSDI devices from that NaN again.
-# A run with other options takes another step sequence, which has passed every such instant so far.
-RETRY_OPTIONS = ".options reltol=5e-4 xtrtol=7"
+# A run with other options takes another step sequence. The second set passed a power-up run whose
+# first retry stopped at the same instant as the run itself.
+RETRY_OPTIONS = (".options reltol=5e-4 xtrtol=7", ".options reltol=5e-4 xtrtol=7 gmin=1e-11")
 
 
 def expand(text, root=ROOT):
@@ -50,23 +51,31 @@ def run_deck(folder, name, timeout):
     return result.returncode == 0
 
 
-def retry_deck(folder, deck):
-    """Write the deck with RETRY_OPTIONS before its control section; the new deck's name."""
-    name = f"{Path(deck).stem}_retry.sp"
+def attempt_deck(deck, attempt):
+    """The name of a deck's attempt: the deck itself for 0, then one retry deck a set of RETRY_OPTIONS."""
+    stem = Path(deck).stem
+    return Path(deck).name if attempt == 0 else f"{stem}_retry{'' if attempt == 1 else attempt}.sp"
+
+
+def retry_deck(folder, deck, attempt=1):
+    """Write the deck with the options of that retry before its control section; the new deck's name."""
+    name = attempt_deck(deck, attempt)
     text = (Path(folder) / deck).read_text()
-    (Path(folder) / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS}\n.control", 1))
+    (Path(folder) / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS[attempt - 1]}\n.control", 1))
     return name
 
 
 def run_with_retry(folder, deck, timeout, whole):
-    """ngspice on one thread in folder; once more with RETRY_OPTIONS when the run fails or whole(folder) is false.
+    """ngspice on one thread in folder; again with each set of RETRY_OPTIONS in turn while the run fails or
+    whole(folder) is false.
 
-    Returns the attempt that passed (0 or 1), or None when both failed.
+    Returns the attempt that passed (0 for the deck itself), or None when every attempt failed.
     """
     if run_deck(folder, deck, timeout) and whole(folder):
         return 0
-    if run_deck(folder, retry_deck(folder, deck), timeout) and whole(folder):
-        return 1
+    for attempt in range(1, len(RETRY_OPTIONS) + 1):
+        if run_deck(folder, retry_deck(folder, deck, attempt), timeout) and whole(folder):
+            return attempt
     return None
 
 
@@ -104,7 +113,7 @@ def run_parts(bench, deck, folders, include, record, columns, timeout, workers=N
                           workers, run or run_with_retry)
     for folder, attempt in zip(folders, results):
         if attempt and run is None:
-            print(f"{Path(folder).name}: its transient stopped early and was run again with {RETRY_OPTIONS}")
+            print(f"{Path(folder).name}: its transient stopped early and passed with {RETRY_OPTIONS[attempt - 1]}")
     failed = [Path(folder).name for folder, attempt in zip(folders, results) if attempt is None]
     if failed:
         print(f"{bench}: ngspice failed in {', '.join(failed)}", file=sys.stderr)

@@ -5,8 +5,8 @@ import pytest
 from imacal import runner
 
 FAKE = """#!/bin/sh
-# stands in for ngspice: fails while the deck lacks the retry options, or always with ALWAYS set
-if [ -n "$ALWAYS" ] || ! grep -q "{options}" "$2"; then exit 1; fi
+# stands in for ngspice: fails while the deck lacks the given options, or always with ALWAYS set
+if [ -n "$ALWAYS" ] || ! grep -qF "{options}" "$2"; then exit 1; fi
 echo done > record.txt
 """
 
@@ -16,7 +16,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     script = bin_folder / "ngspice"
-    script.write_text(FAKE.format(options=runner.RETRY_OPTIONS))
+    script.write_text(FAKE.format(options=runner.RETRY_OPTIONS[0]))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     folder = tmp_path / "run"
@@ -32,10 +32,17 @@ def whole(folder):
 def test_a_run_that_stops_early_runs_once_more(fake_ngspice):
     assert runner.run_with_retry(fake_ngspice, "run.sp", 60, whole) == 1
     retry = (fake_ngspice / "run_retry.sp").read_text()
-    assert retry.index(runner.RETRY_OPTIONS) < retry.index(".control")
+    assert retry.index(runner.RETRY_OPTIONS[0]) < retry.index(".control")
 
 
-def test_two_failures_give_none(fake_ngspice, monkeypatch):
+def test_the_second_set_of_options_runs_when_the_first_fails(fake_ngspice):
+    (fake_ngspice.parent / "bin" / "ngspice").write_text(FAKE.format(options=runner.RETRY_OPTIONS[1]))
+    assert runner.run_with_retry(fake_ngspice, "run.sp", 60, whole) == 2
+    assert runner.RETRY_OPTIONS[1] in (fake_ngspice / "run_retry2.sp").read_text()
+    assert runner.RETRY_OPTIONS[1] not in (fake_ngspice / "run_retry.sp").read_text()
+
+
+def test_every_failure_gives_none(fake_ngspice, monkeypatch):
     monkeypatch.setenv("ALWAYS", "1")
     assert runner.run_with_retry(fake_ngspice, "run.sp", 60, whole) is None
 
@@ -53,7 +60,7 @@ def test_folders_keep_their_order(fake_ngspice, workers):
         (folder / "run.sp").write_text((fake_ngspice / "run.sp").read_text())
         folders.append(folder)
     # the second folder holds a deck that passes at once, the others need the retry
-    (folders[1] / "run.sp").write_text(f"title\n{runner.RETRY_OPTIONS}\n.end\n")
+    (folders[1] / "run.sp").write_text(f"title\n{runner.RETRY_OPTIONS[0]}\n.end\n")
     assert runner.run_folders(folders, "run.sp", 60, whole, workers) == [1, 0, 1]
 
 

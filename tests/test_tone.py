@@ -145,7 +145,7 @@ def test_bench_prints_no_figure_for_an_unbalanced_window(tmp_path, capsys):
     write_segments(tmp_path)
     program = codes.static_program(3)
     total = int(codes.bit_true_levels(program, segment.FIRST_KEPT + segment.KEPT_FRAMES)[segment.FIRST_KEPT:].sum())
-    assert runner.print_figures("tone", lambda: tone.evaluate(tmp_path, COUNT, program), tone.report, 0) == 1
+    assert runner.print_figures("tone", lambda: tone.evaluate(tmp_path, COUNT, program), tone.report, 0, 0) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.splitlines() == [

@@ -56,6 +56,11 @@ What follows for the benches:
   and not of the reference network. A bench network can't remove it.
 - The retry with other options stays as a backstop. Every command bench now prints `reruns = N`, the
   number of transients it ran again.
+- With the board network and the schematic, the power-up run at ff_cold with AVDD first stopped at
+  104.6 us and its retry stopped too. With the extracted buffer and bias it stopped at the same instant
+  and passed on the retry. Run again by ngspice alone from that deck, `reltol=3e-4`, `xtrtol=3` and
+  trapezoidal integration each stopped as well, and `reltol=5e-4 xtrtol=7 gmin=1e-11` ran through
+  (overlap 0 ns, 2.19e-5 uA). imacal/runner.py therefore holds two sets of retry options, tried in turn.
 - Writing the last accepted solution and states back after an attempt that ended in NaN fixes it at its
   root. That needs the shared library and the layout of ngspice's circuit structure (offsets in this
   build), which is not a public interface, so the benches do not do it yet.

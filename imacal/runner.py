@@ -15,9 +15,10 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {MODELS / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
 # A whole-circuit transient stops now and then with 'timestep too small': a Newton attempt at a
 # switching edge ends in NaN, and every smaller step starts the OSDI devices from that NaN again.
-# A run with other options takes another step sequence. The second set passed a power-up run whose
-# first retry stopped at the same instant as the run itself.
-RETRY_OPTIONS = (".options reltol=5e-4 xtrtol=7", ".options reltol=5e-4 xtrtol=7 gmin=1e-11")
+# A run with other options takes another step sequence. The first set keeps the deck's tolerances and
+# its cost; it ran through two tone segments that had stopped at the truncation tolerance of 50. The third
+# passed a power-up run whose second one stopped at the same instant as the run itself.
+RETRY_OPTIONS = (".options gmin=1e-11", ".options reltol=5e-4 xtrtol=7", ".options reltol=5e-4 xtrtol=7 gmin=1e-11")
 
 
 def expand(text, root=ROOT):

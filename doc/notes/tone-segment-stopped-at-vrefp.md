@@ -60,7 +60,13 @@ What follows for the benches:
   104.6 us and its retry stopped too. With the extracted buffer and bias it stopped at the same instant
   and passed on the retry. Run again by ngspice alone from that deck, `reltol=3e-4`, `xtrtol=3` and
   trapezoidal integration each stopped as well, and `reltol=5e-4 xtrtol=7 gmin=1e-11` ran through
-  (overlap 0 ns, 2.19e-5 uA). imacal/runner.py therefore holds two sets of retry options, tried in turn.
+  (overlap 0 ns, 2.19e-5 uA).
+- In the CI run of commit 7f07dc9 two of the 24 tone segments stopped (16 before its first kept frame, 21
+  after 33), and segment 16 ran again whole at trtol 7, which held the tone's last wave of segments for
+  most of its 2012 s. Run again by ngspice alone with only `gmin=1e-11` added, at the deck's trtol of 50,
+  both ran through (204 and 253 s of CPU, records whole).
+- imacal/runner.py therefore holds three sets of retry options, tried in turn: `gmin=1e-11` alone, then
+  `reltol=5e-4 xtrtol=7`, then both. The extra 10 pS across each junction moved no power-up figure.
 - Writing the last accepted solution and states back after an attempt that ended in NaN fixes it at its
   root. That needs the shared library and the layout of ngspice's circuit structure (offsets in this
   build), which is not a public interface, so the benches do not do it yet.

@@ -15,47 +15,56 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit e2b0a13 on 2026-12-23: `.ci/run` in a clean clone, on 8 cores, which
-took 27 minutes. Both signoff/buffer.toml and signoff/imacal.toml ended `SIGNOFF OPEN`. The CI run of 01fc3ab,
-with the same decks, gave the same figures in 23 minutes, and the CI run of 7921e60 (the decks of the present
-commit, which add the tone's rest folders) ended `SIGNOFF OPEN` in 35 minutes, over the 30 that CI allows: the
-machine ran at two thirds of the speed (259 core-minutes of CPU against 173). The figures are schematic
-figures (with estimated wire loads) unless the row says otherwise. "Worst" is the corner or sample that limits
-the row.
+The figures come from the CI run of commit 99a6ffa on 2026-12-23: `.ci/run` in a clean clone beside shared/, with
+an empty HOME, on 8 cores, which took 39 minutes (275 core-minutes of CPU). signoff/buffer.toml ended
+`SIGNOFF PASS` and signoff/imacal.toml `SIGNOFF OPEN`, everything open being on signoff/pending. The CI run of
+7f07dc9, whose decks differ only in the order of the retry options, gave the same figures but the tone
+(69.82 dB) in 40 minutes. The drawn buffer and bias are simulated from their extracted layouts (capacitance,
+parallel fingers merged) in every bench, and the other blocks from their schematics with estimated wire loads.
+"Worst" is the corner or sample that limits the row.
+
+| row | limit | value (worst) | corner | source | status |
+|---|---|---|---|---|---|
+| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 70.25 dB | tt | schematic, buffer and bias extracted | met |
+| sndr_slow, sndr_fast: model, every corner | at least 64 dB | none | | | pending: no model yet |
+| sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | none | | | stretch: no model yet |
+| buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.74 dBc | ss_cold | extracted | met |
+| buffer_pm: unity gain into 100 pF, both modes (signoff/buffer.toml) | at least 50 deg | 59.12 deg | ff_hot, fast | extracted | met |
+| settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 67.46 ns | tt | schematic, buffer and bias extracted | met |
+| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -4.26 to 4.16 mV | tt, fast | schematic, buffer and bias extracted | met |
+| idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | schematic, buffer and bias extracted | met |
+| idd_fast: AVDD current, fast mode | at most 1200 uA | 831 uA | tt | schematic, buffer and bias extracted | met |
+| function_levels: five static words, both modes | at most 15 mV | 2.92 mV | ff_hot, fast | schematic, buffer and bias extracted | met |
+| ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 59.56 deg | ff_cold, slow | schematic, buffer and bias extracted | met |
+| bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | schematic, bias extracted | met |
+| model_agreement | at most 2 mV | none | | | pending: no model yet |
+| logic_bench: RTL against the bit-true loop | 0 failures | 0 | | RTL | met |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
+| flow_setup, flow_hold, flow_violations | slack at least 0 ns, no violation | none | | | pending: no flow yet |
+
+Our own rows from the design review, from the same run:
 
 | row | limit | value (worst) | corner | status |
 |---|---|---|---|---|
-| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 72.98 dB | tt | met |
-| sndr_slow, sndr_fast: model, every corner | at least 64 dB | none | | pending: no model yet |
-| sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | none | | stretch: no model yet |
-| buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.75 dBc | ss_cold | met (schematic; the row asks for the extracted buffer) |
-| buffer_pm: unity gain into 100 pF, both modes | at least 50 deg | 59.27 deg | ff_hot, fast | met (schematic; 59.04 deg on the extracted buffer, see below) |
-| settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 66.1 ns | ff_hot | met |
-| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -4.02 to 3.72 mV | tt, fast | met |
-| idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | met |
-| idd_fast: AVDD current, fast mode | at most 1200 uA | 831 uA | tt | met |
-| function_levels: five static words, both modes | at most 15 mV | 2.74 mV | tt, fast | met |
-| ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 60.0 deg | ff_cold, slow | met |
-| bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | met |
-| model_agreement | at most 2 mV | none | | pending: no model yet |
-| logic_bench: RTL against the bit-true loop | 0 failures | 0 | | met |
-| logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | met |
-| flow_setup, flow_hold, flow_violations | slack at least 0 ns, no violation | none | | pending: no flow yet |
-
-Our own rows from the design review:
-
-| row | limit | value (worst) | corner | status |
-|---|---|---|---|---|
-| buffer_handover_step: 16 samples, both modes | at most 1.2 mV | 0.56 mV | tt, slow, sample 16 | met |
-| buffer_ringing: full-scale and one-level steps | at most 1 mV | 0.078 mV | ss_hot, slow | met |
-| buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.034 mV | tt, slow, sample 9 | met |
-| buffer_overshoot | at most 10 % | 8.98 % | ff_hot, fast | met |
+| buffer_handover_step: 16 samples, both modes | at most 1.2 mV | 0.44 mV | tt, slow, sample 9 | met |
+| buffer_ringing: full-scale and one-level steps | at most 1 mV | 0.092 mV | ss_hot, slow | met |
+| buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.039 mV | tt, slow, sample 13 | met |
+| buffer_overshoot | at most 10 % | 9.02 % | ff_hot, fast | met |
 | powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner | met |
 | powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot, AVDD first | met |
 | midscale_code_errors, levels_code_errors, tone_code_errors | 0 frames | 0 | | met |
+| tone_window_ideal_sqnr: the tone's measure on an ideal DAC | at least 84 dB | 85.06 dB | tt | met |
 
-Both planted faults (an OTA Miller capacitor drawn 13 um wide, and a DWA pointer that skips a unit) turned their
-rows (ota_pm, logic_bench) from pass to fail in that CI run.
+The planted faults (an OTA Miller capacitor drawn 13 um wide, a DWA pointer that skips a unit, and one half of a
+PMOS input device of the drawn buffer wired to the other side of the pair) turned their rows (ota_pm,
+logic_bench, and LVS in signoff/buffer.toml) from pass to fail in that CI run.
+
+The tone read 72.98 dB in the CI run of e2b0a13, before the board's reference network and the extracted cells,
+and 69.82 and 70.25 dB in the two runs of this change, whose segments 16 and 21 took other step sequences. Its
+in-band error in the run of 7f07dc9 is distortion: the second and fourth harmonics at -75.5 and -74.8 dBc, with
+the largest frame errors near the low end of the swing. We have not run the tone at the usual tolerance since
+these changes, so we cannot yet say how much of the 2.7 dB is the circuit and how much the truncation tolerance
+of 50, which moved it by 2.7 dB before.
 
 Each levels word runs on its own from reset, with the logic loaded at the bit-true state of the word's frame 64
 and VO, VG and the pin set to the ideal DCT state there, so the pin starts settled; frames 4 to 11 are averaged.
@@ -131,36 +140,43 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 
 ## Benches
 
-Times from the CI run of e2b0a13, in which signoff ran eight benches at once beside the tone's eight segments.
-The command benches print their own CPU time (`cpu_s`), the tone's being the sum of its ngspice processes.
+Times from the CI run of 99a6ffa, in which signoff ran eight benches at once beside the tone's eight segments,
+so a wall time is about twice a run's CPU time. The command benches print their own CPU time (`cpu_s`), the
+tone's being the sum of its ngspice processes.
 
 | bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
-| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (one segment rerun) | 1451 s wall, 5432 s CPU | function_tone, tone_code_errors |
-| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 (three rerun) | 73 s wall, 39 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 510 s wall, 275 s CPU | function_levels, levels_code_errors |
-| settle | benches/settle.sp | 5 | 226 s | settling |
-| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 (one rerun) | 51 s | powerup_overlap, powerup_reference_current |
-| buffer_ring | benches/buffer_ring.sp | 42 | 22 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
-| thd | benches/thd.sp with benches/thd_post.py | 5 | 16 s | buffer_thd |
-| startup | benches/startup.sp | 10 | 14 s | bias_startup |
-| buffer_step | benches/buffer_step.sp | 32 | 4 s | buffer_handover_step |
-| buffer_loop, ota_loop | AC decks | 10 each | 3 s | buffer_pm, ota_pm |
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (reruns 2) | 1783 s wall, 7205 s CPU | function_tone, tone_code_errors, tone_window_ideal_sqnr |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 (no rerun) | 89 s wall, 49 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 (no rerun) | 673 s wall, 365 s CPU | function_levels, levels_code_errors |
+| settle | benches/settle.sp | 5 | 477 s | settling |
+| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 (reruns 2 in one run) | 64 s | powerup_overlap, powerup_reference_current |
+| buffer_ring | benches/buffer_ring.sp | 42 | 35 s | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
+| thd | benches/thd.sp with benches/thd_post.py | 5 | 30 s | buffer_thd |
+| startup | benches/startup.sp | 10 | 22 s | bias_startup |
+| buffer_step | benches/buffer_step.sp | 32 | 5 s | buffer_handover_step |
+| buffer_loop, ota_loop | AC decks | 10 each | 4 s | buffer_pm, ota_pm |
 | logic | tests/logic_bench.py | 1 | 13 s | logic_bench, logic_reset |
 
-The whole run took 202 core-minutes of CPU (the tone 91, levels 46, midscale 23), so eight cores need about
-25 minutes for it; the 30 minutes that CI allows leave little room for the model, agreement and flow benches
-still to come.
+The whole CI run took 275 core-minutes (the tone 120, levels 61, midscale 26, settle about 20), against 202 in
+the run of e2b0a13. The growth comes from the board's reference network, whose bond wires and pad the solver
+now follows in every deck (settle doubled at its usual tolerance), and from the tone's reruns. On this machine
+that is 39 minutes on 8 cores, over the 30 that CI aims at and well inside the 120 at which a landing is
+refused; the model, agreement and flow benches are still to come.
 
 The whole-circuit decks run at a truncation tolerance of 50 (trtol, seven times the usual 7), which takes 0.45
-of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative. The
-tone read 72.98 dB, against 75.66 dB in the CI run of 3518ece with the usual tolerance and eight longer segments
-with 24 lead-in frames each. doc/notes/whole-circuit-run-time.md records the four rounds of cuts.
+of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative.
+doc/notes/whole-circuit-run-time.md records the tolerance of every bench and what its figure moves by against a
+tighter run.
 
-A whole-circuit transient now and then stops with "timestep too small" just as a reference switch turns on
-(doc/notes/tone-segment-stopped-at-vrefp.md, cause not found), more often at the looser tolerance. The command
-benches then run that transient once more with `reltol=5e-4 xtrtol=7` and print that they did: five runs of
-the CI run of e2b0a13 needed it (three midscale runs, the same tone segment as in 01fc3ab, and one power-up run).
+Every deck that drives the references now does so through a board's network (benches/fixtures/references.inc:
+the source behind 20 Ohm, 100 nF with its ESR and ESL, trace, lead, bond wire and pad). A whole-circuit transient
+now and then stops with "timestep too small": a Newton attempt at a switching edge ends in NaN, and ngspice
+starts every smaller step's OSDI devices from that NaN again (doc/notes/tone-segment-stopped-at-vrefp.md). The
+cause is in the simulator, so the command benches run such a transient again with other options, in turn
+`gmin=1e-11`, `reltol=5e-4 xtrtol=7`, and both, and print `reruns`. In the CI run of 99a6ffa they fired in one
+tone segment (passed with `gmin=1e-11`), the rest of a second tone segment, and one power-up run (ff_cold, AVDD
+first, passed with the second set).
 
 ## Crossings
 

@@ -97,6 +97,24 @@ help, and only the solver's truncation tolerance gave them in any number.
   are still to come. The retries cost about 12 core-minutes, more than half of it in the tone segment that
   stops at trtol 50 in every run and is rerun from its start at trtol 7.
 
+## Fifth round: extracted cells and the board's references
+
+The drawn buffer and bias now run from their extractions in every bench, and every deck drives the references
+through a board's network. The CI runs of 7f07dc9 and 99a6ffa took 40 and 39 minutes on 8 cores (283 and 275
+core-minutes, against 202 for e2b0a13).
+
+- The extractions cost nothing once their parallel fingers are merged (extracted-fingers-merged.md): a
+  midscale run at tt read 37 s of CPU with both cells extracted against 38 s on the schematic.
+- The board network costs nothing at trtol 50, but the solver follows its bond wires and pad at the usual
+  tolerance: settle went from 226 to 477 s a run, and a retry at trtol 7 about doubled
+  (tone-segment-stopped-at-vrefp.md).
+- In the run of 7f07dc9 one tone segment stopped before its first kept frame and ran again whole at trtol 7,
+  which held the tone's last wave (2012 s of wall time). The first retry is now `gmin=1e-11` at the deck's own
+  tolerance, and the tone took 1783 s in the run of 99a6ffa.
+- What is left: the tone (120 core-minutes) and levels (61) hold most of the run. The model, agreement and
+  flow benches are still to come, so a later round must take the tone's time down again or accept about 45
+  minutes on this machine.
+
 ## Tolerances by bench
 
 The whole-circuit decks keep their loose truncation tolerance for the function rows alone. No figure that the

@@ -30,10 +30,7 @@ def run_segment(folder, deck, timeout, whole, part):
         # no kept frame came through: the whole segment runs once more with the retry options
         shutil.rmtree(rest_folder)
         print(f"{folder.name}: its transient stopped before its first kept frame and runs again whole")
-        for attempt in range(1, len(runner.RETRY_OPTIONS) + 1):
-            if runner.run_deck(folder, runner.retry_deck(folder, deck, attempt), timeout) and whole(folder):
-                return attempt
-        return None
+        return runner.run_retries(folder, deck, timeout, whole)
     print(f"{folder.name}: its transient stopped early after {head.kept} kept frames; "
           f"frames from {rest.first_kept} go on in {tone.REST}/")
     if not rest.kept:

@@ -66,18 +66,25 @@ def retry_deck(folder, deck, attempt=1):
     return name
 
 
+def run_retries(folder, deck, timeout, whole):
+    """ngspice again with each set of RETRY_OPTIONS in turn until one runs and whole(folder) is true.
+
+    Returns the number of the set that passed (from 1), or None when every set failed.
+    """
+    for attempt in range(1, len(RETRY_OPTIONS) + 1):
+        if run_deck(folder, retry_deck(folder, deck, attempt), timeout) and whole(folder):
+            return attempt
+    return None
+
+
 def run_with_retry(folder, deck, timeout, whole):
-    """ngspice on one thread in folder; again with each set of RETRY_OPTIONS in turn while the run fails or
-    whole(folder) is false.
+    """ngspice on one thread in folder, then run_retries while the run fails or whole(folder) is false.
 
     Returns the attempt that passed (0 for the deck itself), or None when every attempt failed.
     """
     if run_deck(folder, deck, timeout) and whole(folder):
         return 0
-    for attempt in range(1, len(RETRY_OPTIONS) + 1):
-        if run_deck(folder, retry_deck(folder, deck, attempt), timeout) and whole(folder):
-            return attempt
-    return None
+    return run_retries(folder, deck, timeout, whole)
 
 
 def run_folders(folders, deck, timeout, whole, workers=None, run=run_with_retry):

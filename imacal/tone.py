@@ -88,9 +88,13 @@ def ideal_pin(program=segment.TONE_PROGRAM, first_kept=segment.FIRST_KEPT, kept=
 
     The pin holds the last frame's VO until PH2, half way through a fast frame, and this frame's VO after it.
     """
+    return _held_pin(codes.bit_true_therm(program, first_kept + kept), first_kept)
+
+
+def _held_pin(therm, first_kept):
     if first_kept < 1:
         raise ValueError(f"the first kept frame must follow reset's frame 0, got {first_kept}")
-    output = codes.ideal_output(codes.bit_true_therm(program, first_kept + kept), codes.VCM)
+    output = codes.ideal_output(therm, codes.VCM)
     return HELD_SHARE * output[first_kept - 1:-1] + (1 - HELD_SHARE) * output[first_kept:]
 
 
@@ -100,12 +104,12 @@ def ideal_sqnr(program=segment.TONE_PROGRAM, first_kept=segment.FIRST_KEPT, kept
     We measure the ideal DAC's pin, not the levels: the DCT's VO need not end the window where it started either,
     which the levels don't show (85 dB against 100 dB over the bench's kept frames).
     """
-    levels = codes.bit_true_levels(program, first_kept + kept)[first_kept:]
-    total = int(levels.sum())
+    therm = codes.bit_true_therm(program, first_kept + kept)
+    total = int((codes.ones(therm[first_kept:]) - codes.UNITS // 2).sum())
     if total:
         raise ToneError(f"the levels of kept frames {first_kept} to {first_kept + kept - 1} sum to {total:+d}, "
                         "not zero, so the rectangular window would read the modulator's own noise as leakage")
-    return tone_sndr(ideal_pin(program, first_kept, kept))
+    return tone_sndr(_held_pin(therm, first_kept))
 
 
 def evaluate(folder, count, program=segment.TONE_PROGRAM):

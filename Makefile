@@ -12,17 +12,27 @@ speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(erro
 
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
+MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp
 
 .PHONY: all build typ corners crossings layout merged extract sndr logic test check clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: $(COSIM)
+build: $(COSIM) $(MODEL)
 
 $(COSIM): $(RTL) benches/imacal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -I rtl -s imacal_cosim -o $@ benches/imacal_cosim.sv $(filter %.sv,$(RTL))
+
+# The model runs the chip's own RTL.
+$(BUILD)/model/imacal_model.vvp: $(RTL) model/imacal_model.sv model/imacal_model_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -I rtl -s imacal_model_tb -o $@ model/imacal_model_tb.sv model/imacal_model.sv $(filter %.sv,$(RTL))
+
+$(BUILD)/model/imacal_codes.vvp: model/imacal_model.sv model/imacal_codes_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s imacal_codes_tb -o $@ model/imacal_codes_tb.sv model/imacal_model.sv
 
 # WHOLE CIRCUIT AT TYPICAL
 typ: build merged

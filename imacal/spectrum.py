@@ -106,3 +106,23 @@ def model_sndr_db(samples):
     if noise_power <= 0:
         raise ValueError("in-band noise is exactly zero; the record cannot be judged")
     return float(10 * np.log10(signal_power / noise_power))
+
+
+def model_harmonics_dbc(samples, orders=range(2, 6)):
+    """Harmonics of the model's tone against it, each summed over its seven Blackman bins, in dBc."""
+    data = _record(samples, MODEL_FRAMES)
+    spectrum = np.abs(np.fft.rfft(data * windows.blackman(data.size, sym=False))) ** 2
+    first, last = MODEL_SIGNAL_BINS
+    tone = (first + last) // 2
+    half = (last - first) // 2
+    signal_power = spectrum[first:last + 1].sum()
+    if signal_power <= 0:
+        raise ValueError("no signal power in bins 37 to 43")
+    result = {}
+    for order in orders:
+        centre = order * tone
+        if centre + half >= spectrum.size:
+            raise ValueError(f"harmonic {order} lies beyond half the frame rate")
+        power = spectrum[centre - half:centre + half + 1].sum()
+        result[order] = float(10 * np.log10(power / signal_power + 1e-300))
+    return result

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from imacal import codes
-from imacal.spectrum import MODEL_BAND_WIDTH, MODEL_FRAMES, model_sndr_db, sndr_db
+from imacal.spectrum import MODEL_BAND_WIDTH, MODEL_FRAMES, model_sndr_db, model_harmonics_dbc, sndr_db
 
 LENGTH = 2**16
 OSR = 128
@@ -169,3 +169,18 @@ def test_model_sndr_of_ideal_codes_from_any_start_frame(tone_levels):
     # A rectangular window on the same whole periods reads the unbalanced record's own noise as leakage
     rectangular = sndr_db(tone_levels[unbalanced:unbalanced + MODEL_FRAMES], MODEL_TONE, MODEL_BAND_WIDTH, "none")
     assert rectangular < reference - 20
+
+
+def test_model_harmonics_read_their_levels():
+    frames = np.arange(MODEL_FRAMES)
+    third = 1e-4 * np.cos(2 * np.pi * 3 * MODEL_TONE * frames / MODEL_FRAMES)
+    second = 2e-3 * np.sin(2 * np.pi * 2 * MODEL_TONE * frames / MODEL_FRAMES + 1.0)
+    harmonics = model_harmonics_dbc(1.5 + model_tone() + third + second)
+    assert harmonics[3] == pytest.approx(-80.0, abs=0.01)
+    assert harmonics[2] == pytest.approx(20 * np.log10(2e-3), abs=0.01)
+    assert harmonics[4] < -200 and harmonics[5] < -200
+
+
+def test_model_harmonics_refuse_a_short_record():
+    with pytest.raises(ValueError):
+        model_harmonics_dbc(model_tone()[:1000])

@@ -1,0 +1,108 @@
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from imacal import agreement, buffer_transfer, charge_transfer, model, record, runner  # noqa: E402
+
+DECK = ROOT / "benches" / "agree.sp"
+RECORD = "agree_record.txt"
+TIMEOUT = 3600
+EDGE = 0.2e-9
+
+
+def codes_include(sequence):
+    """The bench's bit sources: one PWL a unit, each bit changing in slot 0 of its frame, and the stop time."""
+    stop = agreement.FRAME_SECONDS * len(sequence)
+    lines = [f".param stop={stop:.6e}", "vstoptime stoptime 0 {stop}"]
+    for unit in range(8):
+        points = ["0 {dvdd}" if sequence[0] >> unit & 1 else "0 0"]
+        for frame in range(1, len(sequence)):
+            before, after = sequence[frame - 1] >> unit & 1, sequence[frame] >> unit & 1
+            if before != after:
+                start = frame * agreement.FRAME_SECONDS
+                points.append(f"{start - EDGE:.6e} {'{dvdd}' if before else '0'}")
+                points.append(f"{start:.6e} {'{dvdd}' if after else '0'}")
+        lines.append(f"vbit{unit} bitsrc{unit} 0 pwl(" + " ".join(points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_levels(folder, header, netlist, sequence):
+    """Run the deck, with ngspice's gmin retry if it stops early; the code levels and the attempt."""
+    runner.write_spiceinit(folder)
+    (folder / "agree_codes.inc").write_text(codes_include(sequence))
+    (folder / "agree.sp").write_text(runner.command_deck(DECK, header, netlist))
+
+    def whole(path):
+        return runner.record_is_whole(Path(path) / RECORD, ["v(out)"])
+
+    attempt = 0
+    if not (runner.run_deck(folder, "agree.sp", TIMEOUT) and whole(folder)):
+        # Only the first set keeps the usual tolerances that a 2 mV row needs.
+        attempt = 1
+        if not (runner.run_deck(folder, runner.retry_deck(folder, "agree.sp", 1), TIMEOUT) and whole(folder)):
+            raise RuntimeError("agree: the transistor run failed with its own options and with "
+                               f"{runner.RETRY_OPTIONS[0]}")
+    data = record.read(folder / RECORD, ["v(out)"])
+    pins = agreement.frame_pins(data.time, data["v(out)"], len(sequence))
+    return agreement.code_levels(pins), attempt
+
+
+def model_levels(folder, header, netlist, sequence):
+    """The block runs at this corner, then the model holding the same codes; the code levels."""
+    charge = charge_transfer.run(folder / "charge", header, netlist)
+    output = buffer_transfer.run(folder / "buffer", header, netlist)
+    text = model.parameter_text(charge, output, "fast")
+    result = model.run_codes(folder / "model", text, sequence, codes_first_level(sequence))
+    if result["out_of_range"]:
+        raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")
+    return agreement.code_levels(result["pin"])
+
+
+def codes_first_level(sequence):
+    return model.VREFN + (model.VREFP - model.VREFN) * bin(int(sequence[0])).count("1") / 8
+
+
+def main():
+    found = runner.signoff_environment("agree")
+    if found is None:
+        return 2
+    folder, header, netlist = Path(found[0]), found[1], found[2]
+    sequence = agreement.code_sequence()
+    wall = time.time()
+
+    # The block runs and the model take a second core beside the whole circuit.
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transistors = pool.submit(transistor_levels, folder, header, netlist, sequence)
+            modelled = pool.submit(model_levels, folder, header, netlist, sequence)
+            measured, attempt = transistors.result()
+            levels = modelled.result()
+        error, code = agreement.largest_error(measured, levels)
+    except (OSError, RuntimeError, ValueError) as failure:
+        print(f"agree: {failure}; no figure", file=sys.stderr)
+        return 1
+
+    print("agree: nine codes held on the transistors (level shifters, switch array, OTA, bias and buffer, "
+          "the last two extracted) and on the model with this corner's block runs, fast mode")
+    print("code  transistors_v  model_v  difference_mv")
+    for index, (left, right) in enumerate(zip(measured, levels)):
+        print(f"{index}  {left:.6f}  {right:.6f}  {1e3 * (right - left):+.3f}")
+    ideal = model.VREFN + 0.3 * np.arange(agreement.LEVELS)
+    print(f"transistor_error_mv = {1e3 * np.max(np.abs(measured - ideal)):.3f}")
+    print(f"worst_code = {code}")
+    print(f"max_error_mv = {1e3 * abs(error):.3f}")
+    print(f"reruns = {attempt}")
+    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

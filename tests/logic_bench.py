@@ -20,7 +20,7 @@ def main():
                 misses = len(set(result["level_misses"]) | set(result["therm_misses"]))
                 failures += misses + len(result["phase_failures"])
                 print(f"{case['name']}: {len(case['words'])} frames, {misses} differ from the model, "
-                      f"{len(result['phase_failures'])} phase failures")
+                      f"{len(result['phase_failures'])} phase or recovery failures")
                 for failure in result["phase_failures"][:10]:
                     print(f"  {failure}")
             unknown, reset_failures, log = logic_reset.reset_test(directory)

@@ -46,7 +46,7 @@ def simulate(vvp, arguments, timeout=300):
     return result.stdout
 
 
-def run_frames(vvp, directory, words, speed=0, speed_change=-1, slot_log=False, name="run"):
+def run_frames(vvp, directory, words, speed=0, speed_change=-1, slot_log=False, name="run", reset_at=-1):
     """Simulate len(words) frames; returns THERM and level per frame and the per-slot outputs."""
     directory = Path(directory)
     words_path = directory / f"{name}.words"
@@ -54,7 +54,7 @@ def run_frames(vvp, directory, words, speed=0, speed_change=-1, slot_log=False, 
     slot_path = directory / f"{name}.slots"
     words_path.write_text("".join(f"{int(word) & 0xFFFF:04x}\n" for word in words))
     arguments = [f"+words={words_path}", f"+frames={len(words)}", f"+frame_log={frame_path}",
-                 f"+speed={speed}", f"+speed_change={speed_change}"]
+                 f"+speed={speed}", f"+speed_change={speed_change}", f"+reset_at={reset_at}"]
     if slot_log:
         arguments.append(f"+slot_log={slot_path}")
     simulate(vvp, arguments)
@@ -74,12 +74,39 @@ def run_frames(vvp, directory, words, speed=0, speed_change=-1, slot_log=False, 
     return np.array(therms), np.array(levels), slots
 
 
-def model_mismatches(words, therms, levels, loop=None):
-    """Frames where the RTL differs from the bit-true loop and DWA model."""
+def model_mismatches(words, therms, levels, loop=None, reset_at=-1):
+    """Frames where the RTL differs from the bit-true loop and DWA model.
+
+    After a reset at frame reset_at the model starts again from its reset state with the words that follow.
+    """
+    if reset_at > 0:
+        before = model_mismatches(words[:reset_at], therms[:reset_at], levels[:reset_at], loop)
+        after = model_mismatches(words[reset_at:], therms[reset_at:], levels[reset_at:], loop)
+        return tuple(np.concatenate([early, late + reset_at]) for early, late in zip(before, after))
     model_levels, model_therms = ntf.logic_model(words, loop)
     level_misses = np.flatnonzero(model_levels != levels)
     therm_misses = np.flatnonzero(model_therms != therms)
     return level_misses, therm_misses
+
+
+# RECOVERY FROM OVERLOAD
+# Once the input is back in range, the levels averaged over a tone period follow the words averaged
+# the same way. A modulator stuck in saturation misses by whole levels.
+RECOVERY_FRAMES = 1280
+RECOVERY_LIMIT = 0.05  # levels
+
+
+def recovery_failures(words, levels, first):
+    """Frames from first on where the running mean of the levels leaves that of the input."""
+    words = np.asarray(words, dtype=float)[first:] / ntf.LEVEL_COUNTS
+    levels = np.asarray(levels, dtype=float)[first:]
+    if words.size < 2 * RECOVERY_FRAMES:
+        raise ValueError(f"{words.size} frames after the overload, {2 * RECOVERY_FRAMES} needed")
+    kernel = np.ones(RECOVERY_FRAMES) / RECOVERY_FRAMES
+    # The level of frame n answers the word taken one frame earlier.
+    difference = np.convolve(levels[1:], kernel, "valid") - np.convolve(words[:-1], kernel, "valid")
+    return [f"frame {first + index}: running mean {value:+.3f} levels off the input"
+            for index, value in enumerate(difference) if abs(value) > RECOVERY_LIMIT][:10]
 
 
 def phase_failures(slots, speed_changes=()):
@@ -152,13 +179,22 @@ def bench_cases(seed=20480):
          "slot_log": False},
         {"name": "random", "words": rng.integers(-32768, 32768, 1500), "speed": 1, "speed_change": -1,
          "slot_log": False},
+        # full scale beyond the stable range, then a tone at -1 dBFS
+        {"name": "overload", "words": np.concatenate([np.tile(np.repeat([ntf.FULL_SCALE, -ntf.FULL_SCALE - 1], 300), 3),
+                                                      ntf.sine_words(-1, 3, 3840)]),
+         "speed": 1, "speed_change": -1, "slot_log": False, "recovery_from": 1800 + 256},
+        {"name": "reset", "words": ntf.sine_words(-1, 2, 2560), "speed": 1, "speed_change": -1,
+         "slot_log": False, "reset_at": 1000},
     ]
 
 
 def run_case(vvp, directory, case, loop=None):
+    reset_at = case.get("reset_at", -1)
     therms, levels, slots = run_frames(vvp, directory, case["words"], case["speed"], case["speed_change"],
-                                       case["slot_log"], case["name"])
-    level_misses, therm_misses = model_mismatches(case["words"], therms, levels, loop)
+                                       case["slot_log"], case["name"], reset_at)
+    level_misses, therm_misses = model_mismatches(case["words"], therms, levels, loop, reset_at)
     phases = phase_failures(slots) if slots is not None else []
+    if "recovery_from" in case:
+        phases += recovery_failures(case["words"], levels, case["recovery_from"])
     return {"level_misses": level_misses, "therm_misses": therm_misses, "phase_failures": phases,
             "levels": levels, "slots": slots}

@@ -37,6 +37,7 @@ module logic_tb;
   int frames;
   int initial_speed;
   int speed_change;
+  int reset_at;
   int frame_file;
   int slot_file;
   int frame;
@@ -48,6 +49,7 @@ module logic_tb;
     if (!$value$plusargs("frame_log=%s", frame_path)) $fatal(1, "missing +frame_log");
     if (!$value$plusargs("speed=%d", initial_speed)) initial_speed = 0;
     if (!$value$plusargs("speed_change=%d", speed_change)) speed_change = -1;
+    if (!$value$plusargs("reset_at=%d", reset_at)) reset_at = -1;
     slot_file = 0;
     if ($value$plusargs("slot_log=%s", slot_path)) slot_file = $fopen(slot_path, "w");
     $readmemh(words_path, words, 0, frames - 1);
@@ -77,6 +79,21 @@ module logic_tb;
     $fclose(frame_file);
     if (slot_file != 0) $fclose(slot_file);
     $finish;
+  end
+
+  // RESET MID-RUN
+  // RST_N falls between clock edges, is held for three clocks and released as at the start.
+  initial begin
+    #1;
+    if (reset_at >= 0) begin
+      wait (frame == reset_at);
+      @(negedge clk);
+      #11 rst_n = 1'b0;
+      din = '0;
+      level = 0;
+      repeat (3) @(posedge clk);
+      #7 rst_n = 1'b1;
+    end
   end
 
   // SPEED CHANGE

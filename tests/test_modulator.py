@@ -96,3 +96,34 @@ def test_rtl_synthesises_to_flops_without_latches(tmp_path):
     )
     result = subprocess.run(["yosys", "-q", "-s", str(script)], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# RECOVERY FROM OVERLOAD
+
+def overload_words():
+    return np.concatenate([np.repeat([ntf.FULL_SCALE, -ntf.FULL_SCALE - 1], 300), ntf.sine_words(-1, 3, 3840)])
+
+
+def test_recovery_of_the_bit_true_loop_reads_no_failure():
+    words = overload_words()
+    levels = ntf.logic_model(words)[0]
+    assert logic_harness.recovery_failures(words, levels, 600 + 256) == []
+
+
+def test_levels_stuck_at_full_scale_fail_recovery():
+    words = overload_words()
+    levels = ntf.logic_model(words)[0].copy()
+    levels[2000:] = 4
+    assert len(logic_harness.recovery_failures(words, levels, 600 + 256)) == 10
+
+
+def test_levels_one_tenth_low_fail_recovery():
+    words = overload_words()
+    levels = ntf.logic_model(words)[0] - 0.1
+    assert logic_harness.recovery_failures(words, levels, 600 + 256)
+
+
+def test_recovery_needs_two_tone_periods():
+    words = overload_words()
+    with pytest.raises(ValueError, match="frames after the overload"):
+        logic_harness.recovery_failures(words, ntf.logic_model(words)[0], 3000)

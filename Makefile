@@ -14,7 +14,7 @@ RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/im
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp
 
-.PHONY: all build typ corners crossings layout merged extract sndr logic test check clean
+.PHONY: all build typ corners crossings layout merged extract sndr datasheet logic test check clean
 
 all: build
 
@@ -73,10 +73,26 @@ extract: merged
 	$(SIGNOFF) sim signoff/buffer.toml buffer_loop --corner tt --at speed=1
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt
 
-# NOT BUILT YET
-sndr:
-	@echo "sndr: the real-number model does not exist yet; it is listed in signoff/pending" >&2
-	@exit 1
+# SNDR FROM THE MODEL
+# The bench runs both modes; the other mode's lines are left out here.
+other_speed = $(if $(filter fast,$(SPEED)),slow,fast)
+
+sndr: build merged
+	@echo "SNDR at tt, $(SPEED) mode, from the real-number model; its parameters come from the block runs named below (buffer and bias extracted, the other blocks schematic)"
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) sim $(CONFIG) sndr --corner tt > $(BUILD)/sndr_$(SPEED).txt || { cat $(BUILD)/sndr_$(SPEED).txt; exit 1; }
+	@grep -v "_$(other_speed)_" $(BUILD)/sndr_$(SPEED).txt
+
+# DATASHEET CURVES
+# The model at tt, the buffer's THD at its worst corner and the largest PH2 step at tt.
+SIMULATED = $(BUILD)/signoff/imacal.sim
+
+datasheet: build merged
+	$(SIGNOFF) sim $(CONFIG) sndr --corner tt
+	$(SIGNOFF) sim $(CONFIG) thd --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+	$(PYTHON) doc/datasheet_plots.py --sndr $(SIMULATED).sndr/spec/sndr/tt --thd $(SIMULATED).thd/spec/thd/ss_cold \
+	  --thd-corner ss_cold --settle $(SIMULATED).settle/spec/settle/tt --settle-corner tt
 
 logic: build
 	@echo "logic bench: RTL in Icarus against the bit-true model"

@@ -58,7 +58,7 @@ def model_levels(folder, header, netlist, sequence):
     """The block runs at this corner, then the model holding the same codes; the code levels."""
     charge = charge_transfer.run(folder / "charge", header, netlist)
     output = buffer_transfer.run(folder / "buffer", header, netlist)
-    text = model.parameter_text(charge, output, "fast")
+    text = model.parameter_text(charge, output, "slow")
     result = model.run_codes(folder / "model", text, sequence, codes_first_level(sequence))
     if result["out_of_range"]:
         raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")
@@ -90,7 +90,7 @@ def main():
         return 1
 
     print("agree: nine codes held on the transistors (level shifters, switch array, OTA, bias and buffer, "
-          "the last two extracted) and on the model with this corner's block runs, fast mode")
+          "the last two extracted) and on the model with this corner's block runs, slow mode")
     print("code  transistors_v  model_v  difference_mv")
     for index, (left, right) in enumerate(zip(measured, levels)):
         print(f"{index}  {left:.6f}  {right:.6f}  {1e3 * (right - left):+.3f}")

@@ -39,7 +39,8 @@ cload out 0 100p
 
 .include $ROOT/spice/imacal_core.sp
 .ic v(xcore.vo)=0.3 v(xcore.vg)=1.5 v(out)=0.3
-.save v(xcore.vo) v(ph2) v(half) i(vavdd)
+.save v(xcore.vo) v(xcore.vg) v(out) v(ph2) v(half) i(vavdd) v(stoptime)
+vstoptime stoptime 0 1562n
 * Switch nodes float while every switch is open, so the operating point needs a shunt.
 .options method=gear reltol=1e-4 rshunt=1e10
 
@@ -59,5 +60,11 @@ echo "slew_v_us = $&slew_v_us"
 meas tran vstart find v(xcore.vo) at=1171n
 let step_v = vfinal - vstart
 echo "step_v = $&step_v"
+
+* RECORD FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+wrdata settle_record.txt v(xcore.vo) v(xcore.vg) v(out) v(ph2) v(stoptime)
 .endc
 .end

@@ -6,7 +6,7 @@ LEVELS = 9
 BIAS_FRAMES = 4  # at code 0, for the bias and the references
 FRAMES_PER_CODE = 3  # the first carries the step and is not averaged
 AVERAGED = (1, 2)  # frames of each code that are averaged
-FRAME_SECONDS = 8 * codes.SLOT_SECONDS
+FRAME_SECONDS = 40 * codes.SLOT_SECONDS  # slow mode
 
 
 def code_sequence():
@@ -49,7 +49,7 @@ def code_levels(pin):
 
 
 def frame_pins(time, pin, frames, start=0.0):
-    """Mean of the pin over the last slot of each fast frame, where VO has settled in PH2."""
+    """Mean of the pin over the last slot of each slow frame, where VO and the pin have settled in PH2."""
     ends = start + FRAME_SECONDS * np.arange(1, frames + 1)
     return codes.interval_means(time, pin, ends - codes.SLOT_SECONDS, ends)
 

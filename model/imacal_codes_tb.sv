@@ -26,8 +26,9 @@ module imacal_codes_tb;
   string codes_path;
   int frames;
 
-  // FAST FRAMES
-  // Slot 0 gap, PH1 in slots 1 and 2, gap, PH2 in slots 4 to 7.
+  // FRAMES
+  // Eight slots: gap, PH1 in slots 1 and 2, gap, PH2 in slots 4 to 7. The model takes the settling
+  // time of PH2 from its parameters, so the same frames serve either mode.
   initial begin
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "missing +codes");
     if (!$value$plusargs("frames=%d", frames)) $fatal(1, "missing +frames");

@@ -123,7 +123,11 @@ module imacal_model (
   function automatic real buffer_transfer(input real vin);
     real x, out;
     out = lookup(vin, buffer_start, buffer_step, buffer_count, 1);
+    // The terms hold the transient's harmonics at the tone's amplitude; beyond it T_k would grow
+    // without a measurement behind it, so x is clamped to the tone's swing.
     x = (vin - vcm) / tone_amplitude;
+    if (x > 1.0) x = 1.0;
+    if (x < -1.0) x = -1.0;
     for (int k = 2; k <= 5; k++) out += harmonic[k] * chebyshev(k, x);
     return out;
   endfunction

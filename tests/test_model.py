@@ -80,9 +80,11 @@ def test_third_harmonic_term_is_added_at_the_tone_amplitude(tmp_path):
     charge, buffer = model.ideal_parameters()
     buffer["modes"]["fast"]["harmonics_v"]["3"] = 1e-4
     top = held(tmp_path / "top", charge, buffer, 8, frames=2)
-    # x = (2.7 - 1.5) / 1.0695 and T3(x) = 4x^3 - 3x
-    x = 1.2 / 1.0695
-    assert top["pin"][-1] == pytest.approx(2.7 + 1e-4 * (4 * x ** 3 - 3 * x), abs=1e-9)
+    # x = (2.7 - 1.5) / 1.0695 lies beyond the tone's swing and is clamped to 1, where T3 = 1
+    assert top["pin"][-1] == pytest.approx(2.7 + 1e-4, abs=1e-9)
+    inside = held(tmp_path / "inside", charge, buffer, 2, frames=2)
+    x = (0.9 - 1.5) / 1.0695
+    assert inside["pin"][-1] == pytest.approx(0.9 + 1e-4 * (4 * x ** 3 - 3 * x), abs=1e-9)
 
 
 # TONE

@@ -13,7 +13,7 @@ speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(erro
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 
-.PHONY: all build typ corners crossings layout merged extract sndr logic test check clean
+.PHONY: all build typ corners crossings layout merged extract sndr logic flow test check clean
 
 all: build
 
@@ -73,6 +73,9 @@ logic: build
 	$(PYTHON) -m imacal.ntf
 	$(PYTHON) tests/logic_bench.py
 	$(PYTHON) -m pytest -q tests/test_modulator.py tests/test_ntf.py tests/test_spectrum.py tests/test_segment.py tests/test_codes.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # TESTS AND SIGN-OFF
 test: build

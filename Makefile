@@ -14,7 +14,7 @@ RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/im
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp
 
-.PHONY: all build typ corners crossings layout merged extract sndr datasheet logic test check clean
+.PHONY: all build typ corners crossings layout merged extract sndr datasheet logic flow test check clean
 
 all: build
 
@@ -99,6 +99,9 @@ logic: build
 	$(PYTHON) -m imacal.ntf
 	$(PYTHON) tests/logic_bench.py
 	$(PYTHON) -m pytest -q tests/test_modulator.py tests/test_ntf.py tests/test_spectrum.py tests/test_segment.py tests/test_codes.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # TESTS AND SIGN-OFF
 test: build

@@ -1,3 +1,4 @@
+import json
 import resource
 import sys
 import time
@@ -19,7 +20,8 @@ EDGE = 0.2e-9
 
 def codes_include(sequence):
     """The bench's bit sources: one PWL a unit, each bit changing in slot 0 of its frame, and the stop time."""
-    stop = agreement.FRAME_SECONDS * len(sequence)
+    # a few nanoseconds past the last frame, so that its last slot lies inside the record
+    stop = agreement.FRAME_SECONDS * len(sequence) + 5e-9
     lines = [f".param stop={stop:.6e}", "vstoptime stoptime 0 {stop}"]
     for unit in range(8):
         points = ["0 {dvdd}" if sequence[0] >> unit & 1 else "0 0"]
@@ -58,7 +60,9 @@ def model_levels(folder, header, netlist, sequence):
     """The block runs at this corner, then the model holding the same codes; the code levels."""
     charge = charge_transfer.run(folder / "charge", header, netlist)
     output = buffer_transfer.run(folder / "buffer", header, netlist)
-    text = model.parameter_text(charge, output, "slow")
+    (folder / "parameters.json").write_text(json.dumps({"charge": charge, "buffer": output}, indent=1))
+    # The transistors are silent in a transient, so the model runs without its noise.
+    text = model.parameter_text(charge, output, "slow", noise=False)
     result = model.run_codes(folder / "model", text, sequence, codes_first_level(sequence))
     if result["out_of_range"]:
         raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")

@@ -38,12 +38,13 @@ def parameter_lines(charge, output):
         f"unit_spread_pct = {100 * units.std() / units.mean():.4f}",
         f"cf_pf = {1e12 * charge['cf_f']:.5f}",
         f"cp_ff = {1e15 * charge['cp_f']:.2f}",
-        f"ota_vos_mv = {1e3 * charge['vos_v']:.4f}",
     ]
-    for point, gain in charge["ota_gain_db"].items():
-        lines.append(f"ota_gain_{point.replace('.', 'v')}_db = {gain:.2f}")
     for mode in MODES:
         transfer, buffer = charge["modes"][mode], output["modes"][mode]
+        ota = transfer if "vos_v" in transfer else charge
+        lines.append(f"ota_vos_{mode}_mv = {1e3 * ota['vos_v']:.4f}")
+        for point, gain in ota["ota_gain_db"].items():
+            lines.append(f"ota_gain_{mode}_{point.replace('.', 'v')}_db = {gain:.2f}")
         lines += [
             f"tau_{mode}_ns = {1e9 * transfer['tau_s']:.3f}",
             f"slew_{mode}_v_us = {1e-6 * transfer['slew_v_per_s']:.3f}",

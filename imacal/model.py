@@ -37,8 +37,11 @@ def _table(values, count, name):
     return " ".join(f"{value:.12e}" for value in values)
 
 
-def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED):
-    """The model's parameter file for one mode, from the charge-transfer and buffer runs' dicts."""
+def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True):
+    """The model's parameter file for one mode, from the charge-transfer and buffer runs' dicts.
+
+    noise=False leaves the noise out, for a comparison with transistor runs, which are silent.
+    """
     if mode not in SAMPLE_RATE:
         raise ValueError(f"unknown mode {mode!r}")
     try:
@@ -83,7 +86,7 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED):
     lines.append(f"harmonics {amplitude:.12e} " + " ".join(f"{value:.12e}" for value in harmonics))
 
     # White noise a frame with the in-band density of the OTA, units and buffer.
-    sigma = density * np.sqrt(SAMPLE_RATE[mode] / 2)
+    sigma = density * np.sqrt(SAMPLE_RATE[mode] / 2) if noise else 0.0
     lines.append(f"noise {sigma:.12e} {int(noise_seed)}")
     return "\n".join(lines) + "\n"
 

@@ -154,8 +154,7 @@ Review of the third landing and of the model plan
 The landed project was cloned and its CI run again, its records and waveforms read, and held-out checks made
 (the tone's SNDR from the segment records by another script, THD from the thd records, the buffer's ringing over
 mismatch, the RTL over 51,200 frames). The plan of the real-number model was then read and worked through by
-arithmetic and short runs. R23 and R25 to R28 concern the model, which does not exist yet: their test or run is
-the bench that will bring them.
+arithmetic and short runs. R23 and R25 to R28 concern the model, and their benches came with it.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +208,9 @@ the bench that will bring them.
    * - R23
      - One sndr run with settle-style transients in both modes takes about 46 minutes, over signoff's 30.
      - high
-     - The OTA's time constant from the ota_loop AC run, slew and injection from one fast frame each at a
-       coarse step; one run timed at ss_cold before it is committed.
+     - The OTA's time constant from the ota_loop AC run, slew and injection from one whole-core deck of three
+       fast frames (codes 0, 0, 8); the slow mode's slew scaled by the bias ratio. Timed at ss_cold: 92
+       CPU-seconds and 77 s of wall time a run.
      - The sndr bench, printing cpu_s.
    * - R24
      - The extracted buffer holds 225 MOS, one a finger, against 39 in its schematic, which made a thd run about
@@ -225,21 +225,25 @@ the bench that will bring them.
      - From an ideal initial state the pin keeps 0.8^k of its error after k frames, so the agreement bench
        could neither settle nor fit.
      - medium
-     - Each code's level from the charge-transfer error (1 + a) e[n] - a e[n-1], as midscale reads it.
+     - Each code's level from the charge-transfer error (1 + a) e[n] - a e[n-1], as midscale reads it, over
+       the two held frames of three. The codes run in slow frames, since in fast ones the pin still lags VO
+       into its 100 pF at the end of PH2 (doc/notes/agree-in-the-slow-mode.md).
      - The agree bench at every corner.
    * - R26
      - cap_cmim draws its mismatch inside its subcircuit, so the netlist text gives every unit the same size.
      - low
-     - The units, CF and the parasitic at VG come from a charge run of the array in each sample.
-     - The sndr bench over four samples.
+     - The units, CF and the parasitic at VG come from an AC run of the array in each sample. ngspice draws
+       mismatch in instance order, so a sample's units in the array deck are not those of a whole-core deck
+       with the same seed, and the injected charge comes from a frame where no unit changes.
+     - The sndr bench over four samples, printing unit_spread_pct.
    * - R27
      - A DC sweep of the PH2 loop leaves VG floating, and the operating point fails.
      - low
-     - VG swept open loop about VCM, or the loop closed at DC through 1 GOhm across CF.
-     - The OTA parameter run, printing the gain at 0.3, 1.5 and 2.7 V.
+     - The loop closed at DC through 1 GOhm bench resistors, VG read against VO, in each mode.
+     - The sndr bench, printing the gain at 0.3, 1.5 and 2.7 V in each mode.
    * - R28
      - A unit capacitor shrunk by 10% moves no model row, since the model reads the same shrunk unit.
      - low
-     - The model's planted fault is a slip that its rows see, for example one bit's level shifter with its
-       outputs swapped.
-     - Its [[fault]] entry.
+     - The model's planted fault swaps the outputs of bit 3's level shifter in the composition, which the agree
+       bench drives and the model's array runs do not hold.
+     - The [[fault]] lvlshift_outputs_swapped, aimed at model_agreement.

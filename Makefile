@@ -80,7 +80,7 @@ other_speed = $(if $(filter fast,$(SPEED)),slow,fast)
 sndr: build merged
 	@echo "SNDR at tt, $(SPEED) mode, from the real-number model; its parameters come from the block runs named below (buffer and bias extracted, the other blocks schematic)"
 	@mkdir -p $(BUILD)
-	@$(SIGNOFF) sim $(CONFIG) sndr --corner tt > $(BUILD)/sndr_$(SPEED).txt || { cat $(BUILD)/sndr_$(SPEED).txt; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0 > $(BUILD)/sndr_$(SPEED).txt || { cat $(BUILD)/sndr_$(SPEED).txt; exit 1; }
 	@grep -v "_$(other_speed)_" $(BUILD)/sndr_$(SPEED).txt
 
 # DATASHEET CURVES
@@ -88,10 +88,10 @@ sndr: build merged
 SIMULATED = $(BUILD)/signoff/imacal.sim
 
 datasheet: build merged
-	$(SIGNOFF) sim $(CONFIG) sndr --corner tt
+	$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) thd --corner ss_cold
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
-	$(PYTHON) doc/datasheet_plots.py --sndr $(SIMULATED).sndr/spec/sndr/tt --thd $(SIMULATED).thd/spec/thd/ss_cold \
+	$(PYTHON) doc/datasheet_plots.py --sndr $(SIMULATED).sndr/spec/sndr/tt --thd $(SIMULATED).thd/spec/thd/ss_cold_vdd_3.0 \
 	  --thd-corner ss_cold --settle $(SIMULATED).settle/spec/settle/tt --settle-corner tt
 
 logic: build

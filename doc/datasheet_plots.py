@@ -37,7 +37,7 @@ def model_spectrum(sndr_folder):
     axis.set_ylim(-170, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBc per bin")
-    axis.set_title("Pin spectrum at -1 dBFS, model at tt, Blackman window, 51,200 frames")
+    axis.set_title("Pin at -1 dBFS, model at tt, Blackman window, 51,200 frames", fontsize=10)
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(True, which="both", lw=0.3)
     figure.tight_layout()
@@ -68,13 +68,17 @@ def buffer_thd(thd_folder, corner):
     points = 4000
     grid = data.stop_time - 2e-3 / points * np.arange(points - 1, -1, -1)
     pin = np.interp(grid, data.time, data["v(out)"])
-    power = np.abs(np.fft.rfft((pin - pin.mean()) * windows.blackman(points, sym=False))) ** 2
-    frequency = np.arange(power.size) * points / 2e-3 / points
+    # two whole periods, so the tone and its harmonics fall on every second bin without a window
+    power = np.abs(np.fft.rfft(pin - pin.mean())) ** 2
+    harmonics = np.arange(2, 42, 2)
+    level = 10 * np.log10(power[harmonics] / power[2] + 1e-30)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(frequency[:40] / 1e3, 10 * np.log10(power[:40] / power.max() + 1e-30), lw=0.8)
+    axis.vlines(harmonics / 2, -140, level, lw=2)
+    axis.plot(harmonics / 2, level, "o", ms=3)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-140, 5)
+    axis.set_xticks(range(1, 21))
     axis.set_title(f"Buffer pin spectrum, 2.4 Vpp at 1 kHz, extracted, {corner}")
     axis.grid(True, lw=0.3)
     figure.tight_layout()

@@ -116,13 +116,15 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 |---|---|---|
 | `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic, with the buffer and bias extracted |
 | `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic, with the buffer and bias extracted |
-| `make logic` | the NTF script, the logic bench and the reset test | RTL and bit-true model |
+| `make logic` | the NTF script, the logic bench and the reset test | RTL in Icarus against the bit-true model |
 | `make check` | tests and sign-off, as CI runs them | schematic, with the buffer and bias extracted |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | schematic |
 | `make layout` | draws build/layout/imacal_buffer.gds and imacal_bias.gds | |
 | `make merged` | extracts both drawn cells with signoff and merges their parallel fingers into build/merged/ | |
 | `make extract` | `make merged`, then buffer_loop in both modes and thd at tt on the extracted cells | extracted layout |
-| `make sndr SPEED=slow` or `SPEED=fast` | not built yet: the real-number model is listed in signoff/pending | |
+| `make sndr SPEED=slow` or `SPEED=fast` | SNDR at -1 dBFS at tt in that mode, with the harmonics and the block runs' parameters | model, its parameters from the schematic with the buffer and bias extracted |
+| `make flow` | the logic through the kit's stock OpenROAD flow, slack at the slow and fast corners, violations | routed layout of the logic |
+| `make datasheet` | runs sndr, thd (ss_cold) and settle, then draws doc/plots/ with doc/datasheet_plots.py | model, schematic and extracted layout |
 
 ## Layout of the repository
 
@@ -130,13 +132,15 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 |---|---|
 | spice/ | one subcircuit a block: imacal_bias, imacal_ota, imacal_lvlshift, imacal_switches, imacal_buffer, and the composition imacal_core |
 | rtl/ | the logic: phase generator, synchronisers, modulator, DWA, and the coefficients written by imacal/ntf.py |
+| model/ | the real-number model of the DCT, OTA and buffer, and its two testbenches (driven by the RTL, or by codes) |
+| flow/ | the stock OpenROAD flow's configuration of the logic, its SDC and the script of the flow bench |
 | benches/ | ngspice decks, their shared fixtures, the co-simulation wrapper and post scripts |
-| imacal/ | the NTF design and bit-true loop, the wrdata reader, code and spectrum measures |
+| imacal/ | the NTF design and bit-true loop, the wrdata reader, code, spectrum and agreement measures, the model's runner and its block runs |
 | signoff/ | the locked limits, the configurations and the pending list |
 | layout/ | the drawing scripts of the buffer and the bias, their shared helpers, the finger merge and the script of the pictures |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the datasheet and its curves, the design review table and notes on design failures |
 
 ## Benches
 

@@ -1,0 +1,110 @@
+# imacal: oversampled calibration DAC, IHP SG13G2
+
+imacal turns a 16-bit two's-complement word into a voltage at an external pin, for bridge excitation and test
+levels in a sensor interface. A third-order, 9-level digital modulator with data-weighted averaging (DWA) drives
+a 9-level direct-charge-transfer (DCT) switched-capacitor DAC. A two-stage Miller OTA holds the DCT's output, and
+a rail-to-rail class-AB buffer drives it to the pin. The output spans 0.3 to 2.7 V (2.4 Vpp about 1.5 V), the
+oversampling ratio is 128, and the SPEED pin selects a 2 kHz band or a 10 kHz band.
+
+```
+ DIN[15:0] ─► modulator ─► DWA ─► THERM[7:0] ─┐          VREFP VREFN VCM
+ CLK, RST_N ─► phase gen ─► PH1, PH2 ──────────┼─► level ─► switches + 8·Cu ─► VG ─┐
+ SPEED ─► sync ─► SPEED_Q ─────────────────────┘  shifters   CF from VG to VO      OTA ─► VO ─► buffer ─► OUT
+                         (logic, DVDD)               (AVDD)                 bias ─┘              (10 kΩ ∥ 100 pF)
+```
+
+In each frame the eight 250 fF units charge to VREFP or VREFN by their thermometer bits (PH1) and then share
+that charge with the 8 pF feedback capacitor around the OTA (PH2). The output follows
+H(z) = 1/(1 + a − a·z⁻¹) with a = CF/ΣCu = 4, a first-order low-pass with its pole at 0.8, which needs no reset
+switch. DWA rotates the units, so their mismatch is shaped out of the band.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| DVDD, DVSS | supply | 1.08 to 1.32 V | logic and level-shifter inputs |
+| VREFP, VREFN, VCM | input | analog | references, 2.7, 0.3 and 1.5 V, from a low-impedance source with 100 nF at the pin |
+| CLK | input | DVDD | 20.48 MHz in both modes |
+| RST_N | input | DVDD | asynchronous assert, synchronous release |
+| SPEED | input | DVDD | 0 for the slow mode, 1 for the fast mode; asynchronous |
+| DIN[15:0] | input | DVDD | two's complement; ±32767 maps to ±1.2 V about VCM |
+| DIN_TAKE | output | DVDD | high for one CLK period when DIN is taken |
+| OUT | output | pin | 0.3 to 2.7 V into 10 kΩ ∥ 100 pF |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | −40 | 27 | 125 | °C |
+| CLK | | 20.48 | | MHz |
+| load at OUT | | 10 kΩ to 1.65 V ∥ 100 pF | | |
+
+VREFP, VREFN and VCM must stay between AVSS and AVDD. A reference applied while AVDD is down forward-biases the
+reference switches' junctions to their wells: in the power-up bench, 2.7 V at VREFP with AVDD at 0 V drew about
+10 mA. The references should come from sources supplied by AVDD, or follow it up.
+
+## Modes
+
+| SPEED | frame rate | frame | band | tone of the SNDR rows | AVDD current (tt) |
+|---|---|---|---|---|---|
+| 0, slow | 512 kHz | 40 CLK periods | 2 kHz | 400 Hz | ⟨idd_slow⟩ µA |
+| 1, fast | 2.56 MHz | 8 CLK periods | 10 kHz | 2 kHz | ⟨idd_fast⟩ µA |
+
+SPEED is synchronised by two flip-flops and takes effect at the next frame start, where the bias of the OTA and
+the buffer changes with the frame length. The modulator, the DWA pointer and the output keep their state
+across the change.
+
+## Power-up and reset
+
+- The supplies may come up in either order. The switch array gates PH1 and PH2 against each other again on
+  AVDD, so the references are never shorted through the units while DVDD is absent, and the bias starts within
+  the supply ramp at every corner.
+- RST_N low clears the modulator, the DWA pointer and the phase generator and holds PH1 and PH2 low. No output of
+  the logic is unknown after reset.
+- After RST_N rises, the first frame starts at the next CLK edge, and DIN_TAKE marks every frame's input word.
+  The output reaches a new word through the DCT's pole, 0.8ᵏ of a step remaining after k frames, so it settles
+  to within 0.1% in 31 frames (60 µs in the slow mode, 12 µs in the fast mode).
+
+## Electrical characteristics
+
+Over AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V and −40 to 125 °C, at the five corners of signoff/imacal.toml
+(tt at 3.3 V, 1.2 V and 27 °C; slow process with high passives at 3.0 V, 1.08 V, −40 and 125 °C; fast process
+with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run named below. Min and max are over the
+corners (and the mismatch samples where the row has them), typ is tt.
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+⟨table⟩
+
+The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
+kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.
+
+## Curves
+
+The model's pin spectrum at −1 dBFS in both modes, at tt with the parameters of that corner's block runs:
+
+![model spectrum](plots/model_spectrum.png)
+
+SNDR against input amplitude, from the same model:
+
+![SNDR against amplitude](plots/sndr_amplitude.png)
+
+The buffer's pin spectrum in the THD bench (2.4 Vpp at 1 kHz, AVDD 3.0 V, slow mode) at ss_cold, its worst
+corner, on the extracted layout:
+
+![buffer THD](plots/buffer_thd.png)
+
+The largest charge transfer, all eight units from VREFN to VREFP, fast mode, at tt:
+
+![settling](plots/settling.png)
+
+The drawn buffer (797 × 201 µm) and bias (257 × 46 µm):
+
+![buffer layout](imacal_buffer_layout.png)
+
+![bias layout](imacal_bias_layout.png)
+
+`make datasheet` draws the four curves with doc/datasheet_plots.py from runs at the corners named.

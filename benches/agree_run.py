@@ -1,5 +1,4 @@
 import json
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -103,8 +102,7 @@ def main():
     print(f"worst_code = {code}")
     print(f"max_error_mv = {1e3 * abs(error):.3f}")
     print(f"reruns = {attempt}")
-    print(f"wall_s = {time.time() - wall:.0f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    runner.print_run_time(wall)
     return 0
 
 

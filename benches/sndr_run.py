@@ -1,5 +1,4 @@
 import json
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -89,8 +88,7 @@ def main():
         for order, level in harmonics.items():
             print(f"h{order}_{mode}_dbc = {level:.2f}")
         print(f"sndr_{mode}_db = {sndr:.3f}")
-    print(f"wall_s = {time.time() - wall:.0f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    runner.print_run_time(wall)
     return 0
 
 

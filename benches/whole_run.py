@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -46,8 +45,7 @@ def main(argv):
     if attempt:
         print(f"{bench}: the transient stopped early and passed with {runner.RETRY_OPTIONS[attempt - 1]}")
     print(f"reruns = {attempt}")
-    print(f"wall_s = {time.time() - wall:.0f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    runner.print_run_time(wall)
     return whole_post.main(["whole_post.py", bench])
 
 

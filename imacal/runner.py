@@ -141,9 +141,14 @@ def print_figures(bench, evaluate, report, wall, reruns):
         return 1
     print(report(figures, lines))
     print(f"reruns = {reruns}")
+    print_run_time(wall)
+    return 0
+
+
+def print_run_time(wall):
+    """The run's wall time since wall, and the CPU time of the processes it ran."""
     print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
-    return 0
 
 
 def signoff_environment(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):

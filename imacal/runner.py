@@ -40,8 +40,15 @@ def command_deck(deck, header, netlist, setup="", drop=()):
     return f"{title}\n.include {header}\n.include {netlist}\n{setup}\n{rest}\n"
 
 
+COSIM = ROOT / "build" / "logic" / "imacal_cosim.vvp"
+
+
 def write_spiceinit(folder):
+    """The run folder's .spiceinit, and a link to the logic's image for the decks that co-simulate it."""
     (Path(folder) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    link = Path(folder) / COSIM.name
+    if not link.is_symlink():
+        link.symlink_to(COSIM)
 
 
 def run_deck(folder, name, timeout):

@@ -6,7 +6,8 @@ import numpy as np
 from imacal import codes, ntf
 
 ROOT = Path(__file__).resolve().parent.parent
-COSIM = ROOT / "build" / "logic" / "imacal_cosim.vvp"
+# The run folder holds a link to the logic's image (runner.write_spiceinit).
+COSIM = "imacal_cosim.vvp"
 
 # TONE RECORD
 TONE_PROGRAM = 2

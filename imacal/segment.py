@@ -1,11 +1,9 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from imacal import codes, ntf
 
-ROOT = Path(__file__).resolve().parent.parent
 # The run folder holds a link to the logic's image (runner.write_spiceinit).
 COSIM = "imacal_cosim.vvp"
 

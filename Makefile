@@ -74,14 +74,14 @@ extract: merged
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt
 
 # SNDR FROM THE MODEL
-# The bench runs both modes; the other mode's lines are left out here.
+# The bench runs both modes; the other mode's lines of its log are left out here.
 other_speed = $(if $(filter fast,$(SPEED)),slow,fast)
 
 sndr: build merged
 	@echo "SNDR at tt, $(SPEED) mode, from the real-number model; its parameters come from the block runs named below (buffer and bias extracted, the other blocks schematic)"
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0 > $(BUILD)/sndr_$(SPEED).txt || { cat $(BUILD)/sndr_$(SPEED).txt; exit 1; }
-	@grep -v "_$(other_speed)_" $(BUILD)/sndr_$(SPEED).txt
+	@grep -v "_$(other_speed)_" $(BUILD)/signoff/imacal.sim.sndr/spec/sndr/tt/command.log
 
 # DATASHEET CURVES
 # The model at tt, the buffer's THD at its worst corner and the largest PH2 step at tt.

@@ -98,7 +98,8 @@ def parse(path, text, columns=(), stop_column=STOP_COLUMN):
                           f"then {time[index]:.12g} s)")
     if stop_column is not None:
         stop = data[:, names.index(stop_column.lower())]
-        if np.ptp(stop) != 0 or stop[0] <= 0:
+        # The stop source's node is solved with the rest, so its last digits can move (1e-13 seen).
+        if stop[0] <= 0 or np.ptp(stop) > STOP_TOLERANCE * stop[0]:
             raise RecordError(f"{path}: column {stop_column} must hold one positive stop time")
         if time[-1] < stop[0] * (1 - STOP_TOLERANCE):
             raise RecordError(f"{path}: record ends at {time[-1]:.9g} s, short of its stop time "

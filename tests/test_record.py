@@ -76,6 +76,11 @@ def test_time_that_does_not_rise(tmp_path, times):
         record.read(write(tmp_path, NAMES + rows(times)))
 
 
+def test_stop_column_off_in_its_last_digits_reads(tmp_path):
+    text = NAMES + rows([0, 1e-6]) + rows([4e-6], stop=4e-6 * (1 - 1e-12))
+    assert record.read(write(tmp_path, text)).time[-1] == 4e-6
+
+
 def test_varying_stop_column(tmp_path):
     text = NAMES + rows([0, 1e-6]) + rows([4e-6], stop=5e-6)
     with pytest.raises(record.RecordError, match="one positive stop time"):

@@ -50,8 +50,8 @@ reference switches' junctions to their wells: in the power-up bench, 2.7 V at VR
 
 | SPEED | frame rate | frame | band | tone of the SNDR rows | AVDD current (tt) |
 |---|---|---|---|---|---|
-| 0, slow | 512 kHz | 40 CLK periods | 2 kHz | 400 Hz | ⟨idd_slow⟩ µA |
-| 1, fast | 2.56 MHz | 8 CLK periods | 10 kHz | 2 kHz | ⟨idd_fast⟩ µA |
+| 0, slow | 512 kHz | 40 CLK periods | 2 kHz | 400 Hz | 261 µA |
+| 1, fast | 2.56 MHz | 8 CLK periods | 10 kHz | 2 kHz | 831 µA |
 
 SPEED is synchronised by two flip-flops and takes effect at the next frame start, where the bias of the OTA and
 the buffer changes with the frame length. The modulator, the DWA pointer and the output keep their state
@@ -64,7 +64,8 @@ across the change.
   the supply ramp at every corner.
 - RST_N low clears the modulator, the DWA pointer and the phase generator and holds PH1 and PH2 low. No output of
   the logic is unknown after reset.
-- After RST_N rises, the first frame starts at the next CLK edge, and DIN_TAKE marks every frame's input word.
+- RST_N is released through two flip-flops, so the first frame starts on the second CLK edge after it rises,
+  and DIN_TAKE marks every frame's input word from then on.
   The output reaches a new word through the DCT's pole, 0.8ᵏ of a step remaining after k frames, so it settles
   to within 0.1% in 31 frames (60 µs in the slow mode, 12 µs in the fast mode).
 
@@ -72,12 +73,30 @@ across the change.
 
 Over AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V and −40 to 125 °C, at the five corners of signoff/imacal.toml
 (tt at 3.3 V, 1.2 V and 27 °C; slow process with high passives at 3.0 V, 1.08 V, −40 and 125 °C; fast process
-with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run named below. Min and max are over the
-corners (and the mismatch samples where the row has them), typ is tt.
+with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit 7e74352 on 2026-12-23. Min and
+max are over the corners (and the mismatch samples where the row has them), typ is tt, the median of its samples
+where it has them. An empty cell was not measured at that end. The README's results table gives the same
+figures with the corner that limits each row.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-⟨table⟩
+| SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 68.7 | 78.8 | 95.7 | dB | model |
+| SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 68.3 | 75.3 | 90.4 | dB | model |
+| SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode | | 70.25 | | dB | schematic, buffer and bias extracted |
+| model against transistors | settled level, nine codes | | 0.94 | ⟨agree_worst⟩ | mV | model and schematic |
+| static level error | five words from −0.9 to +0.9 of full scale, both modes | | 1.47 | 2.92 | mV | schematic, buffer and bias extracted |
+| midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −4.26 | | 4.16 | mV | schematic, buffer and bias extracted |
+| AVDD current, slow mode | midscale, 10 kΩ to 1.65 V (tt) | | 261 | | µA | schematic, buffer and bias extracted |
+| AVDD current, fast mode | midscale, 10 kΩ to 1.65 V (tt) | | 831 | | µA | schematic, buffer and bias extracted |
+| charge-transfer settling | all units VREFN to VREFP, to 1.2 mV, fast mode | 57.2 | 67.5 | 67.5 | ns | schematic, buffer and bias extracted |
+| buffer THD | 2.4 Vpp at 1 kHz, AVDD 3.0 V, slow mode | −82.8 | −75.1 | −71.7 | dBc | extracted |
+| buffer phase margin | unity gain into 100 pF, both modes | 59.1 | 62.6 | 64.9 | deg | extracted |
+| OTA phase margin | phase-2 loop with its load, both modes | 59.6 | 71.5 | 82.9 | deg | schematic |
+| buffer overshoot | full-scale and one-level steps | 3.1 | 5.5 | 9.0 | % | extracted |
+| buffer handover step | 16 mismatch samples, both modes (tt) | 0.02 | 0.20 | 0.44 | mV | extracted |
+| bias start-up | after a 10 µs supply ramp | | 0 | 0 | µs | bias extracted |
+| reference current, one supply up | either power-up order | | | 0.0001 | µA | schematic, buffer and bias extracted |
+| logic timing slack | routed, slow and fast corners, 5% derate | setup 33.58, hold 0.119 | | | ns | routed layout |
 
 The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
 kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.
@@ -107,4 +126,5 @@ The drawn buffer (797 × 201 µm) and bias (257 × 46 µm):
 
 ![bias layout](imacal_bias_layout.png)
 
-`make datasheet` draws the four curves with doc/datasheet_plots.py from runs at the corners named.
+`make datasheet` draws the four curves with doc/datasheet_plots.py from runs at the corners named. The committed
+curves come from `make datasheet` at commit e441786, whose circuits, benches and model are those of 7e74352.

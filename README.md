@@ -38,7 +38,7 @@ the corner or sample that limits the row.
 | function_levels: five static words, both modes | at most 15 mV | 2.92 mV | ff_hot, fast | schematic, buffer and bias extracted | met |
 | ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 59.56 deg | ff_cold, slow | schematic, buffer and bias extracted | met |
 | bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | schematic, bias extracted | met |
-| model_agreement: nine codes, model against transistors | at most 2 mV | ⟨agree_worst⟩ | ⟨agree_corner⟩ | model and schematic, buffer and bias extracted | met |
+| model_agreement: nine codes, model against transistors | at most 2 mV | 1.475 mV | ss_hot, code 1 | model and schematic, buffer and bias extracted | met |
 | logic_bench: RTL against the bit-true loop | 0 failures | 0 | | RTL | met |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 33.58 ns | slow | routed layout of the logic | met |
@@ -73,7 +73,7 @@ Our own rows from the design review, from the same run:
 The planted faults (an OTA Miller capacitor drawn 13 um wide, a DWA pointer that skips a unit, bit 3's level
 shifter wired with its outputs swapped, and one half of a PMOS input device of the drawn buffer wired to the
 other side of the pair) turned their rows (ota_pm, logic_bench, model_agreement, and LVS in signoff/buffer.toml)
-from pass to fail in that CI run. With the level shifter swapped the agree bench read 601.6 mV at tt.
+from pass to fail in that CI run. With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
 
 The tone read 72.98 dB in the CI run of e2b0a13, before the board's reference network and the extracted cells,
 and 69.82 and 70.25 dB in the two runs of this change, whose segments 16 and 21 took other step sequences. Its

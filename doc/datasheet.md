@@ -64,7 +64,7 @@ across the change.
   the supply ramp at every corner.
 - RST_N low clears the modulator, the DWA pointer and the phase generator and holds PH1 and PH2 low. No output of
   the logic is unknown after reset.
-- RST_N is released through two flip-flops, so the first frame starts on the second CLK edge after it rises,
+- RST_N is released through two flip-flops, so the first frame starts within three CLK edges after it rises,
   and DIN_TAKE marks every frame's input word from then on.
   The output reaches a new word through the DCT's pole, 0.8ᵏ of a step remaining after k frames, so it settles
   to within 0.1% in 31 frames (60 µs in the slow mode, 12 µs in the fast mode).
@@ -83,7 +83,7 @@ figures with the corner that limits each row.
 | SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 68.7 | 78.8 | 95.7 | dB | model |
 | SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 68.3 | 75.3 | 90.4 | dB | model |
 | SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode | | 70.25 | | dB | schematic, buffer and bias extracted |
-| model against transistors | settled level, nine codes | | 0.94 | ⟨agree_worst⟩ | mV | model and schematic |
+| model against transistors | settled level, nine codes | | 0.94 | 1.48 | mV | model and schematic |
 | static level error | five words from −0.9 to +0.9 of full scale, both modes | | 1.47 | 2.92 | mV | schematic, buffer and bias extracted |
 | midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −4.26 | | 4.16 | mV | schematic, buffer and bias extracted |
 | AVDD current, slow mode | midscale, 10 kΩ to 1.65 V (tt) | | 261 | | µA | schematic, buffer and bias extracted |

@@ -5,7 +5,7 @@ whole-circuit tone reads 70.25 dB (function_tone, CI runs of 99a6ffa and 3464194
 the second and fourth harmonics near -75 dBc, largest near the low end of the swing; the model's harmonics at tt
 lie near -88 dBc.
 
-- The model's agreement row compares static levels only: nine held codes agree within about 1.3 mV at every
+- The model's agreement row compares static levels only: nine held codes agree within 1.5 mV at every
   corner, and the gap is not in them.
 - Not yet separated: the whole-circuit decks' truncation tolerance of 50, which moved the tone by 2.7 dB
   before; the charge that each code draws from the references through the board network, which the model

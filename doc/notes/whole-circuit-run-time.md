@@ -132,6 +132,16 @@ usual tolerance (trtol 7, reltol 1e-4 or tighter). Each bench's figure against a
 | midscale | gear, trtol 50, chgtol 1e-15 | mean pin error | 0.03 mV from trtol 7 (fourth round table) |
 | levels | gear, trtol 50, chgtol 1e-15 | settled levels at tt, fast | 0.6 to 1.1 mV more negative than at trtol 7 |
 | tone | gear, trtol 50, chgtol 1e-15 | 72.98 dB at tt | 75.66 dB at trtol 7 in eight longer segments |
+| agree | gear, reltol 1e-4, trtol 7, 10 ns maximum step | levels at tt | within 0.1 mV with a 25 ns step; a run at reltol 1e-5 and a 5 ns step stopped at 10.7 us ("timestep too small" at xcore.xswitches.p2bot), so not compared |
+| sndr block runs | reltol 1e-4 or 1e-5, trtol 7 | the model's parameters | doc/notes/charge-transfer-parameters.md and doc/notes/buffer-transfer-for-the-model.md |
 
 The settle and thd figures come from `signoff sim` on the extracted buffer (commits 5224bfe and bfa82d9), each
 deck then run again by ngspice alone with the tighter options.
+
+## Sixth round: the model's benches
+
+The model's benches run at the usual tolerance and add about 170 core-minutes to CI in the run of 3464194: 20
+sndr runs of about 91 CPU-seconds (30), five agree runs of about 777 (65), the level-shifter fault's five agree
+runs (about as much again) and the flow (8). The agree deck spends most of its time in the four switching edges
+of each slow frame, about 300 time points each (doc/notes/agree-in-the-slow-mode.md). That machine ran the tone
+in half the CPU time of the run of 99a6ffa with the same figure, and the whole CI in ⟨ci_minutes⟩ minutes.

@@ -16,7 +16,8 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 ## Results
 
 The figures come from the CI run of commit 7e74352 on 2026-12-23: `.ci/run` in a clean clone beside shared/,
-with an empty HOME, on 8 cores, which took ⟨ci_minutes⟩ minutes (⟨core_minutes⟩ core-minutes of CPU).
+with an empty HOME, on 8 cores, which took 61 minutes (259 core-minutes of CPU); for its first 25 minutes it
+shared the machine with the end of an earlier CI run, so the wall time is an upper bound.
 signoff/buffer.toml and signoff/imacal.toml both ended `SIGNOFF PASS`, and signoff/pending is empty. The drawn
 buffer and bias are simulated from their extracted layouts (capacitance, parallel fingers merged) in every
 bench, and the other blocks from their schematics with estimated wire loads. The model's figures come from the
@@ -182,7 +183,7 @@ tone's being the sum of its ngspice processes.
 | logic | tests/logic_bench.py | 1 | | logic_bench, logic_reset |
 
 The plain decks print no CPU time of their own; their times in the CI run of 99a6ffa are in
-doc/notes/whole-circuit-run-time.md. This machine ran the CI of 7e74352 in ⟨ci_minutes⟩ minutes, over the 30 that CI
+doc/notes/whole-circuit-run-time.md. This machine ran the CI of 7e74352 in 61 minutes, over the 30 that CI
 aims at and inside the 120 at which a landing is refused. The model's benches added about 170 core-minutes: the
 20 sndr runs 30, the five agree runs 65, the planted level-shifter fault, which reruns agree at every corner,
 as much again, and the flow 8. The tone took half the CPU of the run of 99a6ffa with the same figure, so this machine was about

@@ -144,4 +144,4 @@ The model's benches run at the usual tolerance and add about 170 core-minutes to
 sndr runs of about 91 CPU-seconds (30), five agree runs of about 777 (65), the level-shifter fault's five agree
 runs (about as much again) and the flow (8). The agree deck spends most of its time in the four switching edges
 of each slow frame, about 300 time points each (doc/notes/agree-in-the-slow-mode.md). That machine ran the tone
-in half the CPU time of the run of 99a6ffa with the same figure, and the whole CI in ⟨ci_minutes⟩ minutes.
+in half the CPU time of the run of 99a6ffa with the same figure, and the whole CI of 7e74352 in 61 minutes, 25 of them beside the end of another CI run.

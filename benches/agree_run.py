@@ -14,7 +14,7 @@ from imacal import agreement, buffer_transfer, charge_transfer, model, record, r
 DECK = ROOT / "benches" / "agree.sp"
 RECORD = "agree_record.txt"
 TIMEOUT = 3600
-EDGE = 0.2e-9
+EDGE = 0.5e-9
 
 
 def codes_include(sequence):
@@ -30,7 +30,7 @@ def codes_include(sequence):
                 start = frame * agreement.FRAME_SECONDS
                 points.append(f"{start - EDGE:.6e} {'{dvdd}' if before else '0'}")
                 points.append(f"{start:.6e} {'{dvdd}' if after else '0'}")
-        lines.append(f"vbit{unit} bitsrc{unit} 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"vbit{unit} t{unit}_a 0 pwl(" + " ".join(points) + ")")
     return "\n".join(lines) + "\n"
 
 

@@ -15,5 +15,9 @@ the whole-circuit decks, and failed in two ways.
 Fix: the bench holds its codes in slow frames (40 slots, PH2 977 ns), where the pin settles within PH2, with
 the settle deck's options and a maximum step of 10 ns. The held frames of a code then agree to about 0.5 mV,
 and VO's own transfer error shows the same spread, so the pin no longer adds to it. We have not traced that
-spread to its source. At tt the run takes 625 s of CPU for 31 frames, most of it in the four switching edges of each frame
+spread to its source. At tt the run took 625 s of CPU for 31 frames, most of it in the four switching edges of each frame
 (about 300 time points each). A 25 ns maximum step gave the same levels within 0.1 mV in 592 s.
+
+Later the deck moved to reltol 1e-3, KLU and the bridge drivers of the other whole-circuit decks: 176 s at tt,
+with every level within 0.052 mV of the first options at every corner (whole-circuit-run-time.md, seventh
+round).

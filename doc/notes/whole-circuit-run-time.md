@@ -119,7 +119,8 @@ core-minutes, against 202 for e2b0a13).
 
 The whole-circuit decks keep their loose truncation tolerance for the function rows alone. No figure that the
 model will be held to comes from them: the model's parameter runs and its agreement bench are to run at the
-usual tolerance (trtol 7, reltol 1e-4 or tighter). Each bench's figure against a tighter run:
+usual tolerance (trtol 7, reltol 1e-4 or tighter, or the default 1e-3 where a run at 1e-4 moves the figure by
+less than a fortieth of its limit). Each bench's figure against a tighter run:
 
 | bench | tolerance | figure | against a tighter run |
 |---|---|---|---|
@@ -132,7 +133,7 @@ usual tolerance (trtol 7, reltol 1e-4 or tighter). Each bench's figure against a
 | midscale | gear, trtol 50, chgtol 1e-15 | mean pin error | 0.03 mV from trtol 7 (fourth round table) |
 | levels | gear, trtol 50, chgtol 1e-15 | settled levels at tt, fast | 0.6 to 1.1 mV more negative than at trtol 7 |
 | tone | gear, trtol 50, chgtol 1e-15 | 72.98 dB at tt | 75.66 dB at trtol 7 in eight longer segments |
-| agree | gear, reltol 1e-4, trtol 7, 10 ns maximum step | levels at tt | within 0.1 mV with a 25 ns step; a run at reltol 1e-5 and a 5 ns step stopped at 10.7 us ("timestep too small" at xcore.xswitches.p2bot), so not compared |
+| agree | gear, KLU, reltol 1e-3, trtol 7, 10 ns maximum step, bridge drivers | levels at every corner | within 0.052 mV of reltol 1e-4 with kit buffers at every corner (seventh round); a run at reltol 1e-5 and a 5 ns step stopped at 10.7 us ("timestep too small" at xcore.xswitches.p2bot), so not compared |
 | sndr block runs | reltol 1e-4 or 1e-5, trtol 7 | the model's parameters | doc/notes/charge-transfer-parameters.md and doc/notes/buffer-transfer-for-the-model.md |
 
 The settle and thd figures come from `signoff sim` on the extracted buffer (commits 5224bfe and bfa82d9), each
@@ -145,3 +146,25 @@ sndr runs of about 91 CPU-seconds (30), five agree runs of about 777 (65), the l
 runs (about as much again) and the flow (8). The agree deck spends most of its time in the four switching edges
 of each slow frame, about 300 time points each (doc/notes/agree-in-the-slow-mode.md). That machine ran the tone
 in half the CPU time of the run of 99a6ffa with the same figure, and the whole CI of 7e74352 in 61 minutes, 25 of them beside the end of another CI run.
+
+## Seventh round: the agree deck
+
+CI of 7e74352 took 61 minutes: its spec phase ended with the five agree runs (up to 915 s each, started after
+17 minutes), and the faults phase was the level-shifter fault's five agree runs, two at a time (1601 s). We ran
+the agree deck of that run by ngspice alone, one thread a run, six runs side by side:
+
+| options | CPU at tt | time points | levels against the CI run |
+|---|---|---|---|
+| reltol 1e-4, kit buffers (the CI deck) | 565 s | 58,473 | identical |
+| the same with bridge drivers | 496 s | 57,120 | within 0.003 mV |
+| reltol 1e-3, kit buffers | 248 s | 24,123 | within 0.037 mV |
+| reltol 1e-3 and KLU, kit buffers | 235 s | 24,127 | within 0.037 mV |
+| reltol 1e-4 and KLU | stopped at 24.4 us, "timestep too small" at xcore.xswitches.p2bot | | |
+| reltol 1e-3, KLU, bridge drivers | 176 s | 23,378 | within 0.028 mV |
+
+- With reltol 1e-3, KLU and the bridge drivers the other corners took 147 to 178 CPU-seconds, and every level
+  stayed within 0.052 mV of the CI run (ss_cold 0.052, ss_hot 0.033, ff_cold 0.049, ff_hot 0.052 mV).
+- The deck now runs so. Through `signoff sim` at tt the bench took 146 s of wall time with its block runs beside
+  it, and read max_error_mv 0.939 against 0.938 in the CI run.
+- Nine tenths of the time points lie in the slots of the four edges of each frame; the quiet slots take about
+  five points each.

@@ -4,7 +4,8 @@ agree: the nine DAC levels held in turn on the transistors, slow mode
 
 * LOGIC STIMULUS
 * Slow frames of forty 48.83 ns slots: PH1 in slots 1 to 18, PH2 in slots 20 to 39. The bits come from
-* agree_codes.inc, which the bench writes: one code a frame, changing in slot 0.
+* agree_codes.inc, which the bench writes for each of its runs: one code a frame, changing in slot 0, the
+* stop time, and the DCT's start at the ideal level of the run's lead-in code.
 * The slow mode gives the buffer a whole PH2 to settle into its pin load, so the pin read in the last slot
 * is settled. In the fast mode it still lags VO by a few millivolts there.
 vph1 ph1_a 0 pulse(0 {dvdd} 48.83n 0.5n 0.5n 878.41n 1953.125n)
@@ -20,10 +21,8 @@ vloadmid loadmid 0 1.65
 cload out 0 100p
 .include $ROOT/spice/imacal_core.sp
 
-* The DCT starts at the first code's ideal level, and the bench writes the stop time.
-.ic v(xcore.vo)=0.3 v(xcore.vg)=1.5 v(out)=0.3
 * Switch nodes float while every switch is open, so the operating point needs a shunt.
-* The usual reltol of 1e-3 moves no level by more than 0.04 mV from a run at 1e-4, in 0.4 of the time.
+* The usual reltol of 1e-3 moves no level by more than 0.06 mV at any corner from a run at 1e-4, in 0.4 of the time.
 * KLU at reltol 1e-4 stopped at 24 us with "timestep too small" at xcore.xswitches.p2bot.
 .options klu method=gear rshunt=1e10
 .tran 1n {stop} 0 10n

@@ -17,11 +17,12 @@ TIMEOUT = 3600
 EDGE = 0.5e-9
 
 
-def codes_include(sequence):
-    """The bench's bit sources: one PWL a unit, each bit changing in slot 0 of its frame, and the stop time."""
+def codes_include(sequence, vo):
+    """The bench's bit sources: one PWL a unit, each bit changing in slot 0 of its frame; the start and stop."""
     # a few nanoseconds past the last frame, so that its last slot lies inside the record
     stop = agreement.FRAME_SECONDS * len(sequence) + 5e-9
-    lines = [f".param stop={stop:.6e}", "vstoptime stoptime 0 {stop}"]
+    lines = [f".param stop={stop:.6e}", "vstoptime stoptime 0 {stop}",
+             f".ic v(xcore.vo)={vo:.6f} v(xcore.vg)={model.VCM:.6f} v(out)={vo:.6f}"]
     for unit in range(8):
         points = ["0 {dvdd}" if sequence[0] >> unit & 1 else "0 0"]
         for frame in range(1, len(sequence)):
@@ -34,10 +35,13 @@ def codes_include(sequence):
     return "\n".join(lines) + "\n"
 
 
-def transistor_levels(folder, header, netlist, sequence):
-    """Run the deck, with ngspice's gmin retry if it stops early; the code levels and the attempt."""
+def transistor_levels(folder, header, netlist, first, last):
+    """One run of the deck over codes first to last, with ngspice's gmin retry if it stops early; the code
+    levels and the attempt."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sequence = agreement.code_sequence(first, last)
     runner.write_spiceinit(folder)
-    (folder / "agree_codes.inc").write_text(codes_include(sequence))
+    (folder / "agree_codes.inc").write_text(codes_include(sequence, first_level(sequence)))
     (folder / "agree.sp").write_text(runner.command_deck(DECK, header, netlist))
 
     def whole(path):
@@ -48,27 +52,32 @@ def transistor_levels(folder, header, netlist, sequence):
         # Only the first set keeps the usual tolerances that a 2 mV row needs.
         attempt = 1
         if not (runner.run_deck(folder, runner.retry_deck(folder, "agree.sp", 1), TIMEOUT) and whole(folder)):
-            raise RuntimeError("agree: the transistor run failed with its own options and with "
-                               f"{runner.RETRY_OPTIONS[0]}")
+            raise RuntimeError(f"agree: the transistor run of codes {first} to {last} failed with its own "
+                               f"options and with {runner.RETRY_OPTIONS[0]}")
     data = record.read(folder / RECORD, ["v(out)"])
     pins = agreement.frame_pins(data.time, data["v(out)"], len(sequence))
-    return agreement.code_levels(pins), attempt
+    return agreement.code_levels(pins, first, last), attempt
 
 
-def model_levels(folder, header, netlist, sequence):
-    """The block runs at this corner, then the model holding the same codes; the code levels."""
+def model_levels(folder, header, netlist):
+    """The block runs at this corner, then the model holding the codes of each transistor run; the code levels."""
     charge = charge_transfer.run(folder / "charge", header, netlist)
     output = buffer_transfer.run(folder / "buffer", header, netlist)
     (folder / "parameters.json").write_text(json.dumps({"charge": charge, "buffer": output}, indent=1))
     # The transistors are silent in a transient, so the model runs without its noise.
     text = model.parameter_text(charge, output, "slow", noise=False)
-    result = model.run_codes(folder / "model", text, sequence, codes_first_level(sequence))
-    if result["out_of_range"]:
-        raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")
-    return agreement.code_levels(result["pin"])
+    levels = []
+    for index, (first, last) in enumerate(agreement.RUNS):
+        sequence = agreement.code_sequence(first, last)
+        result = model.run_codes(folder / "model", text, sequence, first_level(sequence), name=f"codes{index}")
+        if result["out_of_range"]:
+            raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")
+        levels.append(agreement.code_levels(result["pin"], first, last))
+    return np.concatenate(levels)
 
 
-def codes_first_level(sequence):
+def first_level(sequence):
+    """The ideal level of a run's first frame, where the transistors and the model start."""
     return model.VREFN + (model.VREFP - model.VREFN) * bin(int(sequence[0])).count("1") / 8
 
 
@@ -77,16 +86,18 @@ def main():
     if found is None:
         return 2
     folder, header, netlist = Path(found[0]), found[1], found[2]
-    sequence = agreement.code_sequence()
     wall = time.time()
 
-    # The block runs and the model take a second core beside the whole circuit.
+    # The transistor runs, and the block runs with the model, each take a core.
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            transistors = pool.submit(transistor_levels, folder, header, netlist, sequence)
-            modelled = pool.submit(model_levels, folder, header, netlist, sequence)
-            measured, attempt = transistors.result()
+        with ThreadPoolExecutor(max_workers=len(agreement.RUNS) + 1) as pool:
+            runs = [pool.submit(transistor_levels, folder / f"run{index}", header, netlist, first, last)
+                    for index, (first, last) in enumerate(agreement.RUNS)]
+            modelled = pool.submit(model_levels, folder, header, netlist)
+            results = [run.result() for run in runs]
             levels = modelled.result()
+        measured = np.concatenate([found for found, _ in results])
+        attempt = sum(tried for _, tried in results)
         error, code = agreement.largest_error(measured, levels)
     except (OSError, RuntimeError, ValueError) as failure:
         print(f"agree: {failure}; no figure", file=sys.stderr)

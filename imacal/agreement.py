@@ -3,18 +3,27 @@ import numpy as np
 from imacal import codes
 
 LEVELS = 9
-BIAS_FRAMES = 4  # at code 0, for the bias and the references
+BIAS_FRAMES = 4  # lead-in at the code before the run's first, for the bias, the references and the DCT's start
 FRAMES_PER_CODE = 3  # the first carries the step and is not averaged
 AVERAGED = (1, 2)  # frames of each code that are averaged
 FRAME_SECONDS = 40 * codes.SLOT_SECONDS  # slow mode
+RUNS = ((0, 4), (5, 8))  # first and last code of each transistor run; the runs go side by side
 
 
-def code_sequence():
-    """Thermometer codes a frame: code 0 for the bias frames, then 0 to 8 each for FRAMES_PER_CODE frames.
+def lead_code(first):
+    """The code of a run's lead-in frames: the one before its first code, so each code is still a step up."""
+    return max(first - 1, 0)
+
+
+def code_sequence(first=0, last=LEVELS - 1):
+    """Thermometer codes a frame for one run: the lead-in, then first to last each for FRAMES_PER_CODE frames.
 
     Code k sets units 0 to k - 1, so the transistors and the model use the same units.
     """
-    ones = [0] * BIAS_FRAMES + [level for level in range(LEVELS) for _ in range(FRAMES_PER_CODE)]
+    if not 0 <= first <= last < LEVELS:
+        raise ValueError(f"codes {first} to {last} are not a run of the nine")
+    ones = [lead_code(first)] * BIAS_FRAMES + [level for level in range(first, last + 1)
+                                                for _ in range(FRAMES_PER_CODE)]
     return np.array([(1 << count) - 1 for count in ones], dtype=int)
 
 
@@ -33,18 +42,18 @@ def transfer_levels(pin, ratio=codes.RATIO):
     return (1 + ratio) * pin[1:] - ratio * pin[:-1]
 
 
-def code_levels(pin):
-    """The settled output of each of the nine codes, from one pin value a frame of code_sequence()."""
-    expected = code_sequence().size
+def code_levels(pin, first=0, last=LEVELS - 1):
+    """The settled output of codes first to last, from one pin value a frame of code_sequence(first, last)."""
+    expected = code_sequence(first, last).size
     pin = np.asarray(pin, dtype=float)
     if pin.shape != (expected,):
         raise ValueError(f"{pin.size} frames of the pin, {expected} needed")
     levels = transfer_levels(pin)
     result = []
-    for level in range(LEVELS):
-        first = BIAS_FRAMES + level * FRAMES_PER_CODE
+    for level in range(first, last + 1):
+        start = BIAS_FRAMES + (level - first) * FRAMES_PER_CODE
         # entry n of levels is frame n + 1
-        result.append(np.mean([levels[first + frame - 1] for frame in AVERAGED]))
+        result.append(np.mean([levels[start + frame - 1] for frame in AVERAGED]))
     return np.array(result)
 
 

@@ -176,6 +176,32 @@ def test_code_levels_of_an_ideal_dct_with_a_lagging_pin():
     assert agreement.code_levels(pin) == pytest.approx(0.3 + 0.3 * np.arange(9) + 2e-3, abs=1e-12)
 
 
+def test_a_later_run_leads_in_at_the_code_before_its_first():
+    sequence = agreement.code_sequence(5, 8)
+    assert sequence.size == 4 + 12
+    assert list(sequence[:5]) == [15, 15, 15, 15, 31]
+    assert agreement.lead_code(0) == 0
+
+
+def test_code_levels_of_a_later_run_from_its_lead_in():
+    sequence = agreement.code_sequence(5, 8)
+    levels = 0.3 + 0.3 * np.array([bin(int(code)).count("1") for code in sequence])
+    vo = []
+    previous = 1.5 - 4e-3  # the start misses the lead-in level; the transfer level does not see it
+    for level in levels:
+        previous = (level + 4 * previous) / 5
+        vo.append(previous)
+    pin = np.array(vo) + 1e-3
+    assert agreement.code_levels(pin, 5, 8) == pytest.approx(0.3 + 0.3 * np.arange(5, 9) + 1e-3, abs=1e-12)
+
+
+def test_code_sequence_refuses_codes_outside_the_nine():
+    with pytest.raises(ValueError, match="not a run"):
+        agreement.code_sequence(6, 9)
+    with pytest.raises(ValueError, match="not a run"):
+        agreement.code_sequence(5, 4)
+
+
 def test_largest_error_keeps_its_sign_and_code_in_both_orders():
     base = 0.3 + 0.3 * np.arange(9)
     high = base.copy()

@@ -21,3 +21,11 @@ spread to its source. At tt the run took 625 s of CPU for 31 frames, most of it 
 Later the deck moved to reltol 1e-3, KLU and the bridge drivers of the other whole-circuit decks: 176 s at tt,
 with every level within 0.052 mV of the first options at every corner (whole-circuit-run-time.md, seventh
 round).
+
+The bench then split its codes into two whole-circuit runs side by side, codes 0 to 4 and 5 to 8, each with four
+lead-in frames at the code before its first, from that code's ideal level, and the model holds the same two
+sequences. At tt the bench took 93 s of wall time against 146 s, for 213 CPU-seconds against 194. Codes 5 to 8
+read up to 1.2 mV lower than in one run, on the transistors and on the model alike, so the transfer level keeps
+some of the run's history. The held frames of a code drift by about 0.5 mV a frame, which fits a true ratio
+about 1 % from the nominal 4; we have not measured the ratio itself. The differences moved by at most 0.05 mV,
+and max_error_mv stayed 0.939 (code 3, in the first run).

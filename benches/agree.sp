@@ -21,10 +21,12 @@ vloadmid loadmid 0 1.65
 cload out 0 100p
 .include $ROOT/spice/imacal_core.sp
 
-* Switch nodes float while every switch is open, so the operating point needs a shunt.
+* Switch nodes float while every switch is open, so the operating point needs a shunt. At 1e10 Ohm the shunts
+* at VG and the bottom plates leak about 1.7 fC a slow frame and lift every level by 0.9 mV; at 1e12 VO lies
+* within 0.3 mV of the model's at every corner (doc/notes/operating-point-shunt-leak.md).
 * The usual reltol of 1e-3 moves no level by more than 0.06 mV at any corner from a run at 1e-4, in 0.4 of the time.
 * KLU at reltol 1e-4 stopped at 24 us with "timestep too small" at xcore.xswitches.p2bot.
-.options klu method=gear rshunt=1e10
+.options klu method=gear rshunt=1e12
 .tran 1n {stop} 0 10n
 .save v(out) v(xcore.vo) v(xcore.vg) v(stoptime)
 

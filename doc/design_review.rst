@@ -247,3 +247,16 @@ arithmetic and short runs. R23 and R25 to R28 concern the model, and their bench
      - The model's planted fault swaps the outputs of bit 3's level shifter in the composition, which the agree
        bench drives and the model's array runs do not hold.
      - The [[fault]] lvlshift_outputs_swapped, aimed at model_agreement.
+   * - R29
+     - The operating-point shunts of 1e10 Ohm at VG and the bottom plates leak about 1.7 fC into the DCT each
+       slow frame, which lifted every agree level by 0.9 mV against the model.
+     - medium
+     - The agree deck sets 1e12; the whole-circuit decks keep 1e10, which lifts their slow levels by about
+       0.7 mV and needs no rerun (doc/notes/operating-point-shunt-leak.md).
+     - The agree bench at every corner; levels and settle at tt at both values in that note.
+   * - R30
+     - The whole-circuit tone reads 12 dB below the model at tt in the fast mode.
+     - medium
+     - The error is in VO at codes 2 and 6 and goes away at trtol 7 in the three segments run again; the
+       tone keeps trtol 50 in CI, so function_tone reads low (doc/notes/model-against-the-tone.md).
+     - Segments 1, 13 and 20 at trtol 7 against the CI records, and the whole tone at trtol 7 outside CI.

@@ -29,3 +29,6 @@ read up to 1.2 mV lower than in one run, on the transistors and on the model ali
 some of the run's history. The held frames of a code drift by about 0.5 mV a frame, which fits a true ratio
 about 1 % from the nominal 4; we have not measured the ratio itself. The differences moved by at most 0.05 mV,
 and max_error_mv stayed 0.939 (code 3, in the first run).
+
+Last, the deck's operating-point shunts went from 1e10 to 1e12 Ohm: at 1e10 they lifted every level by about
+0.9 mV against the model (doc/notes/operating-point-shunt-leak.md).

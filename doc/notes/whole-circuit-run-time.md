@@ -133,7 +133,7 @@ less than a fortieth of its limit). Each bench's figure against a tighter run:
 | midscale | gear, trtol 50, chgtol 1e-15 | mean pin error | 0.03 mV from trtol 7 (fourth round table) |
 | levels | gear, trtol 50, chgtol 1e-15 | settled levels at tt, fast | 0.6 to 1.1 mV more negative than at trtol 7 |
 | tone | gear, trtol 50, chgtol 1e-15 | 72.98 dB at tt | 75.66 dB at trtol 7 in eight longer segments |
-| agree | gear, KLU, reltol 1e-3, trtol 7, 10 ns maximum step, bridge drivers | levels at every corner | within 0.052 mV of reltol 1e-4 with kit buffers at every corner (seventh round); a run at reltol 1e-5 and a 5 ns step stopped at 10.7 us ("timestep too small" at xcore.xswitches.p2bot), so not compared |
+| agree | gear, KLU, reltol 1e-3, trtol 7, 10 ns maximum step, bridge drivers, rshunt 1e12 | levels at every corner | within 0.052 mV of reltol 1e-4 with kit buffers at every corner (seventh round); a run at reltol 1e-5 and a 5 ns step stopped at 10.7 us ("timestep too small" at xcore.xswitches.p2bot), so not compared |
 | sndr block runs | reltol 1e-4 or 1e-5, trtol 7 | the model's parameters | doc/notes/charge-transfer-parameters.md and doc/notes/buffer-transfer-for-the-model.md |
 
 The settle and thd figures come from `signoff sim` on the extracted buffer (commits 5224bfe and bfa82d9), each

@@ -251,8 +251,9 @@ arithmetic and short runs. R23 and R25 to R28 concern the model, and their bench
      - The operating-point shunts of 1e10 Ohm at VG and the bottom plates leak about 1.7 fC into the DCT each
        slow frame, which lifted every agree level by 0.9 mV against the model.
      - medium
-     - The agree deck sets 1e12; the whole-circuit decks keep 1e10, which lifts their slow levels by about
-       0.7 mV and needs no rerun (doc/notes/operating-point-shunt-leak.md).
+     - The agree deck sets 1e12. The whole-circuit decks keep 1e10, which lifts their slow levels by about
+       0.7 mV, since at 1e12 the levels bench stopped and ran again in both modes
+       (doc/notes/operating-point-shunt-leak.md).
      - The agree bench at every corner; levels and settle at tt at both values in that note.
    * - R30
      - The whole-circuit tone reads 12 dB below the model at tt in the fast mode.

@@ -15,9 +15,8 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit 7e74352 on 2026-12-23: `.ci/run` in a clean clone beside shared/,
-with an empty HOME, on 8 cores, which took 61 minutes (259 core-minutes of CPU); for its first 25 minutes it
-shared the machine with the end of an earlier CI run, so the wall time is an upper bound.
+The figures come from the CI run of commit 45d3395 on 2026-12-24: `.ci/run` in a clean clone beside shared/,
+with an empty HOME, on 8 cores, which took 28.5 minutes (192 core-minutes of CPU).
 signoff/buffer.toml and signoff/imacal.toml both ended `SIGNOFF PASS`, and signoff/pending is empty. The drawn
 buffer and bias are simulated from their extracted layouts (capacitance, parallel fingers merged) in every
 bench, and the other blocks from their schematics with estimated wire loads. The model's figures come from the
@@ -39,7 +38,7 @@ the corner or sample that limits the row.
 | function_levels: five static words, both modes | at most 15 mV | 2.92 mV | ff_hot, fast | schematic, buffer and bias extracted | met |
 | ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 59.56 deg | ff_cold, slow | schematic, buffer and bias extracted | met |
 | bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | schematic, bias extracted | met |
-| model_agreement: nine codes, model against transistors | at most 2 mV | 1.475 mV | ss_hot, code 1 | model and schematic, buffer and bias extracted | met |
+| model_agreement: nine codes, model against transistors | at most 2 mV | 1.266 mV | ss_cold, code 8 | model and schematic, buffer and bias extracted | met |
 | logic_bench: RTL against the bit-true loop | 0 failures | 0 | | RTL | met |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 33.58 ns | slow | routed layout of the logic | met |
@@ -53,9 +52,10 @@ pending, and no fault of ours is release-only.
 The SNDR rows are limited by the buffer. At ss_cold its transient distortion at the tone (c3 up to 206 uV, about
 -74 dBc, fast mode) and, in a mismatch sample, its input-pair handover step (0.87 mV in sample 4, slow mode)
 bound the model's SNDR near 68 to 70 dB, while at tt without mismatch it reads 92.1 dB slow and 82.7 dB fast
-(`make sndr`). The whole-circuit tone at tt (70.25 dB) lies 12 dB below the model's tt figure in the same mode:
-its in-band error is H2 and H4 near -75 dBc, which the model's buffer, OTA and DCT terms do not produce. The
-model's agreement row holds its static levels to the transistors, not its distortion, so the gap is open
+(`make sndr`). The whole-circuit tone at tt (70.25 dB) lies 12 dB below the model's tt figure in the same mode.
+Much of that is the tone deck's truncation tolerance of 50: its H2 and H4 near -75 dBc come from VO at codes 2
+and 6, and are gone at the usual tolerance of 7, where the whole tone, run outside CI, read 75.82 dB. What is
+left lies mostly in the pin's path from one level to the next, which the model does not hold
 (doc/notes/model-against-the-tone.md).
 
 Our own rows from the design review, from the same run:
@@ -77,11 +77,9 @@ other side of the pair) turned their rows (ota_pm, logic_bench, model_agreement,
 from pass to fail in that CI run. With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
 
 The tone read 72.98 dB in the CI run of e2b0a13, before the board's reference network and the extracted cells,
-and 69.82 and 70.25 dB in the two runs of this change, whose segments 16 and 21 took other step sequences. Its
-in-band error in the run of 7f07dc9 is distortion: the second and fourth harmonics at -75.5 and -74.8 dBc, with
-the largest frame errors near the low end of the swing. We have not run the tone at the usual tolerance since
-these changes, so we cannot yet say how much of the 2.7 dB is the circuit and how much the truncation tolerance
-of 50, which moved it by 2.7 dB before.
+and 69.82 and 70.25 dB in later runs, whose segments 16 and 21 took other step sequences. The whole tone at
+trtol 7, run by `signoff sim` in a copy of commit 45f8a96 outside CI, read 75.82 dB (189 core-minutes against 43 to 52
+at trtol 50), so the CI figure reads the circuit low.
 
 Each levels word runs on its own from reset, with the logic loaded at the bit-true state of the word's frame 64
 and VO, VG and the pin set to the ideal DCT state there, so the pin starts settled; frames 4 to 11 are averaged.
@@ -161,18 +159,18 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 
 ## Benches
 
-Times from the CI run of 3464194, whose decks are those of 7e74352, in which signoff ran eight benches at once,
-so a wall time is about twice a run's CPU time. The command benches print their own CPU time (`cpu_s`), the
+Times from the CI run of 45d3395, in which signoff ran eight benches at once, so a wall time can be up to twice
+a run's CPU time. The command benches print their own CPU time (`cpu_s`), the
 tone's being the sum of its ngspice processes.
 
 | bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
-| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (reruns 2) | 908 s wall, 3479 s CPU | function_tone, tone_code_errors, tone_window_ideal_sqnr |
-| agree | benches/agree.sp (31 slow frames) and the model by benches/agree_run.py | 5 | 786 s wall, 777 s CPU | model_agreement |
-| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 162 s wall, 91 s CPU | sndr_slow, sndr_fast and their stretch rows |
-| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 322 s wall, 457 s CPU | flow_setup, flow_hold, flow_violations |
-| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 24 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 156 s CPU | function_levels, levels_code_errors |
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (reruns 2) | 796 s wall, 3104 s CPU | function_tone, tone_code_errors, tone_window_ideal_sqnr |
+| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 211 s wall, 258 s CPU | model_agreement |
+| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 139 s wall, 81 s CPU | sndr_slow, sndr_fast and their stretch rows |
+| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 319 s wall, 413 s CPU | flow_setup, flow_hold, flow_violations |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 20 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 147 s CPU | function_levels, levels_code_errors |
 | settle | benches/settle.sp | 5 | | settling |
 | powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | | powerup_overlap, powerup_reference_current |
 | buffer_ring | benches/buffer_ring.sp | 42 | | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
@@ -183,11 +181,14 @@ tone's being the sum of its ngspice processes.
 | logic | tests/logic_bench.py | 1 | | logic_bench, logic_reset |
 
 The plain decks print no CPU time of their own; their times in the CI run of 99a6ffa are in
-doc/notes/whole-circuit-run-time.md. This machine ran the CI of 7e74352 in 61 minutes, over the 30 that CI
-aims at and inside the 120 at which a landing is refused. The model's benches added about 170 core-minutes: the
-20 sndr runs 30, the five agree runs 65, the planted level-shifter fault, which reruns agree at every corner,
-as much again, and the flow 8. The tone took half the CPU of the run of 99a6ffa with the same figure, so this machine was about
-twice as fast as that one.
+doc/notes/whole-circuit-run-time.md. This machine ran the CI of 45d3395 in 28.5 minutes: the spec phase took
+1311 s and the planted faults 310 s, most of it the level-shifter fault's five agree runs, two at a time. The
+same machine ran the CI of 45f8a96, whose only other difference is the agree deck's shunts, in 24.5 minutes
+(163 core-minutes), every bench about a sixth faster. The
+CI of 7e74352 had taken 61 minutes: its last agree run ended the spec phase 6 minutes after every other
+bench, and agree runs filled its faults phase (27 minutes). The agree deck now runs at reltol 1e-3 with KLU and
+bridge drivers, in two runs side by side, with every level within 0.052 mV of the first options
+(doc/notes/whole-circuit-run-time.md, seventh round).
 
 The whole-circuit decks run at a truncation tolerance of 50 (trtol, seven times the usual 7), which takes 0.45
 of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative.

@@ -73,7 +73,7 @@ across the change.
 
 Over AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V and −40 to 125 °C, at the five corners of signoff/imacal.toml
 (tt at 3.3 V, 1.2 V and 27 °C; slow process with high passives at 3.0 V, 1.08 V, −40 and 125 °C; fast process
-with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit 7e74352 on 2026-12-23. Min and
+with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit 45d3395 on 2026-12-24. Min and
 max are over the corners (and the mismatch samples where the row has them), typ is tt, the median of its samples
 where it has them. An empty cell was not measured at that end. The README's results table gives the same
 figures with the corner that limits each row.
@@ -83,7 +83,7 @@ figures with the corner that limits each row.
 | SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 68.7 | 78.8 | 95.7 | dB | model |
 | SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 68.3 | 75.3 | 90.4 | dB | model |
 | SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode | | 70.25 | | dB | schematic, buffer and bias extracted |
-| model against transistors | settled level, nine codes | | 0.94 | 1.48 | mV | model and schematic |
+| model against transistors | settled level, nine codes | | 0.21 | 1.27 | mV | model and schematic |
 | static level error | five words from −0.9 to +0.9 of full scale, both modes | | 1.47 | 2.92 | mV | schematic, buffer and bias extracted |
 | midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −4.26 | | 4.16 | mV | schematic, buffer and bias extracted |
 | AVDD current, slow mode | midscale, 10 kΩ to 1.65 V (tt) | | 261 | | µA | schematic, buffer and bias extracted |
@@ -97,6 +97,10 @@ figures with the corner that limits each row.
 | bias start-up | after a 10 µs supply ramp | | 0 | 0 | µs | bias extracted |
 | reference current, one supply up | either power-up order | | | 0.0001 | µA | schematic, buffer and bias extracted |
 | logic timing slack | routed, slow and fast corners, 5% derate | setup 33.58, hold 0.119 | | | ns | routed layout |
+
+The whole-circuit SNDR comes from a deck run at a truncation tolerance of 50, which reads the circuit low: the
+same tone at the usual tolerance of 7, run outside CI at commit 45f8a96, read 75.82 dB
+(doc/notes/model-against-the-tone.md).
 
 The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
 kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.
@@ -127,4 +131,5 @@ The drawn buffer (797 × 201 µm) and bias (257 × 46 µm):
 ![bias layout](imacal_bias_layout.png)
 
 `make datasheet` draws the four curves with doc/datasheet_plots.py from runs at the corners named. The committed
-curves come from `make datasheet` at commit e441786, whose circuits, benches and model are those of 7e74352.
+curves come from `make datasheet` at commit e441786; the circuits, the model and the sndr, thd and settle benches
+behind them have not changed since.

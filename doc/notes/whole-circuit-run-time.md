@@ -168,3 +168,15 @@ the agree deck of that run by ngspice alone, one thread a run, six runs side by 
   it, and read max_error_mv 0.939 against 0.938 in the CI run.
 - Nine tenths of the time points lie in the slots of the four edges of each frame; the quiet slots take about
   five points each.
+- Then the bench split its codes into two runs side by side (93 s of wall time at tt), and the deck's shunts
+  went to 1e12 Ohm (operating-point-shunt-leak.md).
+
+| CI run | commit | wall time | core-minutes | spec phase | faults phase |
+|---|---|---|---|---|---|
+| one agree run, reltol 1e-4 | 7e74352 | 61 min | 259 | 1962 s | 1601 s |
+| two agree runs, reltol 1e-3, shunts 1e10 | 45f8a96 | 24.5 min | 163 | 1107 s | 280 s |
+| the same with shunts 1e12 | 45d3395 | 28.5 min | 192 | 1311 s | 310 s |
+
+- Every bench of the last run took about a sixth more CPU than in the run before it (the tone 3104 against
+  2595 CPU-seconds with the same deck), so the machine, not the shunts, made most of that difference; the agree
+  runs took 258 against 223 CPU-seconds (median).

@@ -45,9 +45,9 @@ the corner or sample that limits the row.
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | fast | routed layout of the logic | met |
 | flow_violations: route DRC, unrouted and antenna nets | 0 | 0 | | routed layout of the logic | met |
 
-`signoff run --release` passed on signoff/buffer.toml at commit 3464194 (`SIGNOFF PASS`). It has not been run on signoff/imacal.toml: a release run repeats the whole configuration, which
-did not fit in the time left after the CI run above. The plain run of that configuration passed with nothing
-pending, and no fault of ours is release-only.
+`signoff run --release` passed on both configurations at commit 45d3395 (`SIGNOFF PASS`, release bars applied),
+run in the clean clone of the CI run above after it ended: signoff/buffer.toml in 16 s and signoff/imacal.toml
+in 27.5 minutes, 28 of 28 spec items and 3 of 3 faults.
 
 The SNDR rows are limited by the buffer. At ss_cold its transient distortion at the tone (c3 up to 206 uV, about
 -74 dBc, fast mode) and, in a mismatch sample, its input-pair handover step (0.87 mV in sample 4, slow mode)

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from imacal import agreement, buffer_transfer, charge_transfer, model, record, runner  # noqa: E402
+from imacal import agreement, buffer_transfer, charge_transfer, codes, model, record, runner  # noqa: E402
 
 DECK = ROOT / "benches" / "agree.sp"
 RECORD = "agree_record.txt"
@@ -78,7 +78,7 @@ def model_levels(folder, header, netlist):
 
 def first_level(sequence):
     """The ideal level of a run's first frame, where the transistors and the model start."""
-    return model.VREFN + (model.VREFP - model.VREFN) * bin(int(sequence[0])).count("1") / 8
+    return float(codes.dac_levels(sequence[0]))
 
 
 def main():

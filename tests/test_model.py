@@ -195,6 +195,11 @@ def test_code_levels_of_a_later_run_from_its_lead_in():
     assert agreement.code_levels(pin, 5, 8) == pytest.approx(0.3 + 0.3 * np.arange(5, 9) + 1e-3, abs=1e-12)
 
 
+def test_the_transistor_runs_hold_each_of_the_nine_codes_once_in_order():
+    held = [level for first, last in agreement.RUNS for level in range(first, last + 1)]
+    assert held == list(range(agreement.LEVELS))
+
+
 def test_code_sequence_refuses_codes_outside_the_nine():
     with pytest.raises(ValueError, match="not a run"):
         agreement.code_sequence(6, 9)

@@ -120,7 +120,7 @@ core-minutes, against 202 for e2b0a13).
 The whole-circuit decks keep their loose truncation tolerance for the function rows alone. No figure that the
 model will be held to comes from them: the model's parameter runs and its agreement bench are to run at the
 usual tolerance (trtol 7, reltol 1e-4 or tighter, or the default 1e-3 where a run at 1e-4 moves the figure by
-less than a fortieth of its limit). Each bench's figure against a tighter run:
+less than a thirtieth of its limit). Each bench's figure against a tighter run:
 
 | bench | tolerance | figure | against a tighter run |
 |---|---|---|---|

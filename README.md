@@ -16,7 +16,9 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 ## Results
 
 The figures come from the CI run of commit 45d3395 on 2026-12-24: `.ci/run` in a clean clone beside shared/,
-with an empty HOME, on 8 cores, which took 28.5 minutes (192 core-minutes of CPU).
+with an empty HOME, on 8 cores, which took 28.5 minutes (192 core-minutes of CPU). The same run of 44f0ad6,
+whose only change to a bench is how agree_run.py computes a run's start level, gave the same figures in
+29.9 minutes (200 core-minutes).
 signoff/buffer.toml and signoff/imacal.toml both ended `SIGNOFF PASS`, and signoff/pending is empty. The drawn
 buffer and bias are simulated from their extracted layouts (capacitance, parallel fingers merged) in every
 bench, and the other blocks from their schematics with estimated wire loads. The model's figures come from the

@@ -176,6 +176,7 @@ the agree deck of that run by ngspice alone, one thread a run, six runs side by 
 | one agree run, reltol 1e-4 | 7e74352 | 61 min | 259 | 1962 s | 1601 s |
 | two agree runs, reltol 1e-3, shunts 1e10 | 45f8a96 | 24.5 min | 163 | 1107 s | 280 s |
 | the same with shunts 1e12 | 45d3395 | 28.5 min | 192 | 1311 s | 310 s |
+| the same | 44f0ad6 | 29.9 min | 200 | 1376 s | 329 s |
 
 - Every bench of the last run took about a sixth more CPU than in the run before it (the tone 3104 against
   2595 CPU-seconds with the same deck), so the machine, not the shunts, made most of that difference; the agree

@@ -72,7 +72,7 @@ def model_levels(folder, header, netlist):
         result = model.run_codes(folder / "model", text, sequence, first_level(sequence), name=f"codes{index}")
         if result["out_of_range"]:
             raise RuntimeError(f"agree: the model left its tables in {result['out_of_range']} look-ups")
-        levels.append(agreement.code_levels(result["pin"], first, last))
+        levels.append(agreement.code_levels(result["pin_last"], first, last))
     return np.concatenate(levels)
 
 

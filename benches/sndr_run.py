@@ -51,6 +51,12 @@ def parameter_lines(charge, output):
             f"buffer_step_{mode}_mv = {buffer['step_mv']:.4f}",
             f"buffer_vos_{mode}_mv = {1e3 * buffer['vos_v']:.4f}",
             f"buffer_tone_thd_{mode}_dbc = {buffer['tone_thd_dbc']:.2f}",
+            f"buffer_lag_{mode}_1v5_ns = {1e9 * np.interp(1.5, buffer['levels_v'], buffer['lag_s']):.2f}",
+            f"buffer_lag_{mode}_max_ns = {1e9 * max(buffer['lag_s']):.2f}",
+            f"buffer_rise_{mode}_v_us = {1e-6 * buffer['rise_v_per_s']:.3f}",
+            f"buffer_fall_{mode}_v_us = {1e-6 * buffer['fall_v_per_s']:.3f}",
+            f"jump_{mode} = {transfer['jump']:.4f}",
+            f"glitch_{mode}_span_mv = {1e3 * np.ptp(transfer['glitch_v']):.4f}",
             f"noise_{mode}_nv_rthz = {1e9 * np.hypot(transfer['noise_v_per_rthz'], buffer['noise_v_per_rthz']):.2f}",
         ]
     return lines

@@ -10,8 +10,11 @@ from imacal import record, runner
 
 DC_DECK = runner.ROOT / "benches" / "model_buffer_dc.sp"
 TONE_DECK = runner.ROOT / "benches" / "model_buffer_tone.sp"
+AC_DECK = runner.ROOT / "benches" / "model_buffer_ac.sp"
 DC_RECORD = "model_buffer_dc.txt"
 TONE_RECORD = "model_buffer_tone.txt"
+AC_RECORD = "model_buffer_ac.txt"
+STEP_RECORD = "model_buffer_step.txt"
 NOISE_FIGURE = "noise_v_per_rthz"
 
 # TONE AND MODES
@@ -33,6 +36,18 @@ SWEEP_TOLERANCE = 1e-9
 # is the largest change of the rest across any 200 mV window, which holds one pair's turn-on or turn-off.
 STEP_RANGE = (0.4, 2.6)
 STEP_WINDOW = 0.2
+
+# DYNAMICS
+# The AC deck's levels, in its loop's order. The fit of 1/(1 + a1 s + a2 s^2) to each level's response
+# reads up to 1 MHz. Up to 3 MHz it bends to follow the response near the handover, where a slow tail
+# gives a1 of 235 ns at 0.6 V at ss_cold in the slow mode, and the held code 2 of the agree bench reads
+# 2.56 mV against 0.25 mV with the fit up to 1 MHz.
+DYNAMICS_LEVELS = numpy.round(numpy.linspace(0.3, 2.7, 17), 6)
+FIT_TO_HZ = 1e6
+FIT_FROM_POINTS = 10
+STEP_UP = (100e-9, 2e-6)  # the step's rise and fall, from the deck's pulse
+SLEW_WINDOW = 5e-9
+SLEW_GRID = 0.25e-9
 
 # TRANSIENT
 # With 500 time points a period, the harmonics read within 0.01 uV of 2000 points a period at tt, and
@@ -139,25 +154,87 @@ def tone_harmonics(data, tone_hz):
     return _referred(spectrum, {order: PERIODS * order for order in (1,) + HARMONICS})
 
 
+# DYNAMICS
+def ac_blocks(path, levels=DYNAMICS_LEVELS):
+    """One (frequency, complex gain) pair a level from the AC deck's record, one table a level."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TransferError(f"cannot read {path}: {error.strerror or error}") from error
+    blocks, rows = [], None
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        if line.split()[0] == "frequency":
+            rows = []
+            blocks.append(rows)
+            continue
+        if rows is None:
+            raise TransferError(f"{path}, line {number}: numbers before the first names")
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise TransferError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise TransferError(f"{path}, line {number}: {len(values)} values, frequency and a gain needed")
+        rows.append(values)
+    if len(blocks) != len(levels):
+        raise TransferError(f"{path}: {len(blocks)} levels, {len(levels)} needed")
+    result = []
+    for level, rows in zip(levels, blocks):
+        data = numpy.array(rows)
+        if data.shape[0] < FIT_FROM_POINTS or numpy.any(numpy.diff(data[:, 0]) <= 0):
+            raise TransferError(f"{path}: the response at {level} V holds {data.shape[0]} rising frequencies")
+        result.append((data[:, 0], data[:, 1] + 1j * data[:, 2]))
+    return result
+
+
+def fit_dynamics(frequency, gain, to_hz=FIT_TO_HZ):
+    """a1 and a2 of H = H0 / (1 + a1 s + a2 s^2), from the response up to to_hz: 1/H is fitted linearly."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    gain = numpy.asarray(gain, dtype=complex)
+    inside = frequency <= to_hz
+    if numpy.count_nonzero(inside) < FIT_FROM_POINTS:
+        raise TransferError(f"fewer than {FIT_FROM_POINTS} points up to {to_hz:g} Hz")
+    if numpy.any(gain[inside] == 0) or not numpy.all(numpy.isfinite(gain[inside])):
+        raise TransferError("the response holds a zero or a value that is not finite")
+    # s in 1/us keeps the columns of the fit near one another in size
+    s = 2j * numpy.pi * frequency[inside] * 1e-6
+    columns = numpy.stack([numpy.ones(s.size), s, s * s], axis=1)
+    inverse = 1 / gain[inside]
+    solution = numpy.linalg.lstsq(numpy.vstack([columns.real, columns.imag]),
+                                  numpy.concatenate([inverse.real, inverse.imag]), rcond=None)[0]
+    a1 = solution[1] / solution[0] * 1e-6
+    a2 = solution[2] / solution[0] * 1e-12
+    if not (a1 > 0 and a2 > 0):
+        raise TransferError(f"the fit gives a1 = {a1:.3g} s and a2 = {a2:.3g} s^2, which are not both positive")
+    return float(a1), float(a2)
+
+
+def slew_rates(time, out, edges=STEP_UP, window=SLEW_WINDOW, grid=SLEW_GRID):
+    """The largest rise after the first edge and the largest fall after the second, over any window, in V/s."""
+    time = numpy.asarray(time, dtype=float)
+    out = numpy.asarray(out, dtype=float)
+    if time[0] > edges[0] or time[-1] < edges[1] + 20 * window:
+        raise TransferError(f"the step record from {time[0]:.3g} to {time[-1]:.3g} s misses an edge")
+    width = int(round(window / grid))
+
+    def largest(start, stop, sign):
+        points = numpy.arange(start, stop, grid)
+        sampled = sign * numpy.interp(points, time, out)
+        return float(numpy.max(sampled[width:] - sampled[:-width]) / window)
+
+    rise = largest(edges[0], edges[1], 1)
+    fall = largest(edges[1], time[-1], -1)
+    if not (rise > 0 and fall > 0):
+        raise TransferError(f"the step record rises at {rise:.3g} and falls at {fall:.3g} V/s")
+    return rise, fall
+
+
 def thd_dbc(harmonics):
     """Harmonics 2 to 5 against the fundamental, in dBc."""
     power = sum(abs(harmonics[order]) ** 2 for order in HARMONICS)
     return float(10 * numpy.log10(power / abs(harmonics[1]) ** 2 + 1e-300))
-
-
-def corrections(tone, static):
-    """c_k of the model's dynamic correction.
-
-    The model adds sum_k c_k T_k((VO - 1.5 V)/amplitude) to B(VO), T_k the Chebyshev polynomial of the
-    first kind. A cosine of that amplitude gives T_k its k-th harmonic of amplitude one, so with
-    c_k = (|X_k| - |S_k|) sign(S_k) each harmonic of the model has the transient's magnitude |X_k| at the
-    tone's amplitude, with the static curve's sign (plus where S_k is exactly zero).
-    """
-    result = {}
-    for order in HARMONICS:
-        sign = -1.0 if static[order] < 0 else 1.0
-        result[str(order)] = float((abs(tone[order]) - abs(static[order])) * sign)
-    return result
 
 
 # RUNS
@@ -209,6 +286,7 @@ def mode_figures(folder, header, netlist, mode):
     tone_cpu = _run(folder, TONE_DECK, header, netlist,
                     f".param speed={settings['speed']} tone_hz={settings['tone_hz']:g} "
                     f"amplitude={AMPLITUDE:.12g} steps={STEPS_A_PERIOD}", TONE_RECORD)
+    ac_cpu = _run(folder, AC_DECK, header, netlist, f".param speed={settings['speed']}", STEP_RECORD)
 
     vo, out = dc_curve(_read(folder / DC_RECORD, ["v(out)"], stop_column=None))
     noise = printed_figure(folder / f"{DC_DECK.stem}.log", NOISE_FIGURE)
@@ -216,6 +294,9 @@ def mode_figures(folder, header, netlist, mode):
         raise TransferError(f"{folder}: noise density {noise} V/rtHz is not positive")
     static = static_harmonics(vo, out)
     tone = tone_harmonics(_read(folder / TONE_RECORD, ["v(out)"]), settings["tone_hz"])
+    fits = [fit_dynamics(frequency, gain) for frequency, gain in ac_blocks(folder / AC_RECORD)]
+    step = _read(folder / STEP_RECORD, ["v(out)"])
+    rise, fall = slew_rates(step.time, step["v(out)"])
     figures = {
         "vo_v": vo.tolist(),
         "out_v": out.tolist(),
@@ -223,7 +304,11 @@ def mode_figures(folder, header, netlist, mode):
         "vos_v": offset_v(vo, out),
         "tone_hz": settings["tone_hz"],
         "amplitude_v": AMPLITUDE,
-        "harmonics_v": corrections(tone, static),
+        "levels_v": DYNAMICS_LEVELS.tolist(),
+        "lag_s": [a1 for a1, _ in fits],
+        "curvature_s2": [a2 for _, a2 in fits],
+        "rise_v_per_s": rise,
+        "fall_v_per_s": fall,
         "static_thd_dbc": thd_dbc(static),
         "tone_thd_dbc": thd_dbc(tone),
         "noise_v_per_rthz": noise,
@@ -233,19 +318,23 @@ def mode_figures(folder, header, netlist, mode):
          "cpu_s": dc_cpu},
         {"name": f"{mode}/{TONE_DECK.name}", "what": f"{mode} mode: {settings['tone_hz']:g} Hz tone, two periods",
          "cpu_s": tone_cpu},
+        {"name": f"{mode}/{AC_DECK.name}", "what": f"{mode} mode: AC at 17 levels and a full-scale step",
+         "cpu_s": ac_cpu},
     ]
     return figures, runs
 
 
 def check_figures(figures):
     """Raise unless every scalar figure is there and finite."""
-    for name in ("step_mv", "vos_v", "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz"):
+    for name in ("step_mv", "vos_v", "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz", "rise_v_per_s",
+                 "fall_v_per_s"):
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
             raise TransferError(f"figure {name} is {value!r}, not a finite number")
-    for order, value in figures["harmonics_v"].items():
-        if not math.isfinite(value):
-            raise TransferError(f"correction c_{order} is not finite")
+    for name in ("lag_s", "curvature_s2"):
+        values = figures.get(name)
+        if not values or len(values) != len(figures["levels_v"]) or not all(math.isfinite(v) and v > 0 for v in values):
+            raise TransferError(f"figure {name} needs one positive value a level")
 
 
 def run(folder, header, netlist):
@@ -272,8 +361,11 @@ def main():
     for mode, figures in result["modes"].items():
         for name in ("step_mv", "vos_v", "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz"):
             print(f"{mode}_{name} = {figures[name]:.6g}")
-        for order, value in figures["harmonics_v"].items():
-            print(f"{mode}_c{order}_v = {value:.6g}")
+        for level, a1, a2 in zip(figures["levels_v"], figures["lag_s"], figures["curvature_s2"]):
+            print(f"{mode}_a1_ns_{level:.2f} = {a1 * 1e9:.3f}  {mode}_fn_mhz_{level:.2f} = "
+                  f"{1e-6 / (2 * math.pi * math.sqrt(a2)):.3f}")
+        print(f"{mode}_rise_v_us = {figures['rise_v_per_s'] * 1e-6:.3f}")
+        print(f"{mode}_fall_v_us = {figures['fall_v_per_s'] * 1e-6:.3f}")
     for entry in result["runs"]:
         print(f"cpu_s_{entry['name'].replace('/', '_').removesuffix('.sp')} = {entry['cpu_s']:.2f}")
     print(f"cpu_s = {sum(entry['cpu_s'] for entry in result['runs']):.2f}")

@@ -41,6 +41,14 @@ STEP_BIG_FRAME = 2
 STEP_COLUMNS = ("v(xcore.vo)", "v(xcore.vg)", "v(ph2src)", "v(xcore.xswitches.p2top)")
 STEP_FAST_PH2_FIRST_SLOT = 4
 READ_BEFORE_END_S = 1e-9
+
+# GLITCH DECK
+# Five arrays held at these levels through frame 1, from phase 2 of frame 0 as in the step deck, and a
+# sixth that steps from 1.5 V by one level at the start of frame 1.
+GLITCH_LEVELS = (0.6, 0.9, 1.5, 2.1, 2.4)
+GLITCH_STEP_FROM = 1.5
+GLITCH_COLUMNS = tuple("v(vo" + f"{level:.1f}".replace(".", "v") + ")" for level in GLITCH_LEVELS) + ("v(vostep)",)
+GLITCH_FRAME_START_S = 3 * SLOT_S
 SLEW_WINDOW_S = 5e-9
 SLEW_GRID_S = 0.25e-9
 
@@ -195,6 +203,54 @@ def step_figures(data, cu, cf, cp):
     }
 
 
+# FRAME PATH
+def glitch_and_jump(data, ph2_s, tau_s, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME_START_S):
+    """VO's offset in the hold at each held level, and the share of a step by which VO jumps at PH2's start.
+
+    A held frame's glitches are its area against the staircase, VO[n-1] until PH2 starts and VO[n] after,
+    over the hold of T - PH2. The step frame's mean over PH2, less the held 1.5 V frame's, is that of
+    v = VO[n] - (1 - jump)(VO[n] - VO[n-1]) exp(-t / tau), which gives the jump.
+    """
+    hold_s = frame_s - ph2_s
+    edges = np.array([start_s, start_s + hold_s, start_s + frame_s])
+    if data.time[-1] < edges[-1] - 0.02 * SLOT_S:
+        raise ChargeTransferError(f"{data.path}: record ends at {data.time[-1]:.4g} s, before frame 1 does")
+    edges[-1] = min(edges[-1], data.time[-1])
+
+    def pieces(column):
+        vo = data[column]
+        before = float(np.interp(start_s - READ_BEFORE_END_S, data.time, vo))
+        after = float(np.interp(edges[-1] - READ_BEFORE_END_S, data.time, vo))
+        means = record_means(data.time, vo, edges)
+        return before, after, means
+
+    offsets = []
+    for column in GLITCH_COLUMNS[:-1]:
+        before, after, (hold, ph2) = pieces(column)
+        area = (hold - before) * hold_s + (ph2 - after) * (edges[-1] - edges[1])
+        offsets.append(area / hold_s)
+
+    before, after, (_, ph2) = pieces(GLITCH_COLUMNS[-1])
+    _, held_after, (_, held_ph2) = pieces(GLITCH_COLUMNS[GLITCH_LEVELS.index(GLITCH_STEP_FROM)])
+    step = after - before
+    if abs(step) < 0.01:
+        raise ChargeTransferError(f"{data.path}: the step frame moves VO by {step * 1e3:.2f} mV, not a level's share")
+    length = edges[-1] - edges[1]
+    lag = (after - (ph2 - (held_ph2 - held_after))) * length
+    jump = 1 - lag / (step * tau_s * (1 - math.exp(-length / tau_s)))
+    return offsets, float(jump)
+
+
+def record_means(time, values, edges):
+    """Means of a piecewise-linear record between successive edges."""
+    edges = np.asarray(edges, dtype=float)
+    grid = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    sampled = np.interp(grid, time, values)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * 0.5 * (sampled[1:] + sampled[:-1]))])
+    at = np.interp(edges, grid, area)
+    return np.diff(at) / np.diff(edges)
+
+
 # NOISE
 def sampled_ktc_density(cu_sum, temperature_c, frame_rate_hz):
     """In-band density at VO of the units' kT/C, sampled once in each phase of every frame.
@@ -305,6 +361,18 @@ def run(folder, header, netlist):
         modes[mode]["q_inj_c"] = step["q_inj_c"]
         modes[mode]["ph2_s"] = timing["ph2_slots"] * SLOT_S - step["delay_s"]
 
+    # FRAME PATH
+    decks.run("model_glitch.sp", "model_glitch",
+              "switch array, OTA and buffer held at five levels for a fast frame, and a one-level step",
+              record_name="glitch_record.txt", columns=GLITCH_COLUMNS)
+    offsets, jump = glitch_and_jump(decks.record("glitch_record.txt", GLITCH_COLUMNS), modes["fast"]["ph2_s"],
+                                    modes["fast"]["tau_s"])
+    for mode in MODES:
+        # the fast frame's hold offset stands for the slow mode's too
+        modes[mode]["glitch_vo_v"] = list(GLITCH_LEVELS)
+        modes[mode]["glitch_v"] = offsets
+        modes[mode]["jump"] = jump
+
     result = {"cu_f": cu, "cf_f": cf, "cp_f": cp, "modes": modes, "runs": decks.runs}
     check_finite(result)
     return result
@@ -332,7 +400,10 @@ def lines(result):
                 out += [f"{mode}_ota_gain_db_{point.replace('.', 'v')} = {gain:.2f}" for point, gain in value.items()]
             elif key == "ota_vg_v":
                 out.append(f"{mode}_ota_points = {len(value)}")
-            elif key != "ota_vo_v":
+            elif key == "glitch_v":
+                out += [f"{mode}_glitch_mv_{level:.1f} = {1e3 * offset:.4f}"
+                        for level, offset in zip(figures["glitch_vo_v"], value)]
+            elif key not in ("ota_vo_v", "glitch_vo_v"):
                 out.append(f"{mode}_{key} = {value:.6e}")
     out += [f"{run['name']}_cpu_s = {run['cpu_s']:.1f}" for run in result["runs"]]
     out.append(f"cpu_s = {sum(run['cpu_s'] for run in result['runs']):.1f}")

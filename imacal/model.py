@@ -22,6 +22,20 @@ NOISE_SEED = 20480
 
 OTA_GRID = (0.2, 0.01, 261)
 
+# FRAME
+# Sub-steps a frame: a whole number a slot, so that the last slot's mean is a sum of whole sub-steps; each
+# takes VO's exact mean over it, so the buffer's steps set their length.
+SLOT_SECONDS = 1 / 20.48e6
+FRAME_SLOTS = {"slow": 40, "fast": 8}
+SUBSTEPS = {"slow": 40, "fast": 32}
+
+# TERMS
+# Each error term can be switched off by the parameter file: the frame path (VO's path in PH2 and the
+# glitches) and the buffer's dynamics by their own lines, the handover step by writing the static curve's
+# straight line for the curve, and the noise by a zero sigma.
+TERMS = ("path", "dynamics", "handover", "noise")
+LINE_RANGE = (0.4, 2.6)
+
 
 def _finite(name, value):
     value = float(value)
@@ -37,13 +51,17 @@ def _table(values, count, name):
     return " ".join(f"{value:.12e}" for value in values)
 
 
-def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True):
+def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True, terms=TERMS):
     """The model's parameter file for one mode, from the charge-transfer and buffer runs' dicts.
 
-    noise=False leaves the noise out, for a comparison with transistor runs, which are silent.
+    noise=False leaves the noise out, for a comparison with transistor runs, which are silent; terms names
+    the error terms that are on.
     """
     if mode not in SAMPLE_RATE:
         raise ValueError(f"unknown mode {mode!r}")
+    unknown = set(terms) - set(TERMS)
+    if unknown:
+        raise ValueError(f"unknown terms {sorted(unknown)}, expected some of {TERMS}")
     try:
         transfer = charge["modes"][mode]
         output = buffer["modes"][mode]
@@ -53,8 +71,14 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True):
         ota_vg = np.asarray(ota["ota_vg_v"], dtype=float)
         buffer_vo = np.asarray(output["vo_v"], dtype=float)
         buffer_out = np.asarray(output["out_v"], dtype=float)
-        harmonics = [_finite(f"c{order}", output["harmonics_v"][str(order)]) for order in range(2, 6)]
-        amplitude = _finite("amplitude", output["amplitude_v"])
+        levels = np.asarray(output["levels_v"], dtype=float)
+        lag = np.asarray(output["lag_s"], dtype=float)
+        curvature = np.asarray(output["curvature_s2"], dtype=float)
+        glitch = np.interp(levels, np.asarray(transfer["glitch_vo_v"], dtype=float),
+                           np.asarray(transfer["glitch_v"], dtype=float))
+        rise = _finite("rise", output["rise_v_per_s"])
+        fall = _finite("fall", output["fall_v_per_s"])
+        jump = _finite("jump", transfer["jump"])
         density = np.hypot(_finite("noise", transfer["noise_v_per_rthz"]), _finite("noise", output["noise_v_per_rthz"]))
         lines = [
             f"vrefp {VREFP}", f"vrefn {VREFN}", f"vcm {VCM}",
@@ -65,6 +89,10 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True):
             f"tau {_finite('tau', transfer['tau_s']):.12e}",
             f"slew {_finite('slew', transfer['slew_v_per_s']):.12e}",
             f"ph2 {_finite('ph2', transfer['ph2_s']):.12e}",
+            f"frame {FRAME_SLOTS[mode] * SLOT_SECONDS:.12e} {SLOT_SECONDS:.12e} {SUBSTEPS[mode]}",
+            f"jump {jump:.12e}",
+            f"path {int('path' in terms)}",
+            f"dynamics {int('dynamics' in terms)}",
         ]
     except KeyError as missing:
         raise ValueError(f"model parameter {missing} is missing") from missing
@@ -81,14 +109,37 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True):
     steps = np.diff(buffer_vo)
     if buffer_vo.size < 2 or buffer_vo.size != buffer_out.size or np.ptp(steps) > 1e-9 or steps[0] <= 0:
         raise ValueError("the buffer table needs a uniform ascending VO grid with one output a point")
+    if "handover" not in terms:
+        buffer_out = straight_line(buffer_vo, buffer_out)
     lines.append(f"buffer {buffer_vo[0]:.9f} {steps[0]:.9f} {buffer_vo.size} "
                  + _table(buffer_out, buffer_vo.size, "buffer"))
-    lines.append(f"harmonics {amplitude:.12e} " + " ".join(f"{value:.12e}" for value in harmonics))
+
+    spacing = np.diff(levels)
+    if levels.size < 2 or np.ptp(spacing) > 1e-9 or spacing[0] <= 0:
+        raise ValueError("the buffer's dynamics need a uniform ascending grid of levels")
+    lines.append(f"levels {levels[0]:.9f} {spacing[0]:.9f} {levels.size}")
+    lines.append("glitch " + _table(glitch, levels.size, "glitch"))
+    if np.any(lag <= 0) or np.any(curvature <= 0):
+        raise ValueError("the buffer's a1 and a2 must be positive at every level")
+    lines.append("lag " + _table(lag, levels.size, "lag"))
+    lines.append("curvature " + _table(curvature, levels.size, "curvature"))
+    lines.append(f"slew_buffer {rise:.12e} {fall:.12e}")
 
     # White noise a frame with the in-band density of the OTA, units and buffer.
-    sigma = density * np.sqrt(SAMPLE_RATE[mode] / 2) if noise else 0.0
+    sigma = density * np.sqrt(SAMPLE_RATE[mode] / 2) if noise and "noise" in terms else 0.0
     lines.append(f"noise {sigma:.12e} {int(noise_seed)}")
     return "\n".join(lines) + "\n"
+
+
+def straight_line(vo, out, span=LINE_RANGE):
+    """The static curve's least-squares line over span, on the curve's own grid: the curve less its handover."""
+    vo = np.asarray(vo, dtype=float)
+    out = np.asarray(out, dtype=float)
+    inside = (vo >= span[0] - 1e-9) & (vo <= span[1] + 1e-9)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"the buffer curve holds fewer than 3 points from {span[0]} to {span[1]} V")
+    slope, intercept = np.polyfit(vo[inside], out[inside], 1)
+    return slope * vo + intercept
 
 
 def ideal_parameters(units=None, vos=0.0, gain=None, buffer_offset=0.0):
@@ -96,16 +147,22 @@ def ideal_parameters(units=None, vos=0.0, gain=None, buffer_offset=0.0):
     units = [250e-15] * 8 if units is None else units
     vo = np.linspace(0.2, 2.8, 2601)
     ota_vg = vos - (vo - VCM) / gain if gain else np.full(vo.size, vos)
-    transfer = {"tau_s": 5e-9, "slew_v_per_s": 20e6, "q_inj_c": 0.0, "ph2_s": 180e-9, "noise_v_per_rthz": 0.0}
+    transfer = {"tau_s": 5e-9, "slew_v_per_s": 20e6, "q_inj_c": 0.0, "ph2_s": 180e-9, "noise_v_per_rthz": 0.0,
+                "glitch_vo_v": [0.6, 1.5, 2.4], "glitch_v": [0.0, 0.0, 0.0], "jump": 0.0}
     charge = {"cu_f": list(units), "cf_f": 8e-12, "cp_f": 0.0, "ota_vo_v": list(vo), "ota_vg_v": list(ota_vg),
               "modes": {"slow": dict(transfer, ph2_s=960e-9), "fast": dict(transfer)}}
-    output = {"vo_v": list(vo), "out_v": list(vo + buffer_offset), "amplitude_v": 1.0695,
-              "harmonics_v": {str(order): 0.0 for order in range(2, 6)}, "noise_v_per_rthz": 0.0}
+    # A buffer of 20 MHz and zeta 0.7 that never slews.
+    levels = np.linspace(0.3, 2.7, 17)
+    omega = 2 * np.pi * 20e6
+    output = {"vo_v": list(vo), "out_v": list(vo + buffer_offset), "noise_v_per_rthz": 0.0,
+              "levels_v": list(levels), "lag_s": [1.4 / omega] * levels.size, "curvature_s2": [omega ** -2] * levels.size,
+              "rise_v_per_s": 1e12, "fall_v_per_s": 1e12}
     return charge, {"modes": {"slow": dict(output), "fast": dict(output)}}
 
 
 def read_record(path, frames):
-    """The model's record: frame, ones in the code, VO, VG and pin a line, and its out-of-range count."""
+    """The model's record: frame, ones in the code, VO, VG, the pin's frame mean and its last slot's mean a line,
+    and its out-of-range count."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -117,13 +174,13 @@ def read_record(path, frames):
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[:-1]])
     except ValueError as error:
-        raise ValueError(f"model record {path} holds a line that is not five numbers") from error
-    if data.shape != (frames, 5) or not np.all(np.isfinite(data)):
-        raise ValueError(f"model record {path} holds {data.shape} values, {frames} frames of 5 needed")
+        raise ValueError(f"model record {path} holds a line that is not six numbers") from error
+    if data.shape != (frames, 6) or not np.all(np.isfinite(data)):
+        raise ValueError(f"model record {path} holds {data.shape} values, {frames} frames of 6 needed")
     if not np.array_equal(data[:, 0], np.arange(1, frames + 1)):
         raise ValueError(f"model record {path} skips or repeats a frame")
     return {"ones": data[:, 1].astype(int), "vo": data[:, 2], "vg": data[:, 3], "pin": data[:, 4],
-            "out_of_range": out_of_range}
+            "pin_last": data[:, 5], "out_of_range": out_of_range}
 
 
 def _simulate(vvp, folder, arguments, timeout):

@@ -9,7 +9,7 @@ module imacal_codes_tb;
   logic ph1 = 1'b0;
   logic ph2 = 1'b0;
   logic [7:0] therm = '0;
-  real vo, vg, pin;
+  real vo, vg, pin, pin_last;
   int frames_done;
 
   imacal_model analog_block (
@@ -19,6 +19,7 @@ module imacal_codes_tb;
     .vo(vo),
     .vg(vg),
     .pin(pin),
+    .pin_last(pin_last),
     .frames(frames_done)
   );
 

@@ -1,4 +1,4 @@
-// Real-number model of the DCT DAC, its OTA and the output buffer, stepped once a frame.
+// Real-number model of the DCT DAC, its OTA and the output buffer, stepped once a frame with sub-steps inside it.
 `timescale 1ns / 1ps
 
 module imacal_model (
@@ -8,11 +8,14 @@ module imacal_model (
   output real        vo,
   output real        vg,
   output real        pin,
+  output real        pin_last,
   output int         frames
 );
 
   localparam int OTA_POINTS = 4096;
   localparam int BUFFER_POINTS = 4096;
+  localparam int LEVEL_POINTS = 64;
+  localparam int SUBSTEPS = 1024;
 
   // PARAMETERS FROM THE BLOCK RUNS
   real vrefp, vrefn, vcm;
@@ -25,8 +28,16 @@ module imacal_model (
   real buffer_start, buffer_step;  // pin against VO at DC
   int  buffer_count;
   real buffer_out [0:BUFFER_POINTS-1];
-  real tone_amplitude;
-  real harmonic [2:5];  // Chebyshev terms of the buffer's dynamic distortion
+  real frame_time, slot_time;
+  int  substeps;
+  real jump_share;  // VO's jump at PH2's start, a share of the frame's step
+  real level_start, level_step;  // tables against VO on a coarse uniform grid
+  int  level_count;
+  real glitch [0:LEVEL_POINTS-1];  // VO's offset in the hold, the edge glitches' area over the hold
+  real lag [0:LEVEL_POINTS-1];  // buffer: a1 of 1 / (1 + a1 s + a2 s^2)
+  real curvature [0:LEVEL_POINTS-1];  // buffer: a2
+  real rise, fall;  // buffer slew rates
+  int  path_on, dynamics_on;
   real noise_sigma;
   int  noise_seed;
 
@@ -39,13 +50,18 @@ module imacal_model (
   task automatic load(input string path);
     int file, found;
     string name;
-    real harmonic2, harmonic3, harmonic4, harmonic5;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     noise_sigma = 0.0;
     noise_seed = 1;
-    tone_amplitude = 1.0;
-    for (int k = 2; k <= 5; k++) harmonic[k] = 0.0;
+    frame_time = 0.0;
+    substeps = 0;
+    level_count = 0;
+    rise = 0.0;
+    fall = 0.0;
+    jump_share = 0.0;
+    path_on = 1;
+    dynamics_on = 1;
     ota_count = 0;
     buffer_count = 0;
     cf = 0.0;
@@ -71,13 +87,18 @@ module imacal_model (
           if (buffer_count > BUFFER_POINTS) $fatal(1, "model: %0d buffer points, %0d at most", buffer_count, BUFFER_POINTS);
           for (int i = 0; i < buffer_count; i++) found = $fscanf(file, "%f", buffer_out[i]);
         end
-        else if (name == "harmonics") begin
-          found = $fscanf(file, "%f %f %f %f %f", tone_amplitude, harmonic2, harmonic3, harmonic4, harmonic5);
-          harmonic[2] = harmonic2;
-          harmonic[3] = harmonic3;
-          harmonic[4] = harmonic4;
-          harmonic[5] = harmonic5;
+        else if (name == "frame") found = $fscanf(file, "%f %f %d", frame_time, slot_time, substeps);
+        else if (name == "jump") found = $fscanf(file, "%f", jump_share);
+        else if (name == "levels") begin
+          found = $fscanf(file, "%f %f %d", level_start, level_step, level_count);
+          if (level_count > LEVEL_POINTS) $fatal(1, "model: %0d levels, %0d at most", level_count, LEVEL_POINTS);
         end
+        else if (name == "glitch") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", glitch[i]);
+        else if (name == "lag") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", lag[i]);
+        else if (name == "curvature") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", curvature[i]);
+        else if (name == "slew_buffer") found = $fscanf(file, "%f %f", rise, fall);
+        else if (name == "path") found = $fscanf(file, "%d", path_on);
+        else if (name == "dynamics") found = $fscanf(file, "%d", dynamics_on);
         else if (name == "noise") found = $fscanf(file, "%f %d", noise_sigma, noise_seed);
         else $fatal(1, "model: unknown parameter %s in %s", name, path);
       if (found < 1) $fatal(1, "model: no value for %s in %s", name, path);
@@ -85,6 +106,12 @@ module imacal_model (
     $fclose(file);
     if (cf <= 0.0 || ota_count < 2 || buffer_count < 2 || tau <= 0.0 || slew <= 0.0)
       $fatal(1, "model: %s lacks cf, tau, slew or a table", path);
+    if (frame_time <= ph2_time || slot_time <= 0.0 || substeps < 8 || substeps > SUBSTEPS || level_count < 2
+        || substeps % $rtoi(frame_time / slot_time + 0.5) != 0
+        || rise <= 0.0 || fall <= 0.0)
+      $fatal(1, "model: %s lacks the frame, the level tables or the buffer's slew", path);
+    for (int i = 0; i < level_count; i++)
+      if (curvature[i] <= 0.0 || lag[i] <= 0.0) $fatal(1, "model: buffer dynamics at level %0d are not positive", i);
   endtask
 
   // TABLES
@@ -101,6 +128,9 @@ module imacal_model (
     if (index > count - 2) index = count - 2;
     fraction = position - index;
     if (which == 0) return ota_vg[index] + fraction * (ota_vg[index + 1] - ota_vg[index]);
+    if (which == 2) return glitch[index] + fraction * (glitch[index + 1] - glitch[index]);
+    if (which == 3) return lag[index] + fraction * (lag[index + 1] - lag[index]);
+    if (which == 4) return curvature[index] + fraction * (curvature[index + 1] - curvature[index]);
     return buffer_out[index] + fraction * (buffer_out[index + 1] - buffer_out[index]);
   endfunction
 
@@ -108,28 +138,17 @@ module imacal_model (
     return lookup(vout, ota_start, ota_step, ota_count, 0);
   endfunction
 
-  function automatic real chebyshev(input int order, input real x);
-    real previous, current, next;
-    previous = 1.0;
-    current = x;
-    for (int k = 2; k <= order; k++) begin
-      next = 2.0 * x * current - previous;
-      previous = current;
-      current = next;
-    end
-    return current;
+  function automatic real buffer_transfer(input real vin);
+    return lookup(vin, buffer_start, buffer_step, buffer_count, 1);
   endfunction
 
-  function automatic real buffer_transfer(input real vin);
-    real x, out;
-    out = lookup(vin, buffer_start, buffer_step, buffer_count, 1);
-    // The terms hold the transient's harmonics at the tone's amplitude; beyond it T_k would grow
-    // without a measurement behind it, so x is clamped to the tone's swing.
-    x = (vin - vcm) / tone_amplitude;
-    if (x > 1.0) x = 1.0;
-    if (x < -1.0) x = -1.0;
-    for (int k = 2; k <= 5; k++) out += harmonic[k] * chebyshev(k, x);
-    return out;
+  // Beyond the coarse grid the level tables hold their end values; VO's own tables count the frame.
+  function automatic real level_table(input real vout, input int which);
+    real position, integral, integral_before, slewed;
+    position = (vout - level_start) / level_step;
+    if (position < 0.0) vout = level_start;
+    if (position > level_count - 1) vout = level_start + (level_count - 1) * level_step;
+    return lookup(vout, level_start, level_step, level_count, which);
   endfunction
 
   // SAMPLED NOISE
@@ -142,15 +161,35 @@ module imacal_model (
   endfunction
 
   // SETTLING IN PH2
-  // Slewing at SR while the linear response would ask for more, then exponential with tau.
-  function automatic real residual(input real step);
+  // What is left of a step after elapsed: slewing at SR while the linear response would ask for more,
+  // then exponential with tau.
+  function automatic real residual(input real step, input real elapsed);
     real size, slewing;
     size = step < 0.0 ? -step : step;
-    if (size <= slew * tau) return step * $exp(-ph2_time / tau);
+    if (size <= slew * tau) return step * $exp(-elapsed / tau);
     slewing = (size - slew * tau) / slew;
-    if (slewing >= ph2_time) return (step < 0.0 ? -1.0 : 1.0) * (size - slew * ph2_time);
-    return (step < 0.0 ? -1.0 : 1.0) * slew * tau * $exp(-(ph2_time - slewing) / tau);
+    if (slewing >= elapsed) return (step < 0.0 ? -1.0 : 1.0) * (size - slew * elapsed);
+    return (step < 0.0 ? -1.0 : 1.0) * slew * tau * $exp(-(elapsed - slewing) / tau);
   endfunction
+
+  // BUFFER DYNAMICS
+  //   a2 p'' + a1 p' + p = B(v),  a1 and a2 at VO's level: VO[n-1] in the hold, VO_inf in PH2
+  // Trapezoidal steps of h from x = (p, p') with B(v) held over a step:
+  //   x[k+1] = M x[k] + g B(v),  M = (I - h A/2)^-1 (I + h A/2),  g = (I - h A/2)^-1 (0, h/a2),
+  //   A = [0 1; -1/a2 -a1/a2]
+  real pin_now, pin_slope;
+  real m11, m12, m21, m22, g1, g2;
+  task automatic buffer_matrix(input real h, input real a1, input real a2);
+    real c, det;
+    c = 0.5 * h / a2;
+    det = 1.0 + c * a1 + 0.5 * h * c;
+    m11 = (1.0 + c * a1 - 0.5 * h * c) / det;
+    m12 = h / det;
+    m21 = -2.0 * c / det;
+    m22 = (1.0 - c * a1 - 0.5 * h * c) / det;
+    g1 = h * c / det;
+    g2 = 2.0 * c / det;
+  endtask
 
   // START
   string parameter_path;
@@ -166,6 +205,8 @@ module imacal_model (
     if (!$value$plusargs("vo=%f", vo)) vo = vcm;
     vg = vcm + ota_input(vo);
     pin = buffer_transfer(vo);
+    pin_now = pin;
+    pin_slope = 0.0;
     frames = 0;
     out_of_range = 0;
     code = '0;
@@ -182,6 +223,10 @@ module imacal_model (
   //   VG[n] = VCM + g(VO[n]) once settled
   always @(negedge ph2) if (transferring) begin
     real units, sampled, charge, settled, total;
+    real h, area, last_area, previous, next, slope, drive, middle, elapsed, v;
+    real hold_time, start, remaining, size, slewing, ending, held;
+    real position, integral, integral_before, slewed;
+    int last_start, index;
     transferring = 1'b0;
     units = 0.0;
     sampled = 0.0;
@@ -196,11 +241,77 @@ module imacal_model (
     settled = vo;
     for (int pass = 0; pass < 6; pass++) settled = (total * (vcm + ota_input(settled)) - charge) / (cf + units);
 
-    vo = settled - residual(settled - vo);
+    // VO'S PATH IN THE FRAME
+    //   hold:  v = VO[n-1] + glitch(VO[n-1])                        t < T - PH2
+    //   PH2:   v = VO_inf - r(VO_inf - v0, t - (T - PH2)),  v0 = VO[n-1] + jump (VO_inf - VO[n-1])
+    //   r: slewing at SR while the linear response would ask for more, then exponential with tau
+    // With the path off, VO steps to its end value at PH2's start.
+    hold_time = frame_time - ph2_time;
+    start = path_on != 0 ? vo + jump_share * (settled - vo) : vo;
+    remaining = settled - start;
+    size = remaining < 0.0 ? -remaining : remaining;
+    slewing = size <= slew * tau ? 0.0 : (size - slew * tau) / slew;
+    ending = settled - residual(remaining, ph2_time);
+    held = vo + (path_on != 0 ? level_table(vo, 2) : 0.0);
+
+    // PIN OVER THE FRAME
+    //   pin_mean[n] = (1/T) integral of p over frame n,  p the buffer driven by v
+    h = frame_time / substeps;
+    area = 0.0;
+    last_area = 0.0;
+    last_start = substeps - substeps / $rtoi(frame_time / slot_time + 0.5);
+    drive = buffer_transfer(held);
+    buffer_matrix(h, level_table(vo, 3), level_table(vo, 4));
+    // Each sub-step takes v's mean over it, from the integral of the path since PH2's start:
+    //   I(e) = held e (e < 0),  v0 e +- SR e^2 / 2 (slewing),  I(e_s) + VO_inf (e - e_s) -+ r_s tau (1 - exp(-(e - e_s)/tau))
+    slewed = start * slewing + (remaining < 0.0 ? -0.5 : 0.5) * slew * slewing * slewing;
+    for (int k = 0; k < substeps; k++) begin
+      elapsed = (k + 1) * h - hold_time;
+      if (elapsed > 0.0) begin
+        // VO's mean over the sub-step
+        if (path_on == 0) integral = ending * elapsed;
+        else if (elapsed < slewing) integral = start * elapsed + (remaining < 0.0 ? -0.5 : 0.5) * slew * elapsed * elapsed;
+        else integral = slewed + settled * (elapsed - slewing)
+                        - (remaining < 0.0 ? -1.0 : 1.0) * (size - slew * slewing) * tau * (1.0 - $exp(-(elapsed - slewing) / tau));
+        if (elapsed - h <= 0.0) begin
+          buffer_matrix(h, level_table(settled, 3), level_table(settled, 4));
+          integral_before = held * (elapsed - h);
+        end
+        v = (integral - integral_before) / h;
+        integral_before = integral;
+
+        // B(v), inline: the table's look-up is the costliest step of the loop
+        position = (v - buffer_start) / buffer_step;
+        if (position < 0.0 || position > buffer_count - 1) drive = buffer_transfer(v);
+        else begin
+          index = $rtoi(position);
+          if (index > buffer_count - 2) index = buffer_count - 2;
+          drive = buffer_out[index] + (position - index) * (buffer_out[index + 1] - buffer_out[index]);
+        end
+      end
+      previous = pin_now;
+      if (dynamics_on == 0) pin_now = drive;
+      else begin
+        next = m11 * pin_now + m12 * pin_slope + g1 * drive;
+        slope = m21 * pin_now + m22 * pin_slope + g2 * drive;
+        if (slope > rise || slope < -fall) begin
+          slope = slope > rise ? rise : -fall;
+          next = pin_now + 0.5 * h * (pin_slope + slope);
+        end
+        pin_now = next;
+        pin_slope = slope;
+      end
+      area += 0.5 * h * (previous + pin_now);
+      if (k >= last_start) last_area += 0.5 * h * (previous + pin_now);
+    end
+
+    vo = ending;
     vg = (charge + (cf + units) * vo) / total;
-    pin = buffer_transfer(vo) + noise_sigma * gaussian();
+    pin = area / frame_time + noise_sigma * gaussian();
+    pin_last = last_area / ((substeps - last_start) * h);
     frames++;
-    if (record_file != 0) $fdisplay(record_file, "%0d %0d %.12e %.12e %.12e", frames, $countones(code), vo, vg, pin);
+    if (record_file != 0)
+      $fdisplay(record_file, "%0d %0d %.12e %.12e %.12e %.12e", frames, $countones(code), vo, vg, pin, pin_last);
   end
 
   final if (record_file != 0) begin

@@ -15,7 +15,7 @@ module imacal_model_tb;
   wire ph2;
   wire speed_q;
   wire [7:0] therm;
-  real vo, vg, pin;
+  real vo, vg, pin, pin_last;
   int frames_done;
 
   imacal_logic logic_block (
@@ -37,6 +37,7 @@ module imacal_model_tb;
     .vo(vo),
     .vg(vg),
     .pin(pin),
+    .pin_last(pin_last),
     .frames(frames_done)
   );
 

@@ -16,10 +16,6 @@ def cubic(vo, square=2e-4, cube=-3e-4, offset=1e-3):
     return numpy.asarray(vo) + offset + square * x ** 2 + cube * x ** 3
 
 
-def chebyshev(order, x):
-    return numpy.cos(order * numpy.arccos(numpy.clip(x, -1, 1)))
-
-
 def parse(text, stop_column=record.STOP_COLUMN):
     return record.parse("synthetic.txt", text, ["v(out)"], stop_column)
 
@@ -62,9 +58,9 @@ def test_static_curve_must_hold_the_swing():
         buffer_transfer.static_harmonics(vo, vo)
 
 
-# TONE HARMONICS AND CORRECTION
+# TONE HARMONICS
 @pytest.mark.parametrize("order, extra", [(3, -4e-5), (3, 2e-5), (2, 5e-5), (2, -3e-5)])
-def test_an_in_phase_extra_harmonic_is_the_correction(order, extra):
+def test_an_in_phase_extra_harmonic_adds_to_the_static_one(order, extra):
     # In phase with the tone, the extra harmonic adds to S_k with its sign; S_3 is negative here.
     data = tone_record(cubic, 400.0, lambda angle: extra * numpy.cos(order * angle))
     tone = buffer_transfer.tone_harmonics(data, 400.0)
@@ -72,34 +68,75 @@ def test_an_in_phase_extra_harmonic_is_the_correction(order, extra):
     # Referred to the fundamental's phase, the tone's harmonic is real.
     assert tone[order].real == pytest.approx(static[order] + extra, rel=1e-4)
     assert abs(tone[order].imag) < 1e-9
-    result = buffer_transfer.corrections(tone, static)
-    assert result[str(order)] == pytest.approx(extra, rel=1e-3)
-    for other in buffer_transfer.HARMONICS:
-        if other != order:
-            assert abs(result[str(other)]) < 1e-9
 
 
-def test_a_quadrature_harmonic_adds_its_magnitude_with_the_static_sign():
-    quadrature = 6e-5
-    data = tone_record(cubic, 2000.0, lambda angle: quadrature * numpy.sin(3 * angle))
-    tone = buffer_transfer.tone_harmonics(data, 2000.0)
-    static = buffer_transfer.static_harmonics(buffer_transfer.SWEEP, cubic(buffer_transfer.SWEEP))
-    expected = -(numpy.hypot(static[3], quadrature) - abs(static[3]))
-    assert buffer_transfer.corrections(tone, static)["3"] == pytest.approx(expected, rel=1e-3)
-    assert abs(tone[3]) == pytest.approx(numpy.hypot(static[3], quadrature), rel=1e-4)
+# DYNAMICS
+def second_order(frequency, a1, a2, gain=1.0):
+    s = 2j * numpy.pi * frequency
+    return gain / (1 + a1 * s + a2 * s * s)
 
 
-def test_the_corrected_curve_has_the_transient_magnitudes():
-    data = tone_record(cubic, 400.0, lambda angle: 3e-5 * numpy.sin(2 * angle) - 2e-5 * numpy.cos(5 * angle))
-    tone = buffer_transfer.tone_harmonics(data, 400.0)
-    vo = buffer_transfer.SWEEP
-    static = buffer_transfer.static_harmonics(vo, cubic(vo))
-    result = buffer_transfer.corrections(tone, static)
-    x = (vo - MIDSCALE) / AMPLITUDE
-    model = cubic(vo) + sum(value * chebyshev(int(order), x) for order, value in result.items())
-    corrected = buffer_transfer.static_harmonics(vo, model)
-    for order in buffer_transfer.HARMONICS:
-        assert abs(corrected[order]) == pytest.approx(abs(tone[order]), abs=2e-8)
+def ac_text(levels, a1, a2):
+    frequency = numpy.logspace(5, numpy.log10(3e8), 70)
+    blocks = []
+    for level in levels:
+        gain = second_order(frequency, a1(level), a2(level))
+        rows = "\n".join(f" {f:.12e} {g.real:.12e} {g.imag:.12e}" for f, g in zip(frequency, gain))
+        blocks.append(" frequency gain_real gain_imag\n" + rows)
+    return "\n".join(blocks) + "\n"
+
+
+@pytest.mark.parametrize("a1, a2", [(50e-9, 25e-9 ** 2), (100e-9, 20e-9 ** 2)])
+def test_fit_returns_the_coefficients_of_a_second_order_response(a1, a2):
+    frequency = numpy.logspace(5, 8, 61)
+    found = buffer_transfer.fit_dynamics(frequency, second_order(frequency, a1, a2, gain=0.999))
+    assert found == (pytest.approx(a1, rel=1e-6), pytest.approx(a2, rel=1e-6))
+
+
+def test_fit_refuses_a_response_that_rises():
+    frequency = numpy.logspace(5, 8, 61)
+    with pytest.raises(buffer_transfer.TransferError, match="not both positive"):
+        buffer_transfer.fit_dynamics(frequency, 1 / second_order(frequency, 50e-9, 1e-16))
+
+
+def test_ac_blocks_read_each_level_in_order(tmp_path):
+    path = tmp_path / "model_buffer_ac.txt"
+    levels = buffer_transfer.DYNAMICS_LEVELS
+    path.write_text(ac_text(levels, lambda level: 40e-9 + 10e-9 * level, lambda level: 1e-16))
+    blocks = buffer_transfer.ac_blocks(path)
+    fits = [buffer_transfer.fit_dynamics(f, g) for f, g in blocks]
+    assert [a1 for a1, _ in fits] == pytest.approx(40e-9 + 10e-9 * levels, rel=1e-6)
+
+
+def test_ac_blocks_refuse_a_missing_level_and_a_garbled_line(tmp_path):
+    path = tmp_path / "model_buffer_ac.txt"
+    path.write_text(ac_text(buffer_transfer.DYNAMICS_LEVELS[:-1], lambda level: 5e-8, lambda level: 1e-16))
+    with pytest.raises(buffer_transfer.TransferError, match="16 levels, 17 needed"):
+        buffer_transfer.ac_blocks(path)
+    text = ac_text(buffer_transfer.DYNAMICS_LEVELS, lambda level: 5e-8, lambda level: 1e-16).splitlines()
+    text[5] = " 1e5 oops 0"
+    path.write_text("\n".join(text))
+    with pytest.raises(buffer_transfer.TransferError, match="line 6"):
+        buffer_transfer.ac_blocks(path)
+
+
+def step_record(rise, fall):
+    time = numpy.linspace(0, 4e-6, 8001)
+    up = numpy.clip(0.3 + rise * (time - 100e-9), 0.3, 2.7)
+    down = numpy.clip(2.7 - fall * (time - 2e-6), 0.3, 2.7)
+    return time, numpy.where(time < 2e-6, up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(4e6, 12e6), (12e6, 4e6)])
+def test_slew_rates_of_a_step_in_both_orders(rise, fall):
+    time, out = step_record(rise, fall)
+    assert buffer_transfer.slew_rates(time, out) == (pytest.approx(rise, rel=1e-3), pytest.approx(fall, rel=1e-3))
+
+
+def test_slew_rates_refuse_a_short_record():
+    time, out = step_record(4e6, 4e6)
+    with pytest.raises(buffer_transfer.TransferError, match="misses an edge"):
+        buffer_transfer.slew_rates(time[:3000], out[:3000])
 
 
 def test_harmonics_need_whole_periods_from_the_record():
@@ -177,7 +214,7 @@ def test_noise_figure_is_read(tmp_path):
 def test_missing_figure_is_refused():
     with pytest.raises(buffer_transfer.TransferError, match="tone_thd_dbc"):
         buffer_transfer.check_figures({"step_mv": 0.1, "vos_v": 0.0, "static_thd_dbc": -90.0,
-                                       "tone_thd_dbc": float("nan"), "noise_v_per_rthz": 1e-8, "harmonics_v": {}})
+                                       "tone_thd_dbc": float("nan"), "noise_v_per_rthz": 1e-8})
 
 
 # WHOLE RUN ON A STAND-IN FOR NGSPICE
@@ -193,6 +230,10 @@ if "model_buffer_dc.txt" in deck:
     if (source / "dc.txt").exists():
         shutil.copy(source / "dc.txt", "model_buffer_dc.txt")
     print("noise_v_per_rthz = 4e-08")
+elif "model_buffer_ac.txt" in deck:
+    if (source / "ac.txt").exists():
+        shutil.copy(source / "ac.txt", "model_buffer_ac.txt")
+    shutil.copy(source / "step.txt", "model_buffer_step.txt")
 elif (source / f"tone_{{mode}}.txt").exists():
     shutil.copy(source / f"tone_{{mode}}.txt", "model_buffer_tone.txt")
 sys.exit(int((source / "fail").exists()))
@@ -210,6 +251,10 @@ def fake_ngspice(tmp_path, monkeypatch):
         time = numpy.linspace(0.49 * period, 2.5 * period, 5000)
         value = cubic(MIDSCALE + AMPLITUDE * numpy.sin(2 * numpy.pi * tone_hz * time))
         (source / f"tone_{mode}.txt").write_text(record_text(time, value, stop=2.5 * period))
+    (source / "ac.txt").write_text(ac_text(buffer_transfer.DYNAMICS_LEVELS, lambda level: 50e-9,
+                                           lambda level: 20e-9 ** 2))
+    time, out = step_record(4e6, 12e6)
+    (source / "step.txt").write_text(record_text(time, out, stop=4e-6))
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     script = bin_folder / "ngspice"
@@ -224,22 +269,26 @@ def test_run_returns_every_figure(fake_ngspice, tmp_path):
     assert set(result) == {"modes", "runs"}
     assert set(result["modes"]) == {"slow", "fast"}
     for mode, figures in result["modes"].items():
-        assert set(figures) == {"vo_v", "out_v", "step_mv", "vos_v", "tone_hz", "amplitude_v", "harmonics_v",
-                                "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz"}
+        assert set(figures) == {"vo_v", "out_v", "step_mv", "vos_v", "tone_hz", "amplitude_v", "levels_v", "lag_s",
+                                "curvature_s2", "rise_v_per_s", "fall_v_per_s", "static_thd_dbc", "tone_thd_dbc",
+                                "noise_v_per_rthz"}
         assert len(figures["vo_v"]) == len(figures["out_v"]) == 2601
         assert figures["tone_hz"] == buffer_transfer.MODES[mode]["tone_hz"]
         assert figures["vos_v"] == pytest.approx(1e-3, abs=1e-12)
         assert figures["noise_v_per_rthz"] == pytest.approx(4e-8)
         assert figures["tone_thd_dbc"] == pytest.approx(figures["static_thd_dbc"], abs=0.01)
-        assert all(abs(value) < 1e-8 for value in figures["harmonics_v"].values())
+        assert figures["lag_s"] == pytest.approx([50e-9] * 17, rel=1e-6)
+        assert figures["rise_v_per_s"] == pytest.approx(4e6, rel=1e-3)
+        assert figures["fall_v_per_s"] == pytest.approx(12e6, rel=1e-3)
     assert [entry["name"] for entry in result["runs"]] == [
-        "slow/model_buffer_dc.sp", "slow/model_buffer_tone.sp", "fast/model_buffer_dc.sp", "fast/model_buffer_tone.sp"]
+        f"{mode}/{deck}" for mode in ("slow", "fast")
+        for deck in ("model_buffer_dc.sp", "model_buffer_tone.sp", "model_buffer_ac.sp")]
     deck = (tmp_path / "run" / "fast" / "model_buffer_tone.sp").read_text()
     assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
     assert "tone_hz=2000" in deck
 
 
-@pytest.mark.parametrize("missing", ["dc.txt", "tone_fast.txt"])
+@pytest.mark.parametrize("missing", ["dc.txt", "tone_fast.txt", "ac.txt"])
 def test_run_fails_on_a_missing_record(fake_ngspice, tmp_path, missing):
     (fake_ngspice / missing).unlink()
     with pytest.raises(buffer_transfer.TransferError, match="cannot read"):

@@ -225,3 +225,40 @@ def test_a_run_that_prints_nothing_raises(tmp_path, fake_ngspice):
     script.chmod(0o755)
     with pytest.raises(ValueError, match="no figure cu1"):
         charge_transfer.run(tmp_path / "run", header, netlist)
+
+
+# FRAME PATH
+def glitch_record(offsets, jump, tau=10e-9, ph2=180e-9, step=0.06, start_level=1.5):
+    """Five held arrays with a hold offset each, and a one-level step whose PH2 path jumps by jump of it."""
+    slot = charge_transfer.SLOT_S
+    time = np.linspace(0, 11.2 * slot, 40001)
+    start, end = 3 * slot, 11 * slot
+    ph2_start = end - ph2
+    columns = {}
+    for level, offset in zip(charge_transfer.GLITCH_LEVELS, offsets):
+        columns[charge_transfer.GLITCH_COLUMNS[list(charge_transfer.GLITCH_LEVELS).index(level)]] = np.where(
+            (time >= start) & (time < ph2_start), level + offset, level)
+    elapsed = np.clip(time - ph2_start, 0, None)
+    stepped = start_level + step - (1 - jump) * step * np.exp(-elapsed / tau)
+    columns["v(vostep)"] = np.where(time < ph2_start, start_level, stepped)
+    names = ["time", *charge_transfer.GLITCH_COLUMNS, "v(stoptime)"]
+    rows = np.column_stack([time] + [columns[name] for name in charge_transfer.GLITCH_COLUMNS]
+                           + [np.full(time.size, time[-1])])
+    return record.Record("glitch.txt", names, rows)
+
+
+@pytest.mark.parametrize("offsets, jump", [((1e-3, 0.5e-3, 0.8e-3, 1.2e-3, 0.9e-3), -0.5),
+                                           ((0.2e-3, 0.9e-3, 0.4e-3, 0.1e-3, 0.0), 0.3)])
+def test_glitch_offsets_and_jump_are_read_back(offsets, jump):
+    data = glitch_record(offsets, jump)
+    found, share = charge_transfer.glitch_and_jump(data, 180e-9, 10e-9)
+    assert found == pytest.approx(offsets, abs=2e-6)
+    assert share == pytest.approx(jump, abs=0.01)
+
+
+def test_glitch_record_that_ends_early_is_refused():
+    data = glitch_record((0, 0, 0, 0, 0), 0.0)
+    short = record.Record("glitch.txt", data.names,
+                          np.column_stack([data[name] for name in data.names])[:20000])
+    with pytest.raises(charge_transfer.ChargeTransferError, match="before frame 1 does"):
+        charge_transfer.glitch_and_jump(short, 180e-9, 10e-9)

@@ -76,15 +76,77 @@ def test_linear_settling_leaves_its_exponential(tmp_path):
     assert result["vo"][0] == pytest.approx(0.3 + 0.48 * (1 - np.exp(-3)), abs=1e-9)
 
 
-def test_third_harmonic_term_is_added_at_the_tone_amplitude(tmp_path):
+def test_hold_offset_enters_the_frame_mean_by_the_hold_share(tmp_path):
     charge, buffer = model.ideal_parameters()
-    buffer["modes"]["fast"]["harmonics_v"]["3"] = 1e-4
-    top = held(tmp_path / "top", charge, buffer, 8, frames=2)
-    # x = (2.7 - 1.5) / 1.0695 lies beyond the tone's swing and is clamped to 1, where T3 = 1
-    assert top["pin"][-1] == pytest.approx(2.7 + 1e-4, abs=1e-9)
-    inside = held(tmp_path / "inside", charge, buffer, 2, frames=2)
-    x = (0.9 - 1.5) / 1.0695
-    assert inside["pin"][-1] == pytest.approx(0.9 + 1e-4 * (4 * x ** 3 - 3 * x), abs=1e-9)
+    charge["modes"]["fast"]["glitch_v"] = [1e-3, 1e-3, 1e-3]
+    result = held(tmp_path, charge, buffer, 4, frames=8)
+    hold = 390.625e-9 - 180e-9
+    # the ideal buffer of 20 MHz is settled long before the frame ends
+    assert result["pin"][-1] == pytest.approx(1.5 + 1e-3 * hold / 390.625e-9, abs=2e-6)
+    assert result["pin_last"][-1] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_a_slow_buffer_lags_a_step_by_its_first_coefficient(tmp_path):
+    charge, buffer = model.ideal_parameters()
+    charge["modes"]["fast"].update(slew_v_per_s=1e12, tau_s=1e-12)
+    fast = buffer["modes"]["fast"]
+    fast["lag_s"] = [50e-9] * 17
+    fast["curvature_s2"] = [(5e-9) ** 2] * 17
+    result = held(tmp_path, charge, buffer, 8, frames=1, vo=0.3)
+    # VO steps by 0.48 V at PH2's start, 180 ns before the frame's end; the pin follows nearly as
+    # exp(-t / a1), so the frame mean lacks about 0.48 a1 (1 - exp(-180 ns / a1)) / T
+    step, ph2, frame = 0.48, 180e-9, 390.625e-9
+    expected = 0.3 + step * ph2 / frame - step * 50e-9 * (1 - np.exp(-ph2 / 50e-9)) / frame
+    assert result["pin"][0] == pytest.approx(expected, abs=3e-3)
+    assert result["pin"][0] < 0.3 + step * ph2 / frame - 0.03
+
+
+def test_buffer_slew_limits_a_large_step(tmp_path):
+    charge, buffer = model.ideal_parameters()
+    charge["modes"]["fast"].update(slew_v_per_s=1e12, tau_s=1e-12)
+    buffer["modes"]["fast"]["rise_v_per_s"] = 1e6
+    result = held(tmp_path, charge, buffer, 8, frames=1, vo=0.3)
+    # 1 V/us over the 180 ns of PH2: the pin rises 0.18 V along a ramp
+    assert result["pin"][0] == pytest.approx(0.3 + 0.5 * 0.18 * 180e-9 / 390.625e-9, abs=2e-3)
+
+
+def test_jump_moves_vo_against_its_step_at_ph2_start(tmp_path):
+    charge, buffer = model.ideal_parameters()
+    charge["modes"]["fast"].update(slew_v_per_s=1e12, tau_s=20e-9)
+    plain = held(tmp_path / "plain", charge, buffer, 8, frames=1, vo=0.3)
+    charge["modes"]["fast"]["jump"] = -0.5
+    jumped = held(tmp_path / "jumped", charge, buffer, 8, frames=1, vo=0.3)
+    # the OTA starts from 1.5 times the step short: the frame mean lacks 0.5 of the step's tau area
+    lost = 0.5 * 0.48 * 20e-9 / 390.625e-9
+    assert plain["pin"][0] - jumped["pin"][0] == pytest.approx(lost, rel=0.1)
+
+
+def test_switches_leave_the_static_staircase(tmp_path):
+    charge, buffer = model.ideal_parameters()
+    vo = np.asarray(buffer["modes"]["fast"]["vo_v"])
+    buffer["modes"]["fast"]["out_v"] = list(vo + np.where(vo > 1.9, 3.5e-3, 0.0))
+    buffer["modes"]["fast"]["lag_s"] = [80e-9] * 17
+    charge["modes"]["fast"]["glitch_v"] = [1e-3, 2e-3, 1e-3]
+    text = model.parameter_text(charge, buffer, "fast", terms=())
+    assert "path 0" in text and "dynamics 0" in text and "noise 0.0" in text
+    result = model.run_codes(tmp_path, text, [255] * 4, 2.7)
+    # no glitch and no lag: the pin is the straight line through the curve at 2.7 V
+    line = model.straight_line(vo, vo + np.where(vo > 1.9, 3.5e-3, 0.0))
+    assert result["pin"][-1] == pytest.approx(np.interp(2.7, vo, line), abs=1e-6)
+
+
+def test_straight_line_drops_the_handover_step():
+    vo = np.linspace(0.2, 2.8, 2601)
+    out = 0.999 * vo + 1e-3 + np.where(vo > 1.5, 1e-3, 0.0)
+    line = model.straight_line(vo, out)
+    assert np.ptp(np.diff(line)) < 1e-12
+    assert line[-1] - line[0] == pytest.approx(0.999 * 2.6 + 1e-3 * 2.6 / 2.2 * 1.0, rel=0.05)
+
+
+def test_unknown_term_fails():
+    charge, buffer = model.ideal_parameters()
+    with pytest.raises(ValueError, match="unknown terms"):
+        model.parameter_text(charge, buffer, "fast", terms=("path", "ringing"))
 
 
 # TONE
@@ -130,6 +192,20 @@ def test_short_ota_table_fails():
         model.parameter_text(charge, buffer, "fast")
 
 
+def test_record_of_five_columns_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("1 0 0.3 1.5 0.3\n2 0 0.3 1.5 0.3\n# out_of_range 0\n")
+    with pytest.raises(ValueError, match="6 needed"):
+        model.read_record(path, 2)
+
+
+def test_negative_buffer_lag_fails():
+    charge, buffer = model.ideal_parameters()
+    buffer["modes"]["fast"]["lag_s"][3] = -1e-9
+    with pytest.raises(ValueError, match="positive"):
+        model.parameter_text(charge, buffer, "fast")
+
+
 def test_garbled_parameter_file_stops_the_model(tmp_path):
     charge, buffer = model.ideal_parameters()
     text = model.parameter_text(charge, buffer, "fast").replace("tau ", "tua ")
@@ -139,14 +215,14 @@ def test_garbled_parameter_file_stops_the_model(tmp_path):
 
 def test_record_without_its_closing_line_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("1 0 0.3 1.5 0.3\n2 0 0.3 1.5 0.3\n")
+    path.write_text("1 0 0.3 1.5 0.3 0.3\n2 0 0.3 1.5 0.3 0.3\n")
     with pytest.raises(ValueError, match="closing line"):
         model.read_record(path, 2)
 
 
 def test_record_with_a_missing_frame_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("1 0 0.3 1.5 0.3\n3 0 0.3 1.5 0.3\n# out_of_range 0\n")
+    path.write_text("1 0 0.3 1.5 0.3 0.3\n3 0 0.3 1.5 0.3 0.3\n# out_of_range 0\n")
     with pytest.raises(ValueError, match="skips"):
         model.read_record(path, 2)
 

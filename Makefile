@@ -14,7 +14,7 @@ RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/im
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp
 
-.PHONY: all build typ corners crossings layout merged extract sndr datasheet logic flow test check clean
+.PHONY: all build typ tone corners crossings layout merged extract sndr datasheet logic flow test check clean
 
 all: build
 
@@ -40,6 +40,26 @@ typ: build merged
 	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit) --samples 0
 	$(SIGNOFF) sim $(CONFIG) levels --corner tt --at speed=$(speed_bit)
 	$(if $(filter fast,$(SPEED)),$(SIGNOFF) sim $(CONFIG) tone --corner tt,@echo "the tone runs in the fast mode only")
+
+# WHOLE-CIRCUIT TONE AT A TOLERANCE OF OUR CHOICE
+# Outside CI, whose tone runs at the deck's truncation tolerance of 50. RELTOL left empty keeps the deck's own.
+# CHECK_SEGMENTS=2 runs the first two segments alone, a check of the machinery with no spectrum.
+# signoff's verdict is left to the report, which fails on a run without its figures: a tone under the row's
+# limit, or a check run with no sndr_db, still keeps its records.
+CORNER ?= tt
+TRTOL ?= 7
+RELTOL ?=
+CHECK_SEGMENTS ?=
+tone_results = $(BUILD)/tone/$(CORNER)_trtol$(TRTOL)$(if $(RELTOL),_reltol$(RELTOL))$(if $(CHECK_SEGMENTS),_check$(CHECK_SEGMENTS))
+
+tone: build merged
+	@echo "whole-circuit tone at $(CORNER), trtol $(TRTOL), reltol $(or $(RELTOL),of the deck): the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
+	-IMACAL_TONE_TRTOL=$(TRTOL) IMACAL_TONE_RELTOL=$(RELTOL) IMACAL_TONE_CHECK_SEGMENTS=$(CHECK_SEGMENTS) \
+	  $(SIGNOFF) sim tone/tone.toml tone --corner $(CORNER)
+	rm -rf $(tone_results)
+	mkdir -p $(dir $(tone_results))
+	cp -r $(BUILD)/signoff/tone.sim.tone/spec/tone/$(CORNER) $(tone_results)
+	$(PYTHON) -m imacal.tone_bins report $(tone_results) --corner $(CORNER)
 
 # EVERY CORNER
 corners: build merged

@@ -18,6 +18,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
 # A run with other options takes another step sequence. The first set keeps the deck's tolerances and
 # its cost; it ran through two tone segments that had stopped at the truncation tolerance of 50. The third
 # passed a power-up run whose second one stopped at the same instant as the run itself.
+# ngspice ignores xtrtol in a later .options line, so the second set changes reltol alone.
 RETRY_OPTIONS = (".options gmin=1e-11", ".options reltol=5e-4 xtrtol=7", ".options reltol=5e-4 xtrtol=7 gmin=1e-11")
 
 
@@ -65,33 +66,33 @@ def attempt_deck(deck, attempt):
     return Path(deck).name if attempt == 0 else f"{stem}_retry{'' if attempt == 1 else attempt}.sp"
 
 
-def retry_deck(folder, deck, attempt=1):
+def retry_deck(folder, deck, attempt=1, retries=RETRY_OPTIONS):
     """Write the deck with the options of that retry before its control section; the new deck's name."""
     name = attempt_deck(deck, attempt)
     text = (Path(folder) / deck).read_text()
-    (Path(folder) / name).write_text(text.replace("\n.control", f"\n{RETRY_OPTIONS[attempt - 1]}\n.control", 1))
+    (Path(folder) / name).write_text(text.replace("\n.control", f"\n{retries[attempt - 1]}\n.control", 1))
     return name
 
 
-def run_retries(folder, deck, timeout, whole):
-    """ngspice again with each set of RETRY_OPTIONS in turn until one runs and whole(folder) is true.
+def run_retries(folder, deck, timeout, whole, retries=RETRY_OPTIONS):
+    """ngspice again with each set of retries in turn until one runs and whole(folder) is true.
 
     Returns the number of the set that passed (from 1), or None when every set failed.
     """
-    for attempt in range(1, len(RETRY_OPTIONS) + 1):
-        if run_deck(folder, retry_deck(folder, deck, attempt), timeout) and whole(folder):
+    for attempt in range(1, len(retries) + 1):
+        if run_deck(folder, retry_deck(folder, deck, attempt, retries), timeout) and whole(folder):
             return attempt
     return None
 
 
-def run_with_retry(folder, deck, timeout, whole):
+def run_with_retry(folder, deck, timeout, whole, retries=RETRY_OPTIONS):
     """ngspice on one thread in folder, then run_retries while the run fails or whole(folder) is false.
 
     Returns the attempt that passed (0 for the deck itself), or None when every attempt failed.
     """
     if run_deck(folder, deck, timeout) and whole(folder):
         return 0
-    return run_retries(folder, deck, timeout, whole)
+    return run_retries(folder, deck, timeout, whole, retries)
 
 
 def run_folders(folders, deck, timeout, whole, workers=None, run=run_with_retry):
@@ -103,19 +104,39 @@ def run_folders(folders, deck, timeout, whole, workers=None, run=run_with_retry)
         return list(pool.map(lambda folder: run(folder, deck, timeout, whole), folders))
 
 
-def write_part_deck(deck, folder, include):
+def set_options(text, values):
+    """A deck's text with each option of values set in the deck's own .options line that sets xtrtol.
+
+    ngspice takes xtrtol from that line alone: a later .options line that sets it is ignored.
+    """
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\.options\b.*\bxtrtol=", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} .options lines of the deck set xtrtol, one expected")
+    line = lines[found[0]]
+    for name, value in values.items():
+        line, changed = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", line, flags=re.IGNORECASE)
+        if not changed:
+            line += f" {name}={value:g}"
+    lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+def write_part_deck(deck, folder, include, options=None):
     """Write deck into folder with the folder's include in place of the plain logic model; the deck's name.
 
-    The include holds a part's own lines: its frames, the logic's loaded state and the DCT state.
+    The include holds a part's own lines: its frames, the logic's loaded state and the DCT state. options,
+    when given, are set in the deck's own .options line.
     """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     write_spiceinit(folder)
     lines = (Path(folder) / include).read_text()
-    (Path(folder) / Path(deck).name).write_text(command_deck(deck, header, netlist, lines, drop=(".model logic ",)))
+    text = command_deck(deck, header, netlist, lines, drop=(".model logic ",))
+    (Path(folder) / Path(deck).name).write_text(set_options(text, options) if options else text)
     return Path(deck).name
 
 
-def run_parts(bench, deck, folders, include, record, columns, timeout, workers=None, run=None):
+def run_parts(bench, deck, folders, include, record, columns, timeout, workers=None, run=None, options=None):
     """Run deck in each folder as write_part_deck writes it.
 
     A part whose transient stops early runs once more (or as run, when given, decides), and a line names
@@ -123,7 +144,7 @@ def run_parts(bench, deck, folders, include, record, columns, timeout, workers=N
     failed.
     """
     for folder in folders:
-        name = write_part_deck(deck, folder, include)
+        name = write_part_deck(deck, folder, include, options)
     results = run_folders(folders, name, timeout, lambda folder: record_is_whole(Path(folder) / record, columns),
                           workers, run or run_with_retry)
     for folder, attempt in zip(folders, results):

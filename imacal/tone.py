@@ -45,8 +45,8 @@ def prepare_rest(folder, part, program=segment.TONE_PROGRAM):
     return head, rest
 
 
-def measure_segment(data, part, program=segment.TONE_PROGRAM):
-    """Absolute frame indices and pin frame means of a segment's kept frames, and its code errors.
+def measure_segment(data, part, program=segment.TONE_PROGRAM, column="v(out)"):
+    """Absolute frame indices and frame means of a column over a segment's kept frames, and its code errors.
 
     Code errors are counted over every whole frame of the record, lead-in included.
     """
@@ -55,7 +55,7 @@ def measure_segment(data, part, program=segment.TONE_PROGRAM):
         raise ToneError(f"{data.path}: {len(frames)} whole frames, {part.frames} needed "
                         f"({part.lead_in} lead-in and {part.kept} kept)")
     errors = codes.code_errors(frames.codes, program, part.first_frame)
-    means = codes.pin_frame_mean(data, frames)[part.lead_in:part.frames]
+    means = codes.pin_frame_mean(data, frames, column)[part.lead_in:part.frames]
     indices = part.first_kept + np.arange(part.kept)
     return indices, means, errors
 
@@ -112,18 +112,39 @@ def ideal_sqnr(program=segment.TONE_PROGRAM, first_kept=segment.FIRST_KEPT, kept
     return tone_sndr(_held_pin(therm, first_kept))
 
 
+def segment_pieces(part, path):
+    """A segment's records: (piece, record, stop column), its head and then its rest when it stopped early."""
+    if not (path / REST).is_dir():
+        return [(part, path / RECORD, STOP_COLUMN)]
+    # the record stopped early: its whole frames, then the rest's own record
+    head, rest = segment.split(part, whole_frames(path / RECORD))
+    return [(head, path / RECORD, None)] + ([(rest, path / REST / RECORD, STOP_COLUMN)] if rest.kept else [])
+
+
+def kept_means(folder, count, column, program=segment.TONE_PROGRAM, ran=None):
+    """Frame means of a column over the kept frames, in frame order, with their total code errors.
+
+    ran, when given, reads the first ran of the count segments alone: a check run's record.
+    """
+    plan = segment.plan(count)[:ran]
+    parts = []
+    errors = 0
+    for part in plan:
+        for piece, name, stop in segment_pieces(part, segment_folder(folder, part)):
+            data = record.read(name, COLUMNS + (column,), stop_column=stop)
+            indices, means, part_errors = measure_segment(data, piece, program, column)
+            parts.append((indices, means))
+            errors += part_errors
+    return join(parts, plan[0].first_kept, sum(part.kept for part in plan)), errors
+
+
 def evaluate(folder, count, program=segment.TONE_PROGRAM):
     """Read every segment's record under folder and return the figures and one line per segment."""
     parts = []
     lines = []
     errors = 0
     for part in segment.plan(count):
-        path = segment_folder(folder, part)
-        pieces = [(part, path / RECORD, STOP_COLUMN)]
-        if (path / REST).is_dir():
-            # the record stopped early: its whole frames, then the rest's own record
-            head, rest = segment.split(part, whole_frames(path / RECORD))
-            pieces = [(head, path / RECORD, None)] + ([(rest, path / REST / RECORD, STOP_COLUMN)] if rest.kept else [])
+        pieces = segment_pieces(part, segment_folder(folder, part))
         for piece, name, stop in pieces:
             data = record.read(name, COLUMNS, stop_column=stop)
             indices, means, part_errors = measure_segment(data, piece, program)

@@ -89,7 +89,7 @@ def test_powerup_command_without_signoff_gives_no_figure(tmp_path):
 
 
 def parts(tmp_path, monkeypatch, count):
-    monkeypatch.setattr(runner, "write_part_deck", lambda deck, folder, include: "run.sp")
+    monkeypatch.setattr(runner, "write_part_deck", lambda deck, folder, include, options="": "run.sp")
     return [tmp_path / f"part{index}" for index in range(count)]
 
 

@@ -132,6 +132,7 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 | target | what it does | figures from |
 |---|---|---|
 | `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic, with the buffer and bias extracted |
+| `make tone CORNER=tt TRTOL=7` (`RELTOL=1e-4` optional) | the whole-circuit tone outside CI at that corner and tolerance, its records, report and frame means kept in build/tone/ | schematic, with the buffer and bias extracted |
 | `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic, with the buffer and bias extracted |
 | `make logic` | the NTF script, the logic bench and the reset test | RTL in Icarus against the bit-true model |
 | `make check` | tests and sign-off, as CI runs them | schematic, with the buffer and bias extracted |
@@ -156,6 +157,7 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 | signoff/ | the locked limits, the configurations and the pending list |
 | layout/ | the drawing scripts of the buffer and the bias, their shared helpers, the finger merge and the script of the pictures |
 | crossings/ | the configuration of the crossings, outside CI |
+| tone/ | the configuration of the whole-circuit tone at a tolerance of our choice, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |
 | doc/ | the datasheet and its curves, the design review table and notes on design failures |
 

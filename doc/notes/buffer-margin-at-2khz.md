@@ -29,7 +29,8 @@ slopes at the same level gives the loop's unity-gain frequency fu at each level 
 | fu, MHz | 1.45 | 1.49 | 1.96 | 2.61 | 2.89 to 3.06 | 2.92 | 2.46 | 1.83 | 1.51 to 1.53 |
 
 Below about 0.75 V the NMOS tail collapses (tailn at 0 V) and above about 2.05 V the PMOS tail reaches AVDD, so
-fu halves near both ends of the tone's swing (0.43 to 2.57 V). The other candidates do not bear on it:
+fu halves near both ends of the tone's swing (0.43 to 2.57 V). The other candidates do not bear on it (these four
+runs on the extracted buffer, with the extracted bias):
 
 - Output stage and load: with the 10 kOhm load removed H3 reads 205.5 uV. The class-AB output's open-loop
   nonlinearity is not the cause.

@@ -51,6 +51,8 @@ the corner or sample that limits the row.
 run in the clean clone of the CI run above after it ended: signoff/buffer.toml in 16 s and signoff/imacal.toml
 in 27.5 minutes, 28 of 28 spec items and 3 of 3 faults.
 
+The whole-circuit tone at the usual tolerance (`make tone`, trtol 7, schematic with the buffer and bias extracted, at c5c47bc outside CI) reads 75.82 dB at tt and 71.93 dB at ss_cold, and 72.02 dB at ss_cold at trtol 3 and reltol 1e-4, whose harmonics lie within 15 uV of trtol 7's (doc/notes/converged-tones.md).
+
 The SNDR rows are limited by the buffer. At ss_cold its transient distortion at the tone (c3 up to 206 uV, about
 -74 dBc, fast mode) and, in a mismatch sample, its input-pair handover step (0.87 mV in sample 4, slow mode)
 bound the model's SNDR near 68 to 70 dB, while at tt without mismatch it reads 92.1 dB slow and 82.7 dB fast

@@ -82,9 +82,7 @@ def read_frames(path, columns=COLUMNS):
             if missing:
                 raise BinError(f"{path}: no column {', '.join(missing)} (has {', '.join(data.files)})")
             found = {name: np.asarray(data[name]) for name in columns}
-    except (OSError, EOFError, zipfile.BadZipFile) as error:
-        raise BinError(f"{path}: not a frame record ({error})") from None
-    except ValueError as error:
+    except (OSError, EOFError, ValueError, zipfile.BadZipFile) as error:
         raise BinError(f"{path}: not a frame record ({error})") from None
     lengths = {name: values.shape for name, values in found.items()}
     if len(set(lengths.values())) != 1:

@@ -12,9 +12,9 @@ speed_bit = $(if $(filter fast,$(SPEED)),1,$(if $(filter slow,$(SPEED)),0,$(erro
 
 RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/imacal_modulator.sv rtl/imacal_dwa.sv rtl/imacal_logic.sv
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
-MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp
+MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp $(BUILD)/model/imacal_buffer.vvp
 
-.PHONY: all build typ tone corners crossings layout merged extract sndr datasheet logic flow test check clean
+.PHONY: all build typ tone terms corners crossings layout merged extract sndr datasheet logic flow test check clean
 
 all: build
 
@@ -33,6 +33,10 @@ $(BUILD)/model/imacal_model.vvp: $(RTL) model/imacal_model.sv model/imacal_model
 $(BUILD)/model/imacal_codes.vvp: model/imacal_model.sv model/imacal_codes_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s imacal_codes_tb -o $@ model/imacal_codes_tb.sv model/imacal_model.sv
+
+$(BUILD)/model/imacal_buffer.vvp: model/imacal_model.sv model/imacal_buffer_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s imacal_buffer_tb -o $@ model/imacal_buffer_tb.sv model/imacal_model.sv
 
 # WHOLE CIRCUIT AT TYPICAL
 typ: build merged
@@ -60,6 +64,19 @@ tone: build merged
 	mkdir -p $(dir $(tone_results))
 	cp -r $(BUILD)/signoff/tone.sim.tone/spec/tone/$(CORNER) $(tone_results)
 	$(PYTHON) -m imacal.tone_bins report $(tone_results) --corner $(CORNER)
+
+# ERROR TERMS APART
+# Outside CI: sndr over 16 mismatch samples at CORNER, then the worst sample's model in the fast mode with
+# no error term, each term alone and all of them. The sample runs stay in build/terms/CORNER/runs.
+terms_results = $(BUILD)/terms/$(CORNER)
+
+terms: build merged
+	@echo "sndr at $(CORNER) over 16 mismatch samples, from the real-number model; its parameters come from each sample's block runs (buffer and bias extracted, the other blocks schematic)"
+	-$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) --samples 16
+	rm -rf $(terms_results)
+	mkdir -p $(terms_results)
+	cp -r $(BUILD)/signoff/imacal.sim.sndr/spec/sndr $(terms_results)/runs
+	$(PYTHON) -m imacal.model_terms $(terms_results)/runs --corner $(CORNER) --samples 16 --out $(terms_results)
 
 # EVERY CORNER
 corners: build merged

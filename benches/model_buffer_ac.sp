@@ -16,10 +16,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* AC AT 17 LEVELS
+* AC AT 33 LEVELS
 * From VO to the pin, 100 kHz to 300 MHz; one block of rows a level, in the order of the loop.
 set appendwrite
-foreach level 0.30 0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 1.80 1.95 2.10 2.25 2.40 2.55 2.70
+foreach level 0.300 0.375 0.450 0.525 0.600 0.675 0.750 0.825 0.900 0.975 1.050 1.125 1.200 1.275 1.350 1.425 1.500 1.575 1.650 1.725 1.800 1.875 1.950 2.025 2.100 2.175 2.250 2.325 2.400 2.475 2.550 2.625 2.700
   alter vin dc = $level
   ac dec 20 100k 300meg
   let gain_real = real(v(out)/v(inp))

@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,6 @@ from imacal import codes, model, record, segment, tone
 MODE = "fast"
 SUBSTEPS = model.SUBSTEPS[MODE]
 GENERATOR = "imacal/buffer_table.py"
-BUFFER_KEYS = ("vo_v", "out_v", "levels_v", "lag_s", "curvature_s2", "rise_v_per_s", "fall_v_per_s")
 BAND_BINS = tone.BAND_BINS
 
 
@@ -44,15 +44,12 @@ def segment_tables(data, part, program=segment.TONE_PROGRAM):
     kept = slice(part.lead_in, part.frames)
     vo = substep_means(data, frames)[kept]
     pin = codes.pin_frame_mean(data, frames)[kept]
-    first = frames.starts[part.lead_in]
-    start = (float(np.interp(first, data.time, data["v(out)"])),
-             float(np.interp(first + 1e-9, data.time, data["v(out)"]) - np.interp(first - 1e-9, data.time,
-                                                                                  data["v(out)"])) / 2e-9)
+    start = float(np.interp(frames.starts[part.lead_in], data.time, data["v(out)"]))
     return part.first_kept + np.arange(part.kept), vo, pin, start
 
 
 def cut(tone_folder, count):
-    """The table of the kept frames of a tone run of count segments: VO, pin and the pin's state at frame 64."""
+    """The table of the kept frames of a tone run of count segments: VO, pin and the pin at the first kept frame."""
     pieces = []
     for part in segment.plan(count):
         path = tone.segment_folder(tone_folder, part)
@@ -75,27 +72,29 @@ def cut(tone_folder, count):
     return vo, pin, first[3]
 
 
-def buffer_parameters(parameters_path, mode=MODE):
-    """The buffer's parameters of one mode from a sndr run's parameters.json."""
+def block_parameters(parameters_path, mode=MODE):
+    """The charge-transfer and buffer parameters of one mode from a sndr run's parameters.json."""
     try:
-        figures = json.loads(Path(parameters_path).read_text())["buffer"]["modes"][mode]
-        return {key: figures[key] for key in BUFFER_KEYS}
-    except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise TableError(f"{parameters_path}: no buffer parameters for the {mode} mode ({error})") from error
+        found = json.loads(Path(parameters_path).read_text())
+        charge, buffer = found["charge"], found["buffer"]
+        return {"charge": dict(charge, modes={mode: charge["modes"][mode]}),
+                "buffer": dict(buffer, modes={mode: buffer["modes"][mode]})}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise TableError(f"{parameters_path}: no block parameters for the {mode} mode ({error})") from error
 
 
-def write(folder, name, vo, pin, start, buffer, corner, tolerance, source):
+def write(folder, name, vo, pin, start, parameters, corner, tolerance, source):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(folder / f"{name}.npz", vo=vo.astype(np.float32), pin=pin.astype(np.float32),
                         start=np.array(start, dtype=np.float64), first_frame=segment.FIRST_KEPT,
                         corner=corner, tolerance=float(tolerance), generator=GENERATOR, source=str(source))
     (folder / f"{name}.json").write_text(json.dumps({"corner": corner, "tolerance": tolerance, "mode": MODE,
-                                                     "generator": GENERATOR, "buffer": buffer}, indent=1) + "\n")
+                                                     "generator": GENERATOR, "parameters": parameters}) + "\n")
 
 
 def load(path):
-    """A table and the buffer parameters beside it."""
+    """A table and the block parameters beside it."""
     path = Path(path)
     try:
         with np.load(path) as data:
@@ -109,46 +108,32 @@ def load(path):
                          f"frames of {SUBSTEPS} sub-steps and one pin a frame needed")
     if not (np.all(np.isfinite(vo)) and np.all(np.isfinite(pin))):
         raise TableError(f"{path}: a value is not finite")
-    return table, beside["buffer"]
+    if "parameters" not in beside:
+        raise TableError(f"{path.with_suffix('.json')}: no block parameters")
+    return table, beside["parameters"]
 
 
 # THE MODEL'S BUFFER
-def drive(vo, buffer, start, frame_s=model.FRAME_SLOTS[MODE] * model.SLOT_SECONDS):
-    """Frame means of the model's buffer driven by VO at its sub-steps, from the pin's state (p, p') at the start.
-
-    The equations are the model's: a2 p'' + a1 p' + p = B(v) with a1 and a2 at the pin's level once a slot,
-    trapezoidal steps with B(v) held over each, and p' held within the slew rates.
-    """
+def drive(vo, parameters, start, folder):
+    """Frame means of the model's own buffer driven by VO at its sub-steps, from the pin at the start."""
     vo = np.asarray(vo, dtype=float)
-    curve_vo, curve_out = np.asarray(buffer["vo_v"]), np.asarray(buffer["out_v"])
-    levels = np.asarray(buffer["levels_v"])
-    h = frame_s / vo.shape[1]
-    slot_steps = vo.shape[1] // model.FRAME_SLOTS[MODE]
-    drive_values = np.interp(vo, curve_vo, curve_out)
-    rise, fall = buffer["rise_v_per_s"], buffer["fall_v_per_s"]
-    pin, slope = float(start[0]), float(start[1])
-    means = np.empty(vo.shape[0])
-    for frame in range(vo.shape[0]):
-        area = 0.0
-        for k in range(vo.shape[1]):
-            # a1 and a2 at the pin's level, once a slot
-            if k % slot_steps == 0:
-                a1 = float(np.interp(pin, levels, buffer["lag_s"]))
-                a2 = float(np.interp(pin, levels, buffer["curvature_s2"]))
-                c = 0.5 * h / a2
-                det = 1 + c * a1 + 0.5 * h * c
-                m11, m12 = (1 + c * a1 - 0.5 * h * c) / det, h / det
-                m21, m22 = -2 * c / det, (1 - c * a1 - 0.5 * h * c) / det
-                g1, g2 = h * c / det, 2 * c / det
-            u = drive_values[frame, k]
-            following = m11 * pin + m12 * slope + g1 * u
-            new_slope = m21 * pin + m22 * slope + g2 * u
-            if new_slope > rise or new_slope < -fall:
-                new_slope = rise if new_slope > rise else -fall
-                following = pin + 0.5 * h * (slope + new_slope)
-            area += 0.5 * h * (pin + following)
-            pin, slope = following, new_slope
-        means[frame] = area / frame_s
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = model.parameter_text(parameters["charge"], parameters["buffer"], MODE, noise=False)
+    (folder / "buffer_parameters.txt").write_text(text)
+    rows = [f"{vo.shape[0]} {float(start):.12e}"] + [" ".join(f"{value:.9e}" for value in row) for row in vo]
+    (folder / "buffer_vo.txt").write_text("\n".join(rows) + "\n")
+    model.simulate(model.BUFFER_VVP, folder, ["+parameters=buffer_parameters.txt", "+vo_table=buffer_vo.txt",
+                                              "+out=buffer_pin.txt"], timeout=300)
+    lines = (folder / "buffer_pin.txt").read_text().splitlines()
+    if not lines or not lines[-1].startswith("# frames "):
+        raise TableError(f"{folder / 'buffer_pin.txt'}: no closing line, so the run did not finish")
+    closing = lines[-1].split()
+    if int(closing[4]):
+        raise TableError(f"the model's buffer left its tables in {closing[4]} look-ups")
+    means = np.array([float(line) for line in lines[:-1]])
+    if means.size != vo.shape[0]:
+        raise TableError(f"the model's buffer wrote {means.size} frames, {vo.shape[0]} given")
     return means
 
 
@@ -177,11 +162,12 @@ def main(argv=None):
     count = arguments.segments or len(list(Path(arguments.tone).glob("segment*")))
     try:
         vo, pin, start = cut(arguments.tone, count)
-        buffer = buffer_parameters(arguments.parameters)
+        parameters = block_parameters(arguments.parameters)
         name = table_name(arguments.corner, arguments.tolerance)
-        write(arguments.out, name, vo, pin, start, buffer, arguments.corner, arguments.tolerance, arguments.tone)
-        modelled = drive(vo, buffer, start)
-    except (OSError, ValueError) as error:
+        write(arguments.out, name, vo, pin, start, parameters, arguments.corner, arguments.tolerance, arguments.tone)
+        with tempfile.TemporaryDirectory() as folder:
+            modelled = drive(vo, parameters, start, folder)
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"buffer_table: {error}", file=sys.stderr)
         return 1
     model_sndr, pin_sndr, difference = compare(modelled, pin)

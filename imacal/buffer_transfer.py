@@ -38,11 +38,11 @@ STEP_RANGE = (0.4, 2.6)
 STEP_WINDOW = 0.2
 
 # DYNAMICS
-# The AC deck's levels, in its loop's order. The fit of 1/(1 + a1 s + a2 s^2) to each level's response
-# reads up to 1 MHz. Up to 3 MHz it bends to follow the response near the handover, where a slow tail
+# The AC deck's levels, in its loop's order. The model's lag at a level is a1 of 1/(1 + a1 s + a2 s^2)
+# fitted to the response up to 1 MHz: the low-frequency group delay, with a2 taking the bend above it. Up to 3 MHz it bends to follow the response near the handover, where a slow tail
 # gives a1 of 235 ns at 0.6 V at ss_cold in the slow mode, and the held code 2 of the agree bench reads
 # 2.56 mV against 0.25 mV with the fit up to 1 MHz.
-DYNAMICS_LEVELS = numpy.round(numpy.linspace(0.3, 2.7, 17), 6)
+DYNAMICS_LEVELS = numpy.round(numpy.linspace(0.3, 2.7, 33), 6)
 FIT_TO_HZ = 1e6
 FIT_FROM_POINTS = 10
 STEP_UP = (100e-9, 2e-6)  # the step's rise and fall, from the deck's pulse
@@ -306,7 +306,6 @@ def mode_figures(folder, header, netlist, mode):
         "amplitude_v": AMPLITUDE,
         "levels_v": DYNAMICS_LEVELS.tolist(),
         "lag_s": [a1 for a1, _ in fits],
-        "curvature_s2": [a2 for _, a2 in fits],
         "rise_v_per_s": rise,
         "fall_v_per_s": fall,
         "static_thd_dbc": thd_dbc(static),
@@ -318,7 +317,7 @@ def mode_figures(folder, header, netlist, mode):
          "cpu_s": dc_cpu},
         {"name": f"{mode}/{TONE_DECK.name}", "what": f"{mode} mode: {settings['tone_hz']:g} Hz tone, two periods",
          "cpu_s": tone_cpu},
-        {"name": f"{mode}/{AC_DECK.name}", "what": f"{mode} mode: AC at 17 levels and a full-scale step",
+        {"name": f"{mode}/{AC_DECK.name}", "what": f"{mode} mode: AC at {DYNAMICS_LEVELS.size} levels and a full-scale step",
          "cpu_s": ac_cpu},
     ]
     return figures, runs
@@ -331,7 +330,7 @@ def check_figures(figures):
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
             raise TransferError(f"figure {name} is {value!r}, not a finite number")
-    for name in ("lag_s", "curvature_s2"):
+    for name in ("lag_s",):
         values = figures.get(name)
         if not values or len(values) != len(figures["levels_v"]) or not all(math.isfinite(v) and v > 0 for v in values):
             raise TransferError(f"figure {name} needs one positive value a level")
@@ -361,9 +360,8 @@ def main():
     for mode, figures in result["modes"].items():
         for name in ("step_mv", "vos_v", "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz"):
             print(f"{mode}_{name} = {figures[name]:.6g}")
-        for level, a1, a2 in zip(figures["levels_v"], figures["lag_s"], figures["curvature_s2"]):
-            print(f"{mode}_a1_ns_{level:.2f} = {a1 * 1e9:.3f}  {mode}_fn_mhz_{level:.2f} = "
-                  f"{1e-6 / (2 * math.pi * math.sqrt(a2)):.3f}")
+        for level, a1 in zip(figures["levels_v"], figures["lag_s"]):
+            print(f"{mode}_lag_ns_{level:.2f} = {a1 * 1e9:.3f}")
         print(f"{mode}_rise_v_us = {figures['rise_v_per_s'] * 1e-6:.3f}")
         print(f"{mode}_fall_v_us = {figures['fall_v_per_s'] * 1e-6:.3f}")
     for entry in result["runs"]:

@@ -45,9 +45,12 @@ READ_BEFORE_END_S = 1e-9
 # GLITCH DECK
 # Five arrays held at these levels through frame 1, from phase 2 of frame 0 as in the step deck, and a
 # sixth that steps from 1.5 V by one level at the start of frame 1.
-GLITCH_LEVELS = (0.6, 0.9, 1.5, 2.1, 2.4)
+GLITCH_CODES = tuple(range(9))
+GLITCH_LEVELS = tuple(round(VREFN + code * (VREFP - VREFN) / 8, 6) for code in GLITCH_CODES)
 GLITCH_STEP_FROM = 1.5
-GLITCH_COLUMNS = tuple("v(vo" + f"{level:.1f}".replace(".", "v") + ")" for level in GLITCH_LEVELS) + ("v(vostep)",)
+GLITCH_NAMES = tuple(f"{level:.1f}".replace(".", "v") for level in GLITCH_LEVELS)
+GLITCH_COLUMNS = tuple(f"v(vo{name})" for name in GLITCH_NAMES) + ("v(vostep)",)
+GLITCH_VG_COLUMNS = tuple(f"v(vg{name})" for name in GLITCH_NAMES)
 GLITCH_FRAME_START_S = 3 * SLOT_S
 SLEW_WINDOW_S = 5e-9
 SLEW_GRID_S = 0.25e-9
@@ -241,6 +244,21 @@ def glitch_and_jump(data, ph2_s, tau_s, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME
     return offsets, float(jump)
 
 
+def held_charges(data, cu, cf, cp, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME_START_S):
+    """The charge that reaches VG in the held frame at each code's level, as q_inj of the charge balance.
+
+    It holds whatever the balance leaves out at that level: the switches' injection and their junctions,
+    which change with VO, and the references' error.
+    """
+    end_s = min(start_s + frame_s, data.time[-1] + READ_BEFORE_END_S)
+    charges = []
+    for code, vo_column, vg_column in zip(GLITCH_CODES, GLITCH_COLUMNS, GLITCH_VG_COLUMNS):
+        previous, present = [tuple(float(np.interp(moment - READ_BEFORE_END_S, data.time, data[column]))
+                                   for column in (vg_column, vo_column)) for moment in (start_s, end_s)]
+        charges.append(injected_charge(cu, cf, cp, previous, present, code_references(code)))
+    return charges
+
+
 def record_means(time, values, edges):
     """Means of a piecewise-linear record between successive edges."""
     edges = np.asarray(edges, dtype=float)
@@ -363,14 +381,16 @@ def run(folder, header, netlist):
 
     # FRAME PATH
     decks.run("model_glitch.sp", "model_glitch",
-              "switch array, OTA and buffer held at five levels for a fast frame, and a one-level step",
-              record_name="glitch_record.txt", columns=GLITCH_COLUMNS)
-    offsets, jump = glitch_and_jump(decks.record("glitch_record.txt", GLITCH_COLUMNS), modes["fast"]["ph2_s"],
-                                    modes["fast"]["tau_s"])
+              "switch array, OTA and buffer held at each code's level for a fast frame, and a one-level step",
+              record_name="glitch_record.txt", columns=GLITCH_COLUMNS + GLITCH_VG_COLUMNS)
+    glitch = decks.record("glitch_record.txt", GLITCH_COLUMNS + GLITCH_VG_COLUMNS)
+    offsets, jump = glitch_and_jump(glitch, modes["fast"]["ph2_s"], modes["fast"]["tau_s"])
+    charges = held_charges(glitch, cu, cf, cp)
     for mode in MODES:
-        # the fast frame's hold offset stands for the slow mode's too
+        # the fast frame's hold offset and held charges stand for the slow mode's too
         modes[mode]["glitch_vo_v"] = list(GLITCH_LEVELS)
         modes[mode]["glitch_v"] = offsets
+        modes[mode]["charge_c"] = charges
         modes[mode]["jump"] = jump
 
     result = {"cu_f": cu, "cf_f": cf, "cp_f": cp, "modes": modes, "runs": decks.runs}
@@ -403,6 +423,9 @@ def lines(result):
             elif key == "glitch_v":
                 out += [f"{mode}_glitch_mv_{level:.1f} = {1e3 * offset:.4f}"
                         for level, offset in zip(figures["glitch_vo_v"], value)]
+            elif key == "charge_c":
+                out += [f"{mode}_charge_fc_{level:.1f} = {1e15 * charge:.4f}"
+                        for level, charge in zip(figures["glitch_vo_v"], value)]
             elif key not in ("ota_vo_v", "glitch_vo_v"):
                 out.append(f"{mode}_{key} = {value:.6e}")
     out += [f"{run['name']}_cpu_s = {run['cpu_s']:.1f}" for run in result["runs"]]

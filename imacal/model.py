@@ -8,6 +8,7 @@ from imacal import ntf, spectrum
 ROOT = Path(__file__).resolve().parent.parent
 TONE_VVP = ROOT / "build" / "model" / "imacal_model.vvp"
 CODES_VVP = ROOT / "build" / "model" / "imacal_codes.vvp"
+BUFFER_VVP = ROOT / "build" / "model" / "imacal_buffer.vvp"
 
 VREFP, VREFN, VCM = 2.7, 0.3, 1.5
 SAMPLE_RATE = {"slow": 512e3, "fast": 2.56e6}
@@ -32,8 +33,9 @@ SUBSTEPS = {"slow": 40, "fast": 32}
 # TERMS
 # Each error term can be switched off by the parameter file: the frame path (VO's path in PH2 and the
 # glitches) and the buffer's dynamics by their own lines, the handover step by writing the static curve's
-# straight line for the curve, and the noise by a zero sigma.
-TERMS = ("path", "dynamics", "handover", "noise")
+# straight line for the curve, the held charge's change with the level by writing its mid-scale value at
+# every level, and the noise by a zero sigma.
+TERMS = ("path", "dynamics", "handover", "charge", "noise")
 LINE_RANGE = (0.4, 2.6)
 
 
@@ -73,9 +75,10 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True, term
         buffer_out = np.asarray(output["out_v"], dtype=float)
         levels = np.asarray(output["levels_v"], dtype=float)
         lag = np.asarray(output["lag_s"], dtype=float)
-        curvature = np.asarray(output["curvature_s2"], dtype=float)
         glitch = np.interp(levels, np.asarray(transfer["glitch_vo_v"], dtype=float),
                            np.asarray(transfer["glitch_v"], dtype=float))
+        charge_error = np.interp(levels, np.asarray(transfer["glitch_vo_v"], dtype=float),
+                                 np.asarray(transfer["charge_c"], dtype=float))
         rise = _finite("rise", output["rise_v_per_s"])
         fall = _finite("fall", output["fall_v_per_s"])
         jump = _finite("jump", transfer["jump"])
@@ -85,7 +88,6 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True, term
             "cu " + " ".join(f"{value:.12e}" for value in units),
             f"cf {_finite('cf', charge['cf_f']):.12e}",
             f"cp {_finite('cp', charge['cp_f']):.12e}",
-            f"q_inj {_finite('q_inj', transfer['q_inj_c']):.12e}",
             f"tau {_finite('tau', transfer['tau_s']):.12e}",
             f"slew {_finite('slew', transfer['slew_v_per_s']):.12e}",
             f"ph2 {_finite('ph2', transfer['ph2_s']):.12e}",
@@ -119,10 +121,12 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True, term
         raise ValueError("the buffer's dynamics need a uniform ascending grid of levels")
     lines.append(f"levels {levels[0]:.9f} {spacing[0]:.9f} {levels.size}")
     lines.append("glitch " + _table(glitch, levels.size, "glitch"))
-    if np.any(lag <= 0) or np.any(curvature <= 0):
-        raise ValueError("the buffer's a1 and a2 must be positive at every level")
+    if "charge" not in terms:
+        charge_error = np.full(levels.size, np.interp(VCM, levels, charge_error))
+    lines.append("charge " + _table(charge_error, levels.size, "charge"))
+    if np.any(lag <= 0):
+        raise ValueError("the buffer's lag must be positive at every level")
     lines.append("lag " + _table(lag, levels.size, "lag"))
-    lines.append("curvature " + _table(curvature, levels.size, "curvature"))
     lines.append(f"slew_buffer {rise:.12e} {fall:.12e}")
 
     # White noise a frame with the in-band density of the OTA, units and buffer.
@@ -148,21 +152,20 @@ def ideal_parameters(units=None, vos=0.0, gain=None, buffer_offset=0.0):
     vo = np.linspace(0.2, 2.8, 2601)
     ota_vg = vos - (vo - VCM) / gain if gain else np.full(vo.size, vos)
     transfer = {"tau_s": 5e-9, "slew_v_per_s": 20e6, "q_inj_c": 0.0, "ph2_s": 180e-9, "noise_v_per_rthz": 0.0,
-                "glitch_vo_v": [0.6, 1.5, 2.4], "glitch_v": [0.0, 0.0, 0.0], "jump": 0.0}
+                "glitch_vo_v": [0.6, 1.5, 2.4], "glitch_v": [0.0, 0.0, 0.0], "charge_c": [0.0, 0.0, 0.0], "jump": 0.0}
     charge = {"cu_f": list(units), "cf_f": 8e-12, "cp_f": 0.0, "ota_vo_v": list(vo), "ota_vg_v": list(ota_vg),
               "modes": {"slow": dict(transfer, ph2_s=960e-9), "fast": dict(transfer)}}
-    # A buffer of 20 MHz and zeta 0.7 that never slews.
+    # A buffer of 10 ns lag that never slews.
     levels = np.linspace(0.3, 2.7, 17)
-    omega = 2 * np.pi * 20e6
     output = {"vo_v": list(vo), "out_v": list(vo + buffer_offset), "noise_v_per_rthz": 0.0,
-              "levels_v": list(levels), "lag_s": [1.4 / omega] * levels.size, "curvature_s2": [omega ** -2] * levels.size,
+              "levels_v": list(levels), "lag_s": [10e-9] * levels.size,
               "rise_v_per_s": 1e12, "fall_v_per_s": 1e12}
     return charge, {"modes": {"slow": dict(output), "fast": dict(output)}}
 
 
 def read_record(path, frames):
-    """The model's record: frame, ones in the code, VO, VG, the pin's frame mean and its last slot's mean a line,
-    and its out-of-range count."""
+    """The model's record: frame, ones in the code, VO and VG at the frame's end, the pin's frame mean, its last
+    slot's mean and VO's frame mean a line, and its out-of-range count."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -174,16 +177,16 @@ def read_record(path, frames):
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[:-1]])
     except ValueError as error:
-        raise ValueError(f"model record {path} holds a line that is not six numbers") from error
-    if data.shape != (frames, 6) or not np.all(np.isfinite(data)):
-        raise ValueError(f"model record {path} holds {data.shape} values, {frames} frames of 6 needed")
+        raise ValueError(f"model record {path} holds a line that is not seven numbers") from error
+    if data.shape != (frames, 7) or not np.all(np.isfinite(data)):
+        raise ValueError(f"model record {path} holds {data.shape} values, {frames} frames of 7 needed")
     if not np.array_equal(data[:, 0], np.arange(1, frames + 1)):
         raise ValueError(f"model record {path} skips or repeats a frame")
     return {"ones": data[:, 1].astype(int), "vo": data[:, 2], "vg": data[:, 3], "pin": data[:, 4],
-            "pin_last": data[:, 5], "out_of_range": out_of_range}
+            "pin_last": data[:, 5], "vo_mean": data[:, 6], "out_of_range": out_of_range}
 
 
-def _simulate(vvp, folder, arguments, timeout):
+def simulate(vvp, folder, arguments, timeout):
     if not Path(vvp).exists():
         raise RuntimeError(f"{vvp} is missing: run make build")
     result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=folder, capture_output=True, text=True,
@@ -206,7 +209,7 @@ def run_tone(folder, text, mode, words=None, vvp=TONE_VVP, timeout=600):
     (folder / f"{mode}_parameters.txt").write_text(text)
     (folder / f"{mode}_words.hex").write_text("".join(f"{int(word) & 0xffff:04x}\n" for word in words))
     record = folder / f"{mode}_record.txt"
-    _simulate(vvp, folder, [f"+parameters={mode}_parameters.txt", f"+words={mode}_words.hex",
+    simulate(vvp, folder, [f"+parameters={mode}_parameters.txt", f"+words={mode}_words.hex",
                             f"+frames={len(words)}", f"+speed={SPEED_BIT[mode]}", f"+record={record.name}"],
               timeout)
     return read_record(record, len(words))
@@ -217,13 +220,15 @@ def tone_sndr_db(record):
     return spectrum.model_sndr_db(record["pin"][-spectrum.MODEL_FRAMES:])
 
 
-def run_codes(folder, text, codes, vo, name="codes", vvp=CODES_VVP, timeout=120):
-    """The model holding the given thermometer codes a frame each, from VO = vo; the record."""
+def run_codes(folder, text, codes, vo, name="codes", vvp=CODES_VVP, timeout=120, vg=None):
+    """The model holding the given thermometer codes a frame each, from VO = vo (and VG = vg, else VG holding
+    VO); the record."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_parameters.txt").write_text(text)
     (folder / f"{name}.hex").write_text("".join(f"{int(code) & 0xff:02x}\n" for code in codes))
     record = folder / f"{name}_record.txt"
-    _simulate(vvp, folder, [f"+parameters={name}_parameters.txt", f"+codes={name}.hex", f"+frames={len(codes)}",
-                            f"+vo={vo:.12e}", f"+record={record.name}"], timeout)
+    simulate(vvp, folder, [f"+parameters={name}_parameters.txt", f"+codes={name}.hex", f"+frames={len(codes)}",
+                            f"+vo={vo:.12e}", f"+record={record.name}"] + ([] if vg is None else [f"+vg={vg:.12e}"]),
+             timeout)
     return read_record(record, len(codes))

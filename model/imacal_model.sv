@@ -20,7 +20,7 @@ module imacal_model (
   // PARAMETERS FROM THE BLOCK RUNS
   real vrefp, vrefn, vcm;
   real cu [0:7];
-  real cf, cp, q_inj;
+  real cf, cp;
   real tau, slew, ph2_time;
   real ota_start, ota_step;  // VG - VCM that holds VO, on a uniform grid of VO
   int  ota_count;
@@ -34,8 +34,8 @@ module imacal_model (
   real level_start, level_step;  // tables against VO on a coarse uniform grid
   int  level_count;
   real glitch [0:LEVEL_POINTS-1];  // VO's offset in the hold, the edge glitches' area over the hold
-  real lag [0:LEVEL_POINTS-1];  // buffer: a1 of 1 / (1 + a1 s + a2 s^2)
-  real curvature [0:LEVEL_POINTS-1];  // buffer: a2
+  real charge_error [0:LEVEL_POINTS-1];  // charge a frame at VG that the balance leaves out
+  real lag [0:LEVEL_POINTS-1];  // buffer: a1 of 1 / (1 + a1 s), its lag
   real rise, fall;  // buffer slew rates
   int  path_on, dynamics_on;
   real noise_sigma;
@@ -48,8 +48,9 @@ module imacal_model (
   // PARAMETER FILE
   // One name a line, then its values; tables give their first point, step and count.
   task automatic load(input string path);
-    int file, found;
+    int file, found, level_tables;
     string name;
+    level_tables = 0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     noise_sigma = 0.0;
@@ -73,7 +74,6 @@ module imacal_model (
         else if (name == "cu") for (int i = 0; i < 8; i++) found = $fscanf(file, "%f", cu[i]);
         else if (name == "cf") found = $fscanf(file, "%f", cf);
         else if (name == "cp") found = $fscanf(file, "%f", cp);
-        else if (name == "q_inj") found = $fscanf(file, "%f", q_inj);
         else if (name == "tau") found = $fscanf(file, "%f", tau);
         else if (name == "slew") found = $fscanf(file, "%f", slew);
         else if (name == "ph2") found = $fscanf(file, "%f", ph2_time);
@@ -93,9 +93,18 @@ module imacal_model (
           found = $fscanf(file, "%f %f %d", level_start, level_step, level_count);
           if (level_count > LEVEL_POINTS) $fatal(1, "model: %0d levels, %0d at most", level_count, LEVEL_POINTS);
         end
-        else if (name == "glitch") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", glitch[i]);
-        else if (name == "lag") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", lag[i]);
-        else if (name == "curvature") for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", curvature[i]);
+        else if (name == "glitch") begin
+          for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", glitch[i]);
+          level_tables++;
+        end
+        else if (name == "charge") begin
+          for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", charge_error[i]);
+          level_tables++;
+        end
+        else if (name == "lag") begin
+          for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", lag[i]);
+          level_tables++;
+        end
         else if (name == "slew_buffer") found = $fscanf(file, "%f %f", rise, fall);
         else if (name == "path") found = $fscanf(file, "%d", path_on);
         else if (name == "dynamics") found = $fscanf(file, "%d", dynamics_on);
@@ -106,12 +115,12 @@ module imacal_model (
     $fclose(file);
     if (cf <= 0.0 || ota_count < 2 || buffer_count < 2 || tau <= 0.0 || slew <= 0.0)
       $fatal(1, "model: %s lacks cf, tau, slew or a table", path);
-    if (frame_time <= ph2_time || slot_time <= 0.0 || substeps < 8 || substeps > SUBSTEPS || level_count < 2
+    if (frame_time <= ph2_time || slot_time <= 0.0 || substeps < 8 || substeps > SUBSTEPS || level_count < 2 || level_tables != 3
         || substeps % $rtoi(frame_time / slot_time + 0.5) != 0
         || rise <= 0.0 || fall <= 0.0)
       $fatal(1, "model: %s lacks the frame, the level tables or the buffer's slew", path);
     for (int i = 0; i < level_count; i++)
-      if (curvature[i] <= 0.0 || lag[i] <= 0.0) $fatal(1, "model: buffer dynamics at level %0d are not positive", i);
+      if (lag[i] <= 0.0) $fatal(1, "model: the buffer's lag at level %0d is not positive", i);
   endtask
 
   // TABLES
@@ -129,8 +138,8 @@ module imacal_model (
     fraction = position - index;
     if (which == 0) return ota_vg[index] + fraction * (ota_vg[index + 1] - ota_vg[index]);
     if (which == 2) return glitch[index] + fraction * (glitch[index + 1] - glitch[index]);
+    if (which == 5) return charge_error[index] + fraction * (charge_error[index + 1] - charge_error[index]);
     if (which == 3) return lag[index] + fraction * (lag[index + 1] - lag[index]);
-    if (which == 4) return curvature[index] + fraction * (curvature[index + 1] - curvature[index]);
     return buffer_out[index] + fraction * (buffer_out[index + 1] - buffer_out[index]);
   endfunction
 
@@ -144,7 +153,7 @@ module imacal_model (
 
   // Beyond the coarse grid the level tables hold their end values; VO's own tables count the frame.
   function automatic real level_table(input real vout, input int which);
-    real position, integral, integral_before, slewed;
+    real position;
     position = (vout - level_start) / level_step;
     if (position < 0.0) vout = level_start;
     if (position > level_count - 1) vout = level_start + (level_count - 1) * level_step;
@@ -173,22 +182,29 @@ module imacal_model (
   endfunction
 
   // BUFFER DYNAMICS
-  //   a2 p'' + a1 p' + p = B(v),  a1 and a2 at VO's level: VO[n-1] in the hold, VO_inf in PH2
-  // Trapezoidal steps of h from x = (p, p') with B(v) held over a step:
-  //   x[k+1] = M x[k] + g B(v),  M = (I - h A/2)^-1 (I + h A/2),  g = (I - h A/2)^-1 (0, h/a2),
-  //   A = [0 1; -1/a2 -a1/a2]
-  real pin_now, pin_slope;
-  real m11, m12, m21, m22, g1, g2;
-  task automatic buffer_matrix(input real h, input real a1, input real a2);
-    real c, det;
-    c = 0.5 * h / a2;
-    det = 1.0 + c * a1 + 0.5 * h * c;
-    m11 = (1.0 + c * a1 - 0.5 * h * c) / det;
-    m12 = h / det;
-    m21 = -2.0 * c / det;
-    m22 = (1.0 - c * a1 - 0.5 * h * c) / det;
-    g1 = h * c / det;
-    g2 = 2.0 * c / det;
+  //   a1(p) p' + p = B(v),  a1 at the pin's own level, |p'| within the slew rates
+  // A step's frame mean sees a1 times the step whatever the order, and a1 must follow the pin through the
+  // step: taken at VO's level it moves at once and rectifies the staircase.
+  // A trapezoidal step of h with B(v) held over it; area is the pin's integral over the step.
+  real pin_now;
+  task automatic buffer_follow(input real drive, input real h, output real area);
+    real c, next, slope, position;
+    int index;
+    if (dynamics_on == 0) next = drive;
+    else begin
+      position = (pin_now - level_start) / level_step;
+      if (position < 0.0) position = 0.0;
+      if (position > level_count - 1) position = level_count - 1;
+      index = $rtoi(position);
+      if (index > level_count - 2) index = level_count - 2;
+      c = 0.5 * h / (lag[index] + (position - index) * (lag[index + 1] - lag[index]));
+      next = (pin_now * (1.0 - c) + 2.0 * c * drive) / (1.0 + c);
+      slope = (next - pin_now) / h;
+      if (slope > rise) next = pin_now + rise * h;
+      if (slope < -fall) next = pin_now - fall * h;
+    end
+    area = 0.5 * h * (pin_now + next);
+    pin_now = next;
   endtask
 
   // START
@@ -203,10 +219,9 @@ module imacal_model (
       if (record_file == 0) $fatal(1, "model: cannot open %s", record_path);
     end
     if (!$value$plusargs("vo=%f", vo)) vo = vcm;
-    vg = vcm + ota_input(vo);
+    if (!$value$plusargs("vg=%f", vg)) vg = vcm + ota_input(vo);
     pin = buffer_transfer(vo);
     pin_now = pin;
-    pin_slope = 0.0;
     frames = 0;
     out_of_range = 0;
     code = '0;
@@ -219,11 +234,11 @@ module imacal_model (
   always @(posedge ph2) transferring = ph2 === 1'b1;
 
   // CHARGE BALANCE AT VG
-  //   (CF + sum Cu)(VG[n] - VO[n]) + Cp VG[n] = CF (VG[n-1] - VO[n-1]) + sum Cu_i (VCM - Vref_i) + Cp VG[n-1] + q_inj
+  //   (CF + sum Cu)(VG[n] - VO[n]) + Cp VG[n] = CF (VG[n-1] - VO[n-1]) + sum Cu_i (VCM - Vref_i) + Cp VG[n-1] + q(VO[n-1])
   //   VG[n] = VCM + g(VO[n]) once settled
   always @(negedge ph2) if (transferring) begin
     real units, sampled, charge, settled, total;
-    real h, area, last_area, previous, next, slope, drive, middle, elapsed, v;
+    real h, area, last_area, piece, drive, elapsed, v, vo_area;
     real hold_time, start, remaining, size, slewing, ending, held;
     real position, integral, integral_before, slewed;
     int last_start, index;
@@ -234,7 +249,7 @@ module imacal_model (
       units += cu[i];
       sampled += cu[i] * (vcm - (code[i] ? vrefp : vrefn));
     end
-    charge = cf * (vg - vo) + sampled + cp * vg + q_inj;
+    charge = cf * (vg - vo) + sampled + cp * vg + level_table(vo, 5);
     total = cf + units + cp;
 
     // Settled VO: a fixed point, since g changes by 1/A a volt.
@@ -259,9 +274,9 @@ module imacal_model (
     h = frame_time / substeps;
     area = 0.0;
     last_area = 0.0;
+    vo_area = 0.0;
     last_start = substeps - substeps / $rtoi(frame_time / slot_time + 0.5);
     drive = buffer_transfer(held);
-    buffer_matrix(h, level_table(vo, 3), level_table(vo, 4));
     // Each sub-step takes v's mean over it, from the integral of the path since PH2's start:
     //   I(e) = held e (e < 0),  v0 e +- SR e^2 / 2 (slewing),  I(e_s) + VO_inf (e - e_s) -+ r_s tau (1 - exp(-(e - e_s)/tau))
     slewed = start * slewing + (remaining < 0.0 ? -0.5 : 0.5) * slew * slewing * slewing;
@@ -273,10 +288,7 @@ module imacal_model (
         else if (elapsed < slewing) integral = start * elapsed + (remaining < 0.0 ? -0.5 : 0.5) * slew * elapsed * elapsed;
         else integral = slewed + settled * (elapsed - slewing)
                         - (remaining < 0.0 ? -1.0 : 1.0) * (size - slew * slewing) * tau * (1.0 - $exp(-(elapsed - slewing) / tau));
-        if (elapsed - h <= 0.0) begin
-          buffer_matrix(h, level_table(settled, 3), level_table(settled, 4));
-          integral_before = held * (elapsed - h);
-        end
+        if (elapsed - h <= 0.0) integral_before = held * (elapsed - h);
         v = (integral - integral_before) / h;
         integral_before = integral;
 
@@ -289,20 +301,11 @@ module imacal_model (
           drive = buffer_out[index] + (position - index) * (buffer_out[index + 1] - buffer_out[index]);
         end
       end
-      previous = pin_now;
-      if (dynamics_on == 0) pin_now = drive;
-      else begin
-        next = m11 * pin_now + m12 * pin_slope + g1 * drive;
-        slope = m21 * pin_now + m22 * pin_slope + g2 * drive;
-        if (slope > rise || slope < -fall) begin
-          slope = slope > rise ? rise : -fall;
-          next = pin_now + 0.5 * h * (pin_slope + slope);
-        end
-        pin_now = next;
-        pin_slope = slope;
-      end
-      area += 0.5 * h * (previous + pin_now);
-      if (k >= last_start) last_area += 0.5 * h * (previous + pin_now);
+      else v = held;
+      vo_area += v * h;
+      buffer_follow(drive, h, piece);
+      area += piece;
+      if (k >= last_start) last_area += piece;
     end
 
     vo = ending;
@@ -311,7 +314,8 @@ module imacal_model (
     pin_last = last_area / ((substeps - last_start) * h);
     frames++;
     if (record_file != 0)
-      $fdisplay(record_file, "%0d %0d %.12e %.12e %.12e %.12e", frames, $countones(code), vo, vg, pin, pin_last);
+      $fdisplay(record_file, "%0d %0d %.12e %.12e %.12e %.12e %.12e", frames, $countones(code), vo, vg, pin, pin_last,
+                vo_area / frame_time);
   end
 
   final if (record_file != 0) begin

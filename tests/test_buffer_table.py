@@ -3,40 +3,51 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from imacal import buffer_table, codes
+from imacal import buffer_table, codes, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 FRAME = 390.625e-9
 
 
-def buffer(lag=50e-9, curvature=(5e-9) ** 2, rise=1e12, fall=1e12, offset=0.0):
-    vo = np.linspace(0.2, 2.8, 2601)
-    return {"vo_v": list(vo), "out_v": list(vo + offset), "levels_v": list(np.linspace(0.3, 2.7, 17)),
-            "lag_s": [lag] * 17, "curvature_s2": [curvature] * 17, "rise_v_per_s": rise, "fall_v_per_s": fall}
+def parameters(lag=50e-9, rise=1e12, fall=1e12, offset=0.0):
+    """An ideal core and a buffer of one lag at every level, in a table's parameter format."""
+    charge, output = model.ideal_parameters(buffer_offset=offset)
+    fast = output["modes"]["fast"]
+    fast.update(lag_s=[lag] * len(fast["levels_v"]), rise_v_per_s=rise, fall_v_per_s=fall)
+    return {"charge": charge, "buffer": output}
 
 
 # THE MODEL'S BUFFER
-def test_a_step_is_lagged_by_the_first_coefficient():
+def test_a_step_is_lagged_by_its_lag(tmp_path):
     vo = np.full((1, buffer_table.SUBSTEPS), 1.0)
-    mean = buffer_table.drive(vo, buffer(), (0.5, 0.0))[0]
-    # nearly first order: p = 1 - 0.5 exp(-t / a1)
+    mean = buffer_table.drive(vo, parameters(), 0.5, tmp_path)[0]
+    # p = 1 - 0.5 exp(-t / a1)
     expected = 1.0 - 0.5 * 50e-9 * (1 - np.exp(-FRAME / 50e-9)) / FRAME
-    assert mean == pytest.approx(expected, abs=2e-3)
+    assert mean == pytest.approx(expected, abs=1e-4)
 
 
 @pytest.mark.parametrize("rise, fall, direction", [(1e6, 1e12, 1.0), (1e12, 1e6, -1.0)])
-def test_slew_limits_each_direction(rise, fall, direction):
+def test_slew_limits_each_direction(tmp_path, rise, fall, direction):
     vo = np.full((1, buffer_table.SUBSTEPS), 1.5 + direction)
-    mean = buffer_table.drive(vo, buffer(lag=1e-9, curvature=1e-20, rise=rise, fall=fall), (1.5, 0.0))[0]
-    # a ramp of 1 V/us over the frame, late by half a sub-step, in which the slope rises from zero
-    late = 0.5 * FRAME / buffer_table.SUBSTEPS
-    assert mean == pytest.approx(1.5 + direction * 1e6 * (0.5 * FRAME - late), abs=2e-4)
+    mean = buffer_table.drive(vo, parameters(lag=1e-9, rise=rise, fall=fall), 1.5, tmp_path)[0]
+    # a ramp of 1 V/us from the frame's start
+    assert mean == pytest.approx(1.5 + direction * 1e6 * 0.5 * FRAME, abs=1e-6)
 
 
-def test_static_offset_reaches_the_frame_mean():
+def test_static_offset_reaches_the_frame_mean(tmp_path):
     vo = np.full((3, buffer_table.SUBSTEPS), 1.2)
-    means = buffer_table.drive(vo, buffer(offset=2e-3), (1.202, 0.0))
+    means = buffer_table.drive(vo, parameters(offset=2e-3), 1.202, tmp_path)
     assert means == pytest.approx([1.202] * 3, abs=1e-9)
+
+
+def test_a_short_table_stops_the_model(tmp_path):
+    vo = np.full((2, buffer_table.SUBSTEPS), 1.2)
+    buffer_table.drive(vo, parameters(), 1.2, tmp_path)
+    rows = (tmp_path / "buffer_vo.txt").read_text().splitlines()
+    (tmp_path / "buffer_vo.txt").write_text("\n".join(rows[:2] + [rows[2][:40]]) + "\n")
+    with pytest.raises(RuntimeError, match="ends after"):
+        model.simulate(model.BUFFER_VVP, tmp_path, ["+parameters=buffer_parameters.txt", "+vo_table=buffer_vo.txt",
+                                                    "+out=buffer_pin.txt"], timeout=60)
 
 
 # CUT AND COMPARISON
@@ -58,14 +69,14 @@ def test_bins_give_peak_amplitudes_and_the_comparison_their_difference():
 
 
 def test_load_refuses_a_table_of_the_wrong_shape(tmp_path):
-    buffer_table.write(tmp_path, "bad", np.zeros((10, 7)), np.zeros(10), (1.5, 0.0), buffer(), "tt", 7, "here")
+    buffer_table.write(tmp_path, "bad", np.zeros((10, 7)), np.zeros(10), 1.5, parameters(), "tt", 7, "here")
     with pytest.raises(buffer_table.TableError, match="sub-steps"):
         buffer_table.load(tmp_path / "bad.npz")
 
 
 def test_load_refuses_a_table_without_its_parameters(tmp_path):
     vo = np.ones((4, buffer_table.SUBSTEPS))
-    buffer_table.write(tmp_path, "lone", vo, np.ones(4), (1.0, 0.0), buffer(), "tt", 7, "here")
+    buffer_table.write(tmp_path, "lone", vo, np.ones(4), 1.0, parameters(), "tt", 7, "here")
     (tmp_path / "lone.json").unlink()
     with pytest.raises(buffer_table.TableError, match="cannot read"):
         buffer_table.load(tmp_path / "lone.npz")
@@ -81,11 +92,11 @@ def test_a_table_is_there():
 
 
 @pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
-def test_the_models_buffer_reproduces_the_tones_pin(path):
+def test_the_models_buffer_reproduces_the_tones_pin(path, tmp_path):
     table, parameters = buffer_table.load(path)
     assert str(table["generator"]) == buffer_table.GENERATOR
     assert table["vo"].shape == (1280, buffer_table.SUBSTEPS)
-    modelled = buffer_table.drive(table["vo"].astype(float), parameters, table["start"])
+    modelled = buffer_table.drive(table["vo"].astype(float), parameters, table["start"], tmp_path)
     model_sndr, pin_sndr, difference = buffer_table.compare(modelled, table["pin"].astype(float))
     assert abs(model_sndr - pin_sndr) <= 0.3, f"{model_sndr:.2f} dB against the pin's {pin_sndr:.2f} dB"
     assert np.all(difference <= 15e-6), f"bins 1 to 5 differ by {np.round(difference * 1e6, 1)} uV"

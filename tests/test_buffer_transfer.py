@@ -111,7 +111,7 @@ def test_ac_blocks_read_each_level_in_order(tmp_path):
 def test_ac_blocks_refuse_a_missing_level_and_a_garbled_line(tmp_path):
     path = tmp_path / "model_buffer_ac.txt"
     path.write_text(ac_text(buffer_transfer.DYNAMICS_LEVELS[:-1], lambda level: 5e-8, lambda level: 1e-16))
-    with pytest.raises(buffer_transfer.TransferError, match="16 levels, 17 needed"):
+    with pytest.raises(buffer_transfer.TransferError, match="32 levels, 33 needed"):
         buffer_transfer.ac_blocks(path)
     text = ac_text(buffer_transfer.DYNAMICS_LEVELS, lambda level: 5e-8, lambda level: 1e-16).splitlines()
     text[5] = " 1e5 oops 0"
@@ -270,14 +270,14 @@ def test_run_returns_every_figure(fake_ngspice, tmp_path):
     assert set(result["modes"]) == {"slow", "fast"}
     for mode, figures in result["modes"].items():
         assert set(figures) == {"vo_v", "out_v", "step_mv", "vos_v", "tone_hz", "amplitude_v", "levels_v", "lag_s",
-                                "curvature_s2", "rise_v_per_s", "fall_v_per_s", "static_thd_dbc", "tone_thd_dbc",
+                                "rise_v_per_s", "fall_v_per_s", "static_thd_dbc", "tone_thd_dbc",
                                 "noise_v_per_rthz"}
         assert len(figures["vo_v"]) == len(figures["out_v"]) == 2601
         assert figures["tone_hz"] == buffer_transfer.MODES[mode]["tone_hz"]
         assert figures["vos_v"] == pytest.approx(1e-3, abs=1e-12)
         assert figures["noise_v_per_rthz"] == pytest.approx(4e-8)
         assert figures["tone_thd_dbc"] == pytest.approx(figures["static_thd_dbc"], abs=0.01)
-        assert figures["lag_s"] == pytest.approx([50e-9] * 17, rel=1e-6)
+        assert figures["lag_s"] == pytest.approx([50e-9] * buffer_transfer.DYNAMICS_LEVELS.size, rel=1e-6)
         assert figures["rise_v_per_s"] == pytest.approx(4e6, rel=1e-3)
         assert figures["fall_v_per_s"] == pytest.approx(12e6, rel=1e-3)
     assert [entry["name"] for entry in result["runs"]] == [

@@ -228,27 +228,32 @@ def test_a_run_that_prints_nothing_raises(tmp_path, fake_ngspice):
 
 
 # FRAME PATH
-def glitch_record(offsets, jump, tau=10e-9, ph2=180e-9, step=0.06, start_level=1.5):
-    """Five held arrays with a hold offset each, and a one-level step whose PH2 path jumps by jump of it."""
+def glitch_record(offsets, jump, tau=10e-9, ph2=180e-9, step=0.06, start_level=1.5, drops=None):
+    """Held arrays with a hold offset each and VO lower by drops at frame 1's end, VG at VCM, and a
+    one-level step whose PH2 path jumps by jump of it."""
     slot = charge_transfer.SLOT_S
     time = np.linspace(0, 11.2 * slot, 40001)
     start, end = 3 * slot, 11 * slot
     ph2_start = end - ph2
+    drops = np.zeros(len(offsets)) if drops is None else drops
     columns = {}
-    for level, offset in zip(charge_transfer.GLITCH_LEVELS, offsets):
-        columns[charge_transfer.GLITCH_COLUMNS[list(charge_transfer.GLITCH_LEVELS).index(level)]] = np.where(
-            (time >= start) & (time < ph2_start), level + offset, level)
+    for level, offset, drop, column, vg in zip(charge_transfer.GLITCH_LEVELS, offsets, drops,
+                                               charge_transfer.GLITCH_COLUMNS, charge_transfer.GLITCH_VG_COLUMNS):
+        columns[column] = np.where((time >= start) & (time < ph2_start), level + offset,
+                                   np.where(time >= ph2_start, level - drop, level))
+        columns[vg] = np.full(time.size, charge_transfer.VCM)
     elapsed = np.clip(time - ph2_start, 0, None)
     stepped = start_level + step - (1 - jump) * step * np.exp(-elapsed / tau)
     columns["v(vostep)"] = np.where(time < ph2_start, start_level, stepped)
-    names = ["time", *charge_transfer.GLITCH_COLUMNS, "v(stoptime)"]
-    rows = np.column_stack([time] + [columns[name] for name in charge_transfer.GLITCH_COLUMNS]
-                           + [np.full(time.size, time[-1])])
-    return record.Record("glitch.txt", names, rows)
+    names = [*charge_transfer.GLITCH_COLUMNS, *charge_transfer.GLITCH_VG_COLUMNS]
+    rows = np.column_stack([time] + [columns[name] for name in names] + [np.full(time.size, time[-1])])
+    return record.Record("glitch.txt", ["time", *names, "v(stoptime)"], rows)
 
 
-@pytest.mark.parametrize("offsets, jump", [((1e-3, 0.5e-3, 0.8e-3, 1.2e-3, 0.9e-3), -0.5),
-                                           ((0.2e-3, 0.9e-3, 0.4e-3, 0.1e-3, 0.0), 0.3)])
+OFFSETS = (1e-3, 0.5e-3, 0.8e-3, 1.2e-3, 0.9e-3, 0.7e-3, 0.3e-3, 1.1e-3, 0.6e-3)
+
+
+@pytest.mark.parametrize("offsets, jump", [(OFFSETS, -0.5), (OFFSETS[::-1], 0.3)])
 def test_glitch_offsets_and_jump_are_read_back(offsets, jump):
     data = glitch_record(offsets, jump)
     found, share = charge_transfer.glitch_and_jump(data, 180e-9, 10e-9)
@@ -256,8 +261,17 @@ def test_glitch_offsets_and_jump_are_read_back(offsets, jump):
     assert share == pytest.approx(jump, abs=0.01)
 
 
+@pytest.mark.parametrize("drops", [np.linspace(-0.2e-3, 0.6e-3, 9), np.linspace(0.6e-3, -0.2e-3, 9)])
+def test_held_charges_are_the_balance_that_moved_vo(drops):
+    # VO lower by d at the end with VG at VCM: a charge of (CF + sum Cu) d, each level its own
+    cu, cf, cp = [250e-15] * 8, 8e-12, 0.3e-12
+    data = glitch_record(np.zeros(9), 0.0, drops=drops)
+    found = charge_transfer.held_charges(data, cu, cf, cp)
+    assert found == pytest.approx((cf + 2e-12) * drops, abs=1e-19)
+
+
 def test_glitch_record_that_ends_early_is_refused():
-    data = glitch_record((0, 0, 0, 0, 0), 0.0)
+    data = glitch_record(np.zeros(9), 0.0)
     short = record.Record("glitch.txt", data.names,
                           np.column_stack([data[name] for name in data.names])[:20000])
     with pytest.raises(charge_transfer.ChargeTransferError, match="before frame 1 does"):

@@ -49,9 +49,20 @@ def test_a_small_unit_lowers_its_code_by_its_charge_share(tmp_path):
 def test_injected_charge_moves_vo_by_its_share_of_the_units(tmp_path):
     charge, buffer = model.ideal_parameters()
     for mode in ("slow", "fast"):
-        charge["modes"][mode]["q_inj_c"] = 1e-15
+        charge["modes"][mode]["charge_c"] = [1e-15] * 3
     result = held(tmp_path, charge, buffer, 4, frames=300)
     assert result["vo"][-1] == pytest.approx(1.5 - 1e-15 / 2e-12, abs=1e-7)
+
+
+def test_held_charge_follows_the_level(tmp_path):
+    # 1 fC at 0.6 V and none from 1.5 V up: code 1 moves, code 4 does not
+    charge, buffer = model.ideal_parameters()
+    for mode in ("slow", "fast"):
+        charge["modes"][mode]["charge_c"] = [1e-15, 0.0, 0.0]
+    low = held(tmp_path / "low", charge, buffer, 1, frames=300)
+    middle = held(tmp_path / "middle", charge, buffer, 4, frames=300)
+    assert low["vo"][-1] == pytest.approx(0.6 - 1e-15 / 2e-12, abs=1e-7)
+    assert middle["vo"][-1] == pytest.approx(1.5, abs=1e-7)
 
 
 def test_dct_moves_a_fifth_of_a_step_a_frame(tmp_path):
@@ -192,10 +203,10 @@ def test_short_ota_table_fails():
         model.parameter_text(charge, buffer, "fast")
 
 
-def test_record_of_five_columns_fails(tmp_path):
+def test_record_of_six_columns_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("1 0 0.3 1.5 0.3\n2 0 0.3 1.5 0.3\n# out_of_range 0\n")
-    with pytest.raises(ValueError, match="6 needed"):
+    path.write_text("1 0 0.3 1.5 0.3 0.3\n2 0 0.3 1.5 0.3 0.3\n# out_of_range 0\n")
+    with pytest.raises(ValueError, match="7 needed"):
         model.read_record(path, 2)
 
 
@@ -215,14 +226,14 @@ def test_garbled_parameter_file_stops_the_model(tmp_path):
 
 def test_record_without_its_closing_line_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("1 0 0.3 1.5 0.3 0.3\n2 0 0.3 1.5 0.3 0.3\n")
+    path.write_text("1 0 0.3 1.5 0.3 0.3 0.3\n2 0 0.3 1.5 0.3 0.3 0.3\n")
     with pytest.raises(ValueError, match="closing line"):
         model.read_record(path, 2)
 
 
 def test_record_with_a_missing_frame_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("1 0 0.3 1.5 0.3 0.3\n3 0 0.3 1.5 0.3 0.3\n# out_of_range 0\n")
+    path.write_text("1 0 0.3 1.5 0.3 0.3 0.3\n3 0 0.3 1.5 0.3 0.3 0.3\n# out_of_range 0\n")
     with pytest.raises(ValueError, match="skips"):
         model.read_record(path, 2)
 

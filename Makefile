@@ -142,7 +142,7 @@ flow:
 
 # TESTS AND SIGN-OFF
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 check: test merged
 	@for config in signoff/*.toml; do \

@@ -14,7 +14,7 @@ RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/im
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp $(BUILD)/model/imacal_buffer.vvp
 
-.PHONY: all build typ tone terms corners crossings layout merged extract sndr datasheet logic flow test check clean
+.PHONY: all build typ tone model-tone terms corners crossings layout merged extract sndr datasheet logic flow test check clean
 
 all: build
 
@@ -64,6 +64,23 @@ tone: build merged
 	mkdir -p $(dir $(tone_results))
 	cp -r $(BUILD)/signoff/tone.sim.tone/spec/tone/$(CORNER) $(tone_results)
 	$(PYTHON) -m imacal.tone_bins report $(tone_results) --corner $(CORNER)
+
+# THE MODEL ON A TONE'S OWN CODES
+# Outside CI: the sndr bench's block runs at CORNER, then the model on the kept frames of the make tone run in
+# TONE, started as its segments are, and the two sets of bins side by side.
+model_tone_results = $(BUILD)/model_tone/$(CORNER)
+
+model-tone: build merged
+	@test -f $(TONE)/frames.npz || { echo "TONE must name a make tone run's folder, such as build/tone/$(CORNER)_trtol7"; exit 1; }
+	@echo "the model at $(CORNER) on the codes of $(TONE): its parameters come from the block runs (buffer and bias extracted, the other blocks schematic)"
+	-$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) --samples 0
+	rm -rf $(model_tone_results)
+	mkdir -p $(model_tone_results)
+	cp $(BUILD)/signoff/imacal.sim.sndr/spec/sndr/$(CORNER)/parameters.json $(model_tone_results)/
+	$(PYTHON) -m imacal.model_tone --parameters $(model_tone_results)/parameters.json \
+	  --segments $$(ls -d $(TONE)/segment[0-9]* | wc -l) --out $(model_tone_results)/frames.npz
+	$(PYTHON) -m imacal.tone_bins compare $(model_tone_results)/frames.npz $(TONE)/frames.npz --column pin
+	$(PYTHON) -m imacal.tone_bins compare $(model_tone_results)/frames.npz $(TONE)/frames.npz --column vo
 
 # ERROR TERMS APART
 # Outside CI: sndr over 16 mismatch samples at CORNER, then the worst sample's model in the fast mode with

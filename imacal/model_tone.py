@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imacal import codes, model, segment
+from imacal import codes, model, segment, tone, tone_bins
 
 # THE WHOLE-CIRCUIT TONE'S OWN CODES
 # Program 2 of the bench wrapper in the fast mode from reset, without noise; the kept frames as the tone's.
@@ -64,13 +64,14 @@ def run_segments(parameters, folder, count, terms=model.TERMS):
 
 
 def save(path, pin, vo):
-    np.savez(path, pin=np.asarray(pin, dtype=float), vo=np.asarray(vo, dtype=float), first_frame=FIRST_KEPT)
+    """A frame record in the tone's own format, so that tone_bins compares it with a tone run's."""
+    tone_bins.save_frames(path, FIRST_KEPT + np.arange(KEPT), pin, vo, tone.ideal_pin(first_kept=FIRST_KEPT, kept=KEPT))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The model on the whole-circuit tone's own codes.")
     parser.add_argument("--parameters", required=True, help="parameters.json of a sndr run")
-    parser.add_argument("--out", required=True, help="the .npz to write: pin, vo and first_frame")
+    parser.add_argument("--out", required=True, help="the frame record to write, frames.npz of tone_bins")
     parser.add_argument("--segments", type=int, default=None,
                         help="run the model in the tone's segments, of this count, from their presets")
     arguments = parser.parse_args(argv)
@@ -85,7 +86,6 @@ def main(argv=None):
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"model_tone: {error}", file=sys.stderr)
         return 1
-    from imacal import tone
     print(f"wrote {KEPT} frames from frame {FIRST_KEPT} to {arguments.out}")
     print(f"sndr_db = {tone.tone_sndr(pin):.3f}")
     return 0

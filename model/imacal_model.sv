@@ -190,7 +190,12 @@ module imacal_model (
   task automatic buffer_follow(input real drive, input real h, output real area);
     real c, next, slope, position;
     int index;
-    if (dynamics_on == 0) next = drive;
+    // without dynamics the pin is B(v), held over the sub-step
+    if (dynamics_on == 0) begin
+      area = h * drive;
+      pin_now = drive;
+      return;
+    end
     else begin
       position = (pin_now - level_start) / level_step;
       if (position < 0.0) position = 0.0;
@@ -242,6 +247,7 @@ module imacal_model (
     real hold_time, start, remaining, size, slewing, ending, held;
     real position, integral, integral_before, slewed;
     int last_start, index;
+    logic started;
     transferring = 1'b0;
     units = 0.0;
     sampled = 0.0;
@@ -275,6 +281,7 @@ module imacal_model (
     area = 0.0;
     last_area = 0.0;
     vo_area = 0.0;
+    started = 1'b0;
     last_start = substeps - substeps / $rtoi(frame_time / slot_time + 0.5);
     drive = buffer_transfer(held);
     // Each sub-step takes v's mean over it, from the integral of the path since PH2's start:
@@ -288,7 +295,9 @@ module imacal_model (
         else if (elapsed < slewing) integral = start * elapsed + (remaining < 0.0 ? -0.5 : 0.5) * slew * elapsed * elapsed;
         else integral = slewed + settled * (elapsed - slewing)
                         - (remaining < 0.0 ? -1.0 : 1.0) * (size - slew * slewing) * tau * (1.0 - $exp(-(elapsed - slewing) / tau));
-        if (elapsed - h <= 0.0) integral_before = held * (elapsed - h);
+        // the first sub-step in PH2 holds VO for the part before PH2's start
+        if (!started) integral_before = held * (elapsed - h);
+        started = 1'b1;
         v = (integral - integral_before) / h;
         integral_before = integral;
 

@@ -261,3 +261,62 @@ arithmetic and short runs. R23 and R25 to R28 concern the model, and their bench
      - The error is in VO at codes 2 and 6 and goes away at trtol 7 in the three segments run again; the
        tone keeps trtol 50 in CI, so function_tone reads low (doc/notes/model-against-the-tone.md).
      - Segments 1, 13 and 20 at trtol 7 against the CI records, and the whole tone at trtol 7 outside CI.
+
+Review of the plan after the specification
+------------------------------------------
+
+The plan's section on the work after the specification was reviewed with the tone records of the whole circuit
+at trtol 50 and 7. R37 and R38 belong to the drawn core and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R31
+     - The model held one static pin value a frame with Chebyshev terms fitted to a sine, and read 82.68 dB at tt
+       in the fast mode against 75.82 dB on transistors at trtol 7.
+     - high
+     - The model's pin per frame is the mean of a sub-stepped pin: VO's path in PH2, the edge glitches, the held
+       charge at each level and the buffer's level-dependent lag and slew, each from a block run of the sndr
+       bench (doc/notes/confirmed-sndr.md).
+     - `make model-tone` at tt and ss_cold against the trtol-7 tones: each of H2 to H5 within 12.0 uV at tt and
+       20.4 uV at ss_cold; model_agreement in CI.
+   * - R32
+     - CI's tone at trtol 50 reads 70.25 dB at tt against 75.82 dB at trtol 7.
+     - medium
+     - CI keeps trtol 50 for function_tone; `make tone CORNER=X TRTOL=7` runs it outside CI and prints the
+       complex in-band bins of the pin and VO.
+     - The tones at tt and ss_cold at trtol 7 (doc/notes/converged-tones.md).
+   * - R33
+     - sndr_fast at ss_cold spreads from 68.29 to 73.61 dB over 16 samples, and the buffer's loop gain at
+       2 kHz sets it.
+     - medium
+     - Three attempts at a flat input gm, none kept (doc/notes/buffer-margin-at-2khz.md); the whole-circuit H3
+       at ss_cold stays at 220.6 uV against the plan's 100 uV.
+     - `make terms CORNER=ss_cold` over 16 samples; the sndr rows in CI.
+   * - R34
+     - A first-order buffer fitted to the ss_cold tone's own frames missed the pin by 2 dB.
+     - high
+     - The buffer's lag is taken at the pin's own level, from AC runs at 33 levels: a lag taken at VO's level
+       rectifies the staircase, and a second-order stage read worse on the tables (three attempts in
+       doc/notes/confirmed-sndr.md).
+     - tests/test_buffer_table.py on the tt and ss_cold tables of tests/cases: 0.43 and 0.51 dB high, bins within
+       25.6 and 17.5 uV; both listed misses of the 0.3 dB and 15 uV limit.
+   * - R35
+     - A dB figure can't judge 1 dB of agreement, and trtol 7 was not shown converged.
+     - medium
+     - Compare the complex in-band bins of the pin against the ideal pin of the same codes; run the ss_cold
+       tone once more at trtol 3 with reltol 1e-4.
+     - The trtol-3 tone: the harmonics move by 2.9 to 15.1 uV from trtol 7; `python3 -m imacal.tone_bins
+       compare`.
+   * - R36
+     - Error terms at -80 dBc each don't add up to 76 dB.
+     - medium
+     - The model switches each term on alone (frame path, buffer dynamics, handover step, held charge, noise)
+       for the worst of 16 samples.
+     - `make terms CORNER=ss_cold` (doc/notes/confirmed-sndr.md).

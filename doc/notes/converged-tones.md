@@ -39,8 +39,8 @@ DC 13.47 uV, tone 23.14 uV, H2 7.68 uV, H3 15.08 uV, H4 4.04 uV and H5 2.91 uV a
 72.02 dB. So trtol 7 lies within about 15 uV a harmonic of the converged tone, below the 30 uV by which the model
 is to be judged.
 
-## Not done
+## Records
 
-- The model that follows the frame and its comparison on these codes, and the terms of the worst of 16 samples,
-  were not finished in this session; the model in CI is still the frame-stepped one with Chebyshev terms.
-- The records stay in build/tone/ of the runs (not committed).
+- The model on the same codes and the terms of the worst of 16 samples are in doc/notes/confirmed-sndr.md.
+- The records stay in build/tone/ of the runs (not committed); tests/cases/ holds VO and the pin of the trtol-7
+  tones at tt and ss_cold, cut by imacal/buffer_table.py.

@@ -135,6 +135,8 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 |---|---|---|
 | `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic, with the buffer and bias extracted |
 | `make tone CORNER=tt TRTOL=7` (`RELTOL=1e-4` optional) | the whole-circuit tone outside CI at that corner and tolerance, its records, report and frame means kept in build/tone/ | schematic, with the buffer and bias extracted |
+| `make model-tone CORNER=ss_cold TONE=build/tone/ss_cold_trtol7` | the sndr bench's block runs at that corner, then the model on that tone's codes, started as its segments are, and both sets of in-band bins | model, its parameters from the schematic with the buffer and bias extracted |
+| `make terms CORNER=ss_cold` | sndr over 16 mismatch samples at that corner, then the worst sample's model in the fast mode with no error term, each term alone and all | model, as above |
 | `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic, with the buffer and bias extracted |
 | `make logic` | the NTF script, the logic bench and the reset test | RTL in Icarus against the bit-true model |
 | `make check` | tests and sign-off, as CI runs them | schematic, with the buffer and bias extracted |
@@ -152,7 +154,7 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 |---|---|
 | spice/ | one subcircuit a block: imacal_bias, imacal_ota, imacal_lvlshift, imacal_switches, imacal_buffer, and the composition imacal_core |
 | rtl/ | the logic: phase generator, synchronisers, modulator, DWA, and the coefficients written by imacal/ntf.py |
-| model/ | the real-number model of the DCT, OTA and buffer, and its two testbenches (driven by the RTL, or by codes) |
+| model/ | the real-number model of the DCT, OTA and buffer, and its three testbenches (driven by the RTL, by codes, or its buffer alone by VO from a table) |
 | flow/ | the stock OpenROAD flow's configuration of the logic, its SDC and the script of the flow bench |
 | benches/ | ngspice decks, their shared fixtures, the co-simulation wrapper and post scripts |
 | imacal/ | the NTF design and bit-true loop, the wrdata reader, code, spectrum and agreement measures, the model's runner and its block runs |

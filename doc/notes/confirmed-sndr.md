@@ -47,7 +47,8 @@ and 40 times a slow one (model/imacal_model.sv):
 
 Every parameter comes from the sndr bench's block runs at the row's corner and sample: model_array, model_ota_dc,
 ota_loop, model_noise, model_step, model_glitch (ten arrays held at each code's level and one one-level step),
-and the buffer's DC, tone and AC decks.
+and the buffer's DC, tone and AC decks. model_glitch also reads each held array's own units at AC after its
+transient, since in a mismatch sample each array draws its own.
 
 ### Where the plan changed
 
@@ -134,33 +135,27 @@ it), against 77 s and 92 s before. The model itself took 63 s in the slow mode a
 
 `make terms CORNER=ss_cold` ran sndr over 16 mismatch samples at ss_cold (signoff's samples 1 to 16) and then
 the worst sample's model in the fast mode with no error term, each term alone and all of them
-(build/terms/ss_cold/terms.json). The fast mode read 65.52 to 73.14 dB over the samples and the slow mode 66.43
-to 79.07 dB; the worst in both is sample 3, whose buffer tone run reads -68.40 dBc and whose handover step is
+(build/terms/ss_cold/terms.json). The fast mode read 67.56 to 73.20 dB over the samples and the slow mode 68.79
+to 78.85 dB; the worst in both is sample 3, whose buffer tone run reads -68.40 dBc and whose handover step is
 0.42 mV.
 
 | terms on (sample 3, fast) | sndr_db | H2 uV | H3 uV | H4 uV | H5 uV |
 |---|---|---|---|---|---|
-| none | 118.32 | 1.0 | 0.3 | 0.1 | 0.8 |
-| frame path | 80.09 | 43.9 | 91.2 | 18.0 | 13.0 |
-| buffer dynamics | 73.63 | 39.9 | 205.6 | 3.4 | 66.3 |
-| handover step | 69.76 | 335.9 | 24.2 | 9.2 | 49.5 |
-| held charge | 71.92 | 195.9 | 129.0 | 84.6 | 100.9 |
+| none | 118.33 | 1.0 | 0.3 | 0.1 | 0.8 |
+| frame path | 80.09 | 43.9 | 91.2 | 18.0 | 12.9 |
+| buffer dynamics | 73.63 | 40.1 | 205.6 | 3.4 | 66.2 |
+| handover step | 69.76 | 335.8 | 24.3 | 9.2 | 49.5 |
+| held charge | 79.96 | 81.4 | 64.0 | 11.9 | 14.0 |
 | noise | 97.88 | 1.6 | 2.3 | 2.6 | 1.4 |
-| all | 65.52 | 485.7 | 216.1 | 75.7 | 150.0 |
+| all | 67.56 | 371.3 | 217.9 | 21.4 | 84.6 |
 
-Against the plan's budget (slope-proportional H3 at most 100 uV, handover at most 60 uV, the rest at most
-100 uV root sum): the buffer's dynamics make 206 uV of H3 and the handover step 336 uV of H2 in this sample.
-
-The held-charge row is not the single core's. In a mismatch sample each of model_glitch's nine held arrays
-draws its own units, and the charge balance reads them with the units of model_array, another instance, so the
-table carries up to about 2 fC of unit mismatch at the middle codes (up to 0.33 fC at codes 0 and 8, where every
-unit sits on one reference). The nominal ss_cold table runs smoothly from -0.75 fC at 0.3 V to +0.10 fC at 2.1 V;
-the samples' jump by up to 2.2 fC from one code to the next. The real core's units enter the model through cu and
-the DWA instead, so in the samples the model reads low by this term: without mismatch the held charge alone
-gives H2 of 92 uV and 78.7 dB at ss_cold, and switching it off moves the whole model from 73.17 to 72.57 dB. An
-AC reading of each held array's own units after the transient would remove it, but the deck's operating point
-with PH1 held fails to converge with ten cores in it (we tried it once); a single array stepped through the
-levels at codes 0 and 8 would avoid the units but samples other reference currents than the tone's codes do.
+- Against the plan's budget (slope-proportional H3 at most 100 uV, handover at most 60 uV, the rest at most
+  100 uV root sum), the buffer's dynamics make 206 uV of H3 and the handover step 336 uV of H2 in this sample:
+  the buffer misses both allowances, and the handover step, not the loop gain, is the larger term here.
+- Without mismatch the held charge alone gives H2 of 92 uV and 78.7 dB at ss_cold, and switching it off moves
+  the whole model from 73.17 to 72.57 dB, so it partly cancels the other terms.
+- The first run of this target read each held array with model_array's units and put 196 uV of H2 in the held
+  charge of sample 3 (65.52 dB in all); doc/notes/held-arrays-own-units.md gives the cause and the fix.
 
 ## Waveforms read
 

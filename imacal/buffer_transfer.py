@@ -39,7 +39,7 @@ STEP_WINDOW = 0.2
 
 # DYNAMICS
 # The AC deck's levels, in its loop's order. The model's lag at a level is a1 of 1/(1 + a1 s + a2 s^2)
-# fitted to the response up to 1 MHz: the low-frequency group delay, with a2 taking the bend above it. Up to 3 MHz it bends to follow the response near the handover, where a slow tail
+# fitted to the response up to 1 MHz, the low-frequency group delay; a2 takes the bend above it. Up to 3 MHz it bends to follow the response near the handover, where a slow tail
 # gives a1 of 235 ns at 0.6 V at ss_cold in the slow mode, and the held code 2 of the agree bench reads
 # 2.56 mV against 0.25 mV with the fit up to 1 MHz.
 DYNAMICS_LEVELS = numpy.round(numpy.linspace(0.3, 2.7, 33), 6)
@@ -306,6 +306,7 @@ def mode_figures(folder, header, netlist, mode):
         "amplitude_v": AMPLITUDE,
         "levels_v": DYNAMICS_LEVELS.tolist(),
         "lag_s": [a1 for a1, _ in fits],
+        "curvature_s2": [a2 for _, a2 in fits],
         "rise_v_per_s": rise,
         "fall_v_per_s": fall,
         "static_thd_dbc": thd_dbc(static),
@@ -330,7 +331,7 @@ def check_figures(figures):
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
             raise TransferError(f"figure {name} is {value!r}, not a finite number")
-    for name in ("lag_s",):
+    for name in ("lag_s", "curvature_s2"):
         values = figures.get(name)
         if not values or len(values) != len(figures["levels_v"]) or not all(math.isfinite(v) and v > 0 for v in values):
             raise TransferError(f"figure {name} needs one positive value a level")
@@ -360,8 +361,9 @@ def main():
     for mode, figures in result["modes"].items():
         for name in ("step_mv", "vos_v", "static_thd_dbc", "tone_thd_dbc", "noise_v_per_rthz"):
             print(f"{mode}_{name} = {figures[name]:.6g}")
-        for level, a1 in zip(figures["levels_v"], figures["lag_s"]):
-            print(f"{mode}_lag_ns_{level:.2f} = {a1 * 1e9:.3f}")
+        for level, a1, a2 in zip(figures["levels_v"], figures["lag_s"], figures["curvature_s2"]):
+            print(f"{mode}_lag_ns_{level:.2f} = {a1 * 1e9:.3f}  {mode}_fn_mhz_{level:.2f} = "
+                  f"{1e-6 / (2 * math.pi * math.sqrt(a2)):.3f}")
         print(f"{mode}_rise_v_us = {figures['rise_v_per_s'] * 1e-6:.3f}")
         print(f"{mode}_fall_v_us = {figures['fall_v_per_s'] * 1e-6:.3f}")
     for entry in result["runs"]:

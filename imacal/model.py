@@ -30,6 +30,14 @@ SLOT_SECONDS = 1 / 20.48e6
 FRAME_SLOTS = {"slow": 40, "fast": 8}
 SUBSTEPS = {"slow": 40, "fast": 32}
 
+# BUFFER'S ORDER
+# The fast mode's frame means follow the tones on transistors best with a first-order lag at the pin's level
+# (0.51 dB and 17.5 uV a bin at ss_cold, against 0.26 to 0.39 dB and 30 to 40 uV at H3 and H5 with a2 fitted
+# up to 1 to 5 MHz). A slow frame is eight lags long and its last slot sees the step's shape: there the
+# first order leaves 2.9 mV at code 2 of the agree bench at ss_cold, where the AC runs show a zeta of 0.7 to
+# 1 at 1.5 to 1.9 MHz, so the slow mode takes the second order.
+BUFFER_ORDER = {"slow": 2, "fast": 1}
+
 # TERMS
 # Each error term can be switched off by the parameter file: the frame path (VO's path in PH2 and the
 # glitches) and the buffer's dynamics by their own lines, the handover step by writing the static curve's
@@ -127,6 +135,12 @@ def parameter_text(charge, buffer, mode, noise_seed=NOISE_SEED, noise=True, term
     if np.any(lag <= 0):
         raise ValueError("the buffer's lag must be positive at every level")
     lines.append("lag " + _table(lag, levels.size, "lag"))
+    lines.append(f"order {BUFFER_ORDER[mode]}")
+    if BUFFER_ORDER[mode] == 2:
+        curvature = np.asarray(output["curvature_s2"], dtype=float)
+        if np.any(curvature <= 0):
+            raise ValueError("the buffer's a2 must be positive at every level")
+        lines.append("curvature " + _table(curvature, levels.size, "curvature"))
     lines.append(f"slew_buffer {rise:.12e} {fall:.12e}")
 
     # White noise a frame with the in-band density of the OTA, units and buffer.
@@ -155,10 +169,10 @@ def ideal_parameters(units=None, vos=0.0, gain=None, buffer_offset=0.0):
                 "glitch_vo_v": [0.6, 1.5, 2.4], "glitch_v": [0.0, 0.0, 0.0], "charge_c": [0.0, 0.0, 0.0], "jump": 0.0}
     charge = {"cu_f": list(units), "cf_f": 8e-12, "cp_f": 0.0, "ota_vo_v": list(vo), "ota_vg_v": list(ota_vg),
               "modes": {"slow": dict(transfer, ph2_s=960e-9), "fast": dict(transfer)}}
-    # A buffer of 10 ns lag that never slews.
+    # A buffer of 10 ns lag, in the second order with 3 ns squared, that never slews.
     levels = np.linspace(0.3, 2.7, 17)
     output = {"vo_v": list(vo), "out_v": list(vo + buffer_offset), "noise_v_per_rthz": 0.0,
-              "levels_v": list(levels), "lag_s": [10e-9] * levels.size,
+              "levels_v": list(levels), "lag_s": [10e-9] * levels.size, "curvature_s2": [(3e-9) ** 2] * levels.size,
               "rise_v_per_s": 1e12, "fall_v_per_s": 1e12}
     return charge, {"modes": {"slow": dict(output), "fast": dict(output)}}
 

@@ -35,7 +35,9 @@ module imacal_model (
   int  level_count;
   real glitch [0:LEVEL_POINTS-1];  // VO's offset in the hold, the edge glitches' area over the hold
   real charge_error [0:LEVEL_POINTS-1];  // charge a frame at VG that the balance leaves out
-  real lag [0:LEVEL_POINTS-1];  // buffer: a1 of 1 / (1 + a1 s), its lag
+  real lag [0:LEVEL_POINTS-1];  // buffer: a1 of 1 / (1 + a1 s + a2 s^2), its lag
+  real curvature [0:LEVEL_POINTS-1];  // buffer: a2, in the second order alone
+  int  order;  // of the buffer's dynamics
   real rise, fall;  // buffer slew rates
   int  path_on, dynamics_on;
   real noise_sigma;
@@ -48,9 +50,11 @@ module imacal_model (
   // PARAMETER FILE
   // One name a line, then its values; tables give their first point, step and count.
   task automatic load(input string path);
-    int file, found, level_tables;
+    int file, found, level_tables, curvature_read;
     string name;
     level_tables = 0;
+    curvature_read = 0;
+    order = 0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
     noise_sigma = 0.0;
@@ -101,6 +105,11 @@ module imacal_model (
           for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", charge_error[i]);
           level_tables++;
         end
+        else if (name == "order") found = $fscanf(file, "%d", order);
+        else if (name == "curvature") begin
+          for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", curvature[i]);
+          curvature_read = 1;
+        end
         else if (name == "lag") begin
           for (int i = 0; i < level_count; i++) found = $fscanf(file, "%f", lag[i]);
           level_tables++;
@@ -120,7 +129,10 @@ module imacal_model (
         || rise <= 0.0 || fall <= 0.0)
       $fatal(1, "model: %s lacks the frame, the level tables or the buffer's slew", path);
     for (int i = 0; i < level_count; i++)
-      if (lag[i] <= 0.0) $fatal(1, "model: the buffer's lag at level %0d is not positive", i);
+      if (lag[i] <= 0.0 || (order == 2 && curvature[i] <= 0.0))
+        $fatal(1, "model: the buffer's dynamics at level %0d are not positive", i);
+    if (!(order == 1 || (order == 2 && curvature_read)))
+      $fatal(1, "model: %s gives the buffer order %0d; 1, or 2 with its curvature, needed", path, order);
   endtask
 
   // TABLES
@@ -182,13 +194,15 @@ module imacal_model (
   endfunction
 
   // BUFFER DYNAMICS
-  //   a1(p) p' + p = B(v),  a1 at the pin's own level, |p'| within the slew rates
-  // A step's frame mean sees a1 times the step whatever the order, and a1 must follow the pin through the
-  // step: taken at VO's level it moves at once and rectifies the staircase.
-  // A trapezoidal step of h with B(v) held over it; area is the pin's integral over the step.
-  real pin_now;
+  //   a2(p) p'' + a1(p) p' + p = B(v),  a1 and a2 at the pin's own level, |p'| within the slew rates
+  // The order is the mode's own: a2 = 0 makes it a1(p) p' + p = B(v). A step's frame mean sees a1 times the
+  // step whatever the order, and a1 must follow the pin through the step: taken at VO's level it moves at
+  // once and rectifies the staircase.
+  // A trapezoidal step of h with B(v) held over it, from x = (p, p'); area is the pin's integral over it:
+  //   x[k+1] = (I - h A/2)^-1 ((I + h A/2) x[k] + (0, h/a2) B),  A = [0 1; -1/a2 -a1/a2]
+  real pin_now, pin_slope;
   task automatic buffer_follow(input real drive, input real h, output real area);
-    real c, next, slope, position;
+    real a1, a2, c, det, next, slope, position, fraction;
     int index;
     // without dynamics the pin is B(v), held over the sub-step
     if (dynamics_on == 0) begin
@@ -196,20 +210,32 @@ module imacal_model (
       pin_now = drive;
       return;
     end
-    else begin
-      position = (pin_now - level_start) / level_step;
-      if (position < 0.0) position = 0.0;
-      if (position > level_count - 1) position = level_count - 1;
-      index = $rtoi(position);
-      if (index > level_count - 2) index = level_count - 2;
-      c = 0.5 * h / (lag[index] + (position - index) * (lag[index + 1] - lag[index]));
+    position = (pin_now - level_start) / level_step;
+    if (position < 0.0) position = 0.0;
+    if (position > level_count - 1) position = level_count - 1;
+    index = $rtoi(position);
+    if (index > level_count - 2) index = level_count - 2;
+    fraction = position - index;
+    a1 = lag[index] + fraction * (lag[index + 1] - lag[index]);
+    if (order == 1) begin
+      c = 0.5 * h / a1;
       next = (pin_now * (1.0 - c) + 2.0 * c * drive) / (1.0 + c);
       slope = (next - pin_now) / h;
-      if (slope > rise) next = pin_now + rise * h;
-      if (slope < -fall) next = pin_now - fall * h;
+    end
+    else begin
+      a2 = curvature[index] + fraction * (curvature[index + 1] - curvature[index]);
+      c = 0.5 * h / a2;
+      det = 1.0 + c * a1 + 0.5 * h * c;
+      next = ((1.0 + c * a1 - 0.5 * h * c) * pin_now + h * pin_slope + h * c * drive) / det;
+      slope = (-2.0 * c * pin_now + (1.0 - c * a1 - 0.5 * h * c) * pin_slope + 2.0 * c * drive) / det;
+    end
+    if (slope > rise || slope < -fall) begin
+      slope = slope > rise ? rise : -fall;
+      next = pin_now + h * slope;
     end
     area = 0.5 * h * (pin_now + next);
     pin_now = next;
+    pin_slope = order == 1 ? 0.0 : slope;
   endtask
 
   // START
@@ -227,6 +253,7 @@ module imacal_model (
     if (!$value$plusargs("vg=%f", vg)) vg = vcm + ota_input(vo);
     pin = buffer_transfer(vo);
     pin_now = pin;
+    pin_slope = 0.0;
     frames = 0;
     out_of_range = 0;
     code = '0;

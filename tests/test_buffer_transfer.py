@@ -270,7 +270,7 @@ def test_run_returns_every_figure(fake_ngspice, tmp_path):
     assert set(result["modes"]) == {"slow", "fast"}
     for mode, figures in result["modes"].items():
         assert set(figures) == {"vo_v", "out_v", "step_mv", "vos_v", "tone_hz", "amplitude_v", "levels_v", "lag_s",
-                                "rise_v_per_s", "fall_v_per_s", "static_thd_dbc", "tone_thd_dbc",
+                                "curvature_s2", "rise_v_per_s", "fall_v_per_s", "static_thd_dbc", "tone_thd_dbc",
                                 "noise_v_per_rthz"}
         assert len(figures["vo_v"]) == len(figures["out_v"]) == 2601
         assert figures["tone_hz"] == buffer_transfer.MODES[mode]["tone_hz"]

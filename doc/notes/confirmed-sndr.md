@@ -41,8 +41,9 @@ and 40 times a slow one (model/imacal_model.sv):
 - VO holds VO[n-1] plus the edge glitches' offset until PH2; in PH2 it jumps by a share of its step and
   settles at the OTA's SR and then tau. Its end value comes from the charge balance at VG, which now adds the
   charge q(VO) that reaches VG in a held frame at each code's level.
-- The buffer is a1(p) p' + p = B(v): the static curve B, a lag a1 taken at the pin's own level from AC runs at
-  33 levels from 0.3 to 2.7 V, and slew limits from a full-scale step. The pin's state carries across frames.
+- The buffer is a2(p) p'' + a1(p) p' + p = B(v) in the slow mode and a1(p) p' + p = B(v) in the fast mode: the
+  static curve B, a1 and a2 taken at the pin's own level from AC runs at 33 levels from 0.3 to 2.7 V, and slew
+  limits from a full-scale step. The pin's state carries across frames.
 - The Chebyshev terms are gone.
 
 Every parameter comes from the sndr bench's block runs at the row's corner and sample: model_array, model_ota_dc,
@@ -52,12 +53,16 @@ transient, since in a mismatch sample each array draws its own.
 
 ### Where the plan changed
 
-- **A first-order lag at the pin's level, not a second-order stage.** A step's frame mean sees a1 times the
-  step whatever the order, and the AC fits show the second-order term only in the shape within the frame. A
-  second-order stage with its coefficients looked up as the pin moves gave an in-phase error of 65 to 85 uV at
-  the tone at tt; the first-order lag taken at the pin's level matched better in every bin (table below).
-  Taken at VO's level instead, the lag moves at once with each step and rectifies the staircase (96 uV at the
-  tone at ss_cold).
+- **A first-order lag at the pin's level in the fast mode.** A step's frame mean sees a1 times the step
+  whatever the order, and the second-order term shapes the pin within the frame. On the fast tones' tables a
+  second-order stage with its coefficients looked up as the pin moves read 30 to 40 uV at H3 and H5 at ss_cold,
+  whether a2 was fitted up to 1, 2, 3 or 5 MHz, and 65 uV at the tone at tt; the first-order lag taken at the
+  pin's level matched better in every bin (table below). Taken at VO's level instead, the lag moves at once
+  with each step and rectifies the staircase (96 uV at the tone at ss_cold).
+- **The second order in the slow mode.** A slow frame is eight lags long and its last slot sees the step's
+  shape. With the first order in both modes the agree bench read 2.86 mV at code 2 at ss_cold in CI (limit
+  2 mV), since the AC runs show a zeta of 0.7 to 1 at 1.5 to 1.9 MHz there; with the second order in the slow
+  mode it reads 0.72 mV (`signoff sim signoff/imacal.toml agree --corner ss_cold`).
 - **The held charge at each level.** With the buffer fitted, VO's frame means still differed from the
   transistors' by -200 uV at 0.5 V to +210 uV at 2.1 V: the charge that the switches leave at VG changes with
   VO, and the model held one value of it. model_glitch now saves VG too, and the charge balance of frame 1 of

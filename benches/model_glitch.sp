@@ -23,17 +23,13 @@ vlow lo 0 0
 vstep stepbit 0 pwl(0 0 {start-edge} 0 {start} {vdd})
 
 * ARRAYS AT EACH CODE'S LEVEL, AND A STEP FROM 1.5 V
-* Codes 0 to 8 held, and code 4 to 5, each with its own bias, OTA and buffer into the pin's load. A held
-* array's reference and VCM pins go through sources of 0 V, for the AC reading of its units below.
+* Codes 0 to 8 held, and code 4 to 5, each with its own bias, OTA and buffer into the pin's load.
 vmid mid 0 1.65
 xrefpboard0v3 refp vrefp0v3 imacal_reference_board
 xrefnboard0v3 refn vrefn0v3 imacal_reference_board
 xcmboard0v3 cmsource vcm0v3 imacal_reference_board
 xbias0v3 avdd 0 speed_h ib_ota0v3 ib_buf0v3 imacal_bias
-vunitsp0v3 vrefp0v3 vrefpunits0v3 dc 0 ac 0
-vunitsn0v3 vrefn0v3 vrefnunits0v3 dc 0 ac 0
-vunitscm0v3 vcm0v3 vcmunits0v3 dc 0
-xswitches0v3 avdd 0 vrefpunits0v3 vrefnunits0v3 vcmunits0v3 vg0v3 vo0v3 ph1 ph2 lo lo lo lo lo lo lo lo imacal_switches
+xswitches0v3 avdd 0 vrefp0v3 vrefn0v3 vcm0v3 vg0v3 vo0v3 ph1 ph2 lo lo lo lo lo lo lo lo imacal_switches
 xota0v3 avdd 0 vcm0v3 vg0v3 vo0v3 ib_ota0v3 speed_h imacal_ota
 xbuffer0v3 avdd 0 vo0v3 out0v3 out0v3 ib_buf0v3 speed_h imacal_buffer
 rload0v3 out0v3 mid 10k
@@ -42,10 +38,7 @@ xrefpboard0v6 refp vrefp0v6 imacal_reference_board
 xrefnboard0v6 refn vrefn0v6 imacal_reference_board
 xcmboard0v6 cmsource vcm0v6 imacal_reference_board
 xbias0v6 avdd 0 speed_h ib_ota0v6 ib_buf0v6 imacal_bias
-vunitsp0v6 vrefp0v6 vrefpunits0v6 dc 0 ac 0
-vunitsn0v6 vrefn0v6 vrefnunits0v6 dc 0 ac 0
-vunitscm0v6 vcm0v6 vcmunits0v6 dc 0
-xswitches0v6 avdd 0 vrefpunits0v6 vrefnunits0v6 vcmunits0v6 vg0v6 vo0v6 ph1 ph2 hi lo lo lo lo lo lo lo imacal_switches
+xswitches0v6 avdd 0 vrefp0v6 vrefn0v6 vcm0v6 vg0v6 vo0v6 ph1 ph2 hi lo lo lo lo lo lo lo imacal_switches
 xota0v6 avdd 0 vcm0v6 vg0v6 vo0v6 ib_ota0v6 speed_h imacal_ota
 xbuffer0v6 avdd 0 vo0v6 out0v6 out0v6 ib_buf0v6 speed_h imacal_buffer
 rload0v6 out0v6 mid 10k
@@ -54,10 +47,7 @@ xrefpboard0v9 refp vrefp0v9 imacal_reference_board
 xrefnboard0v9 refn vrefn0v9 imacal_reference_board
 xcmboard0v9 cmsource vcm0v9 imacal_reference_board
 xbias0v9 avdd 0 speed_h ib_ota0v9 ib_buf0v9 imacal_bias
-vunitsp0v9 vrefp0v9 vrefpunits0v9 dc 0 ac 0
-vunitsn0v9 vrefn0v9 vrefnunits0v9 dc 0 ac 0
-vunitscm0v9 vcm0v9 vcmunits0v9 dc 0
-xswitches0v9 avdd 0 vrefpunits0v9 vrefnunits0v9 vcmunits0v9 vg0v9 vo0v9 ph1 ph2 hi hi lo lo lo lo lo lo imacal_switches
+xswitches0v9 avdd 0 vrefp0v9 vrefn0v9 vcm0v9 vg0v9 vo0v9 ph1 ph2 hi hi lo lo lo lo lo lo imacal_switches
 xota0v9 avdd 0 vcm0v9 vg0v9 vo0v9 ib_ota0v9 speed_h imacal_ota
 xbuffer0v9 avdd 0 vo0v9 out0v9 out0v9 ib_buf0v9 speed_h imacal_buffer
 rload0v9 out0v9 mid 10k
@@ -66,10 +56,7 @@ xrefpboard1v2 refp vrefp1v2 imacal_reference_board
 xrefnboard1v2 refn vrefn1v2 imacal_reference_board
 xcmboard1v2 cmsource vcm1v2 imacal_reference_board
 xbias1v2 avdd 0 speed_h ib_ota1v2 ib_buf1v2 imacal_bias
-vunitsp1v2 vrefp1v2 vrefpunits1v2 dc 0 ac 0
-vunitsn1v2 vrefn1v2 vrefnunits1v2 dc 0 ac 0
-vunitscm1v2 vcm1v2 vcmunits1v2 dc 0
-xswitches1v2 avdd 0 vrefpunits1v2 vrefnunits1v2 vcmunits1v2 vg1v2 vo1v2 ph1 ph2 hi hi hi lo lo lo lo lo imacal_switches
+xswitches1v2 avdd 0 vrefp1v2 vrefn1v2 vcm1v2 vg1v2 vo1v2 ph1 ph2 hi hi hi lo lo lo lo lo imacal_switches
 xota1v2 avdd 0 vcm1v2 vg1v2 vo1v2 ib_ota1v2 speed_h imacal_ota
 xbuffer1v2 avdd 0 vo1v2 out1v2 out1v2 ib_buf1v2 speed_h imacal_buffer
 rload1v2 out1v2 mid 10k
@@ -78,10 +65,7 @@ xrefpboard1v5 refp vrefp1v5 imacal_reference_board
 xrefnboard1v5 refn vrefn1v5 imacal_reference_board
 xcmboard1v5 cmsource vcm1v5 imacal_reference_board
 xbias1v5 avdd 0 speed_h ib_ota1v5 ib_buf1v5 imacal_bias
-vunitsp1v5 vrefp1v5 vrefpunits1v5 dc 0 ac 0
-vunitsn1v5 vrefn1v5 vrefnunits1v5 dc 0 ac 0
-vunitscm1v5 vcm1v5 vcmunits1v5 dc 0
-xswitches1v5 avdd 0 vrefpunits1v5 vrefnunits1v5 vcmunits1v5 vg1v5 vo1v5 ph1 ph2 hi hi hi hi lo lo lo lo imacal_switches
+xswitches1v5 avdd 0 vrefp1v5 vrefn1v5 vcm1v5 vg1v5 vo1v5 ph1 ph2 hi hi hi hi lo lo lo lo imacal_switches
 xota1v5 avdd 0 vcm1v5 vg1v5 vo1v5 ib_ota1v5 speed_h imacal_ota
 xbuffer1v5 avdd 0 vo1v5 out1v5 out1v5 ib_buf1v5 speed_h imacal_buffer
 rload1v5 out1v5 mid 10k
@@ -90,10 +74,7 @@ xrefpboard1v8 refp vrefp1v8 imacal_reference_board
 xrefnboard1v8 refn vrefn1v8 imacal_reference_board
 xcmboard1v8 cmsource vcm1v8 imacal_reference_board
 xbias1v8 avdd 0 speed_h ib_ota1v8 ib_buf1v8 imacal_bias
-vunitsp1v8 vrefp1v8 vrefpunits1v8 dc 0 ac 0
-vunitsn1v8 vrefn1v8 vrefnunits1v8 dc 0 ac 0
-vunitscm1v8 vcm1v8 vcmunits1v8 dc 0
-xswitches1v8 avdd 0 vrefpunits1v8 vrefnunits1v8 vcmunits1v8 vg1v8 vo1v8 ph1 ph2 hi hi hi hi hi lo lo lo imacal_switches
+xswitches1v8 avdd 0 vrefp1v8 vrefn1v8 vcm1v8 vg1v8 vo1v8 ph1 ph2 hi hi hi hi hi lo lo lo imacal_switches
 xota1v8 avdd 0 vcm1v8 vg1v8 vo1v8 ib_ota1v8 speed_h imacal_ota
 xbuffer1v8 avdd 0 vo1v8 out1v8 out1v8 ib_buf1v8 speed_h imacal_buffer
 rload1v8 out1v8 mid 10k
@@ -102,10 +83,7 @@ xrefpboard2v1 refp vrefp2v1 imacal_reference_board
 xrefnboard2v1 refn vrefn2v1 imacal_reference_board
 xcmboard2v1 cmsource vcm2v1 imacal_reference_board
 xbias2v1 avdd 0 speed_h ib_ota2v1 ib_buf2v1 imacal_bias
-vunitsp2v1 vrefp2v1 vrefpunits2v1 dc 0 ac 0
-vunitsn2v1 vrefn2v1 vrefnunits2v1 dc 0 ac 0
-vunitscm2v1 vcm2v1 vcmunits2v1 dc 0
-xswitches2v1 avdd 0 vrefpunits2v1 vrefnunits2v1 vcmunits2v1 vg2v1 vo2v1 ph1 ph2 hi hi hi hi hi hi lo lo imacal_switches
+xswitches2v1 avdd 0 vrefp2v1 vrefn2v1 vcm2v1 vg2v1 vo2v1 ph1 ph2 hi hi hi hi hi hi lo lo imacal_switches
 xota2v1 avdd 0 vcm2v1 vg2v1 vo2v1 ib_ota2v1 speed_h imacal_ota
 xbuffer2v1 avdd 0 vo2v1 out2v1 out2v1 ib_buf2v1 speed_h imacal_buffer
 rload2v1 out2v1 mid 10k
@@ -114,10 +92,7 @@ xrefpboard2v4 refp vrefp2v4 imacal_reference_board
 xrefnboard2v4 refn vrefn2v4 imacal_reference_board
 xcmboard2v4 cmsource vcm2v4 imacal_reference_board
 xbias2v4 avdd 0 speed_h ib_ota2v4 ib_buf2v4 imacal_bias
-vunitsp2v4 vrefp2v4 vrefpunits2v4 dc 0 ac 0
-vunitsn2v4 vrefn2v4 vrefnunits2v4 dc 0 ac 0
-vunitscm2v4 vcm2v4 vcmunits2v4 dc 0
-xswitches2v4 avdd 0 vrefpunits2v4 vrefnunits2v4 vcmunits2v4 vg2v4 vo2v4 ph1 ph2 hi hi hi hi hi hi hi lo imacal_switches
+xswitches2v4 avdd 0 vrefp2v4 vrefn2v4 vcm2v4 vg2v4 vo2v4 ph1 ph2 hi hi hi hi hi hi hi lo imacal_switches
 xota2v4 avdd 0 vcm2v4 vg2v4 vo2v4 ib_ota2v4 speed_h imacal_ota
 xbuffer2v4 avdd 0 vo2v4 out2v4 out2v4 ib_buf2v4 speed_h imacal_buffer
 rload2v4 out2v4 mid 10k
@@ -126,10 +101,7 @@ xrefpboard2v7 refp vrefp2v7 imacal_reference_board
 xrefnboard2v7 refn vrefn2v7 imacal_reference_board
 xcmboard2v7 cmsource vcm2v7 imacal_reference_board
 xbias2v7 avdd 0 speed_h ib_ota2v7 ib_buf2v7 imacal_bias
-vunitsp2v7 vrefp2v7 vrefpunits2v7 dc 0 ac 0
-vunitsn2v7 vrefn2v7 vrefnunits2v7 dc 0 ac 0
-vunitscm2v7 vcm2v7 vcmunits2v7 dc 0
-xswitches2v7 avdd 0 vrefpunits2v7 vrefnunits2v7 vcmunits2v7 vg2v7 vo2v7 ph1 ph2 hi hi hi hi hi hi hi hi imacal_switches
+xswitches2v7 avdd 0 vrefp2v7 vrefn2v7 vcm2v7 vg2v7 vo2v7 ph1 ph2 hi hi hi hi hi hi hi hi imacal_switches
 xota2v7 avdd 0 vcm2v7 vg2v7 vo2v7 ib_ota2v7 speed_h imacal_ota
 xbuffer2v7 avdd 0 vo2v7 out2v7 out2v7 ib_buf2v7 speed_h imacal_buffer
 rload2v7 out2v7 mid 10k
@@ -148,7 +120,6 @@ cloadstep outstep 0 100p
 .ic v(vostep)=1.5 v(vgstep)=1.5 v(outstep)=1.5 v(vo0v3)=0.3 v(vg0v3)=1.5 v(out0v3)=0.3 v(vo0v6)=0.6 v(vg0v6)=1.5 v(out0v6)=0.6 v(vo0v9)=0.9 v(vg0v9)=1.5 v(out0v9)=0.9 v(vo1v2)=1.2 v(vg1v2)=1.5 v(out1v2)=1.2 v(vo1v5)=1.5 v(vg1v5)=1.5 v(out1v5)=1.5 v(vo1v8)=1.8 v(vg1v8)=1.5 v(out1v8)=1.8 v(vo2v1)=2.1 v(vg2v1)=1.5 v(out2v1)=2.1 v(vo2v4)=2.4 v(vg2v4)=1.5 v(out2v4)=2.4 v(vo2v7)=2.7 v(vg2v7)=1.5 v(out2v7)=2.7
 vstoptime stoptime 0 546.875n
 .save v(vo0v3) v(vg0v3) v(vo0v6) v(vg0v6) v(vo0v9) v(vg0v9) v(vo1v2) v(vg1v2) v(vo1v5) v(vg1v5) v(vo1v8) v(vg1v8) v(vo2v1) v(vg2v1) v(vo2v4) v(vg2v4) v(vo2v7) v(vg2v7) v(vostep) v(stoptime)
-.save i(vunitscm0v3) i(vunitscm0v6) i(vunitscm0v9) i(vunitscm1v2) i(vunitscm1v5) i(vunitscm1v8) i(vunitscm2v1) i(vunitscm2v4) i(vunitscm2v7)
 .options klu method=gear reltol=1e-4
 
 .control
@@ -157,28 +128,5 @@ set wr_vecnames
 set numdgt=12
 tran 1n 546.875n 0 5n
 wrdata glitch_record.txt v(vo0v3) v(vg0v3) v(vo0v6) v(vg0v6) v(vo0v9) v(vg0v9) v(vo1v2) v(vg1v2) v(vo1v5) v(vg1v5) v(vo1v8) v(vg1v8) v(vo2v1) v(vg2v1) v(vo2v4) v(vg2v4) v(vo2v7) v(vg2v7) v(vostep) v(stoptime)
-
-* UNITS OF EACH HELD ARRAY
-* In a mismatch sample each array draws its own units, and the charge balance of its held frame needs
-* them: PH1 held at DC, 1 V on each array's VREFP pin and then on its VREFN pin, the current out of its
-* VCM pin. The arrays' excitations meet only at the boards, whose 100 nF hold them apart.
-* VG and the nodes between open switches float at DC; 1 TOhm shunts, set after the transient, give the
-* operating point a path.
-option rshunt = 1e12
-let high = @vavdd[dc]
-set high = "$&high"
-alter vph1 dc = $high
-alter vph2 dc = 0
-foreach side p n
-  foreach array 0v3 0v6 0v9 1v2 1v5 1v8 2v1 2v4 2v7
-    alter vunits$side$array acmag = 1
-  end
-  ac lin 1 10k 10k
-  foreach array 0v3 0v6 0v9 1v2 1v5 1v8 2v1 2v4 2v7
-    let units$side$array = abs(imag(i(vunitscm$array)))/(2*pi*1e4)
-    print units$side$array
-    alter vunits$side$array acmag = 0
-  end
-end
 .endc
 .end

@@ -244,33 +244,19 @@ def glitch_and_jump(data, ph2_s, tau_s, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME
     return offsets, float(jump)
 
 
-def held_charges(data, units, cf, cp, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME_START_S):
+def held_charges(data, cu, cf, cp, frame_s=8 * SLOT_S, start_s=GLITCH_FRAME_START_S):
     """The charge that reaches VG in the held frame at each code's level, as q_inj of the charge balance.
 
-    units holds each held array's own capacitance on VREFP and on VREFN, since in a mismatch sample each array
-    draws its own units. The charge holds whatever the balance leaves out at that level: the switches'
-    injection and their junctions, which change with VO, and the references' error.
+    It holds whatever the balance leaves out at that level: the switches' injection and their junctions,
+    which change with VO, and the references' error.
     """
     end_s = min(start_s + frame_s, data.time[-1] + READ_BEFORE_END_S)
     charges = []
-    for (on_vrefp, on_vrefn), vo_column, vg_column in zip(units, GLITCH_COLUMNS, GLITCH_VG_COLUMNS):
+    for code, vo_column, vg_column in zip(GLITCH_CODES, GLITCH_COLUMNS, GLITCH_VG_COLUMNS):
         previous, present = [tuple(float(np.interp(moment - READ_BEFORE_END_S, data.time, data[column]))
                                    for column in (vg_column, vo_column)) for moment in (start_s, end_s)]
-        charges.append(injected_charge([on_vrefp, on_vrefn], cf, cp, previous, present, [VREFP, VREFN]))
+        charges.append(injected_charge(cu, cf, cp, previous, present, code_references(code)))
     return charges
-
-
-def held_units(log):
-    """Each held array's capacitance on VREFP and on VREFN from model_glitch's AC reading, in code order."""
-    names = [f"units{side}{name}" for name in GLITCH_NAMES for side in "pn"]
-    found = printed(log, names)
-    units = [(found[f"unitsp{name}"], found[f"unitsn{name}"]) for name in GLITCH_NAMES]
-    for code, (on_vrefp, on_vrefn) in zip(GLITCH_CODES, units):
-        # a unit is about 0.25 pF; a code's reading must hold its units and no other
-        if abs(on_vrefp - code * (on_vrefp + on_vrefn) / 8) > 0.02 * (on_vrefp + on_vrefn) / 8:
-            raise ChargeTransferError(f"{log}: the array of code {code} reads {on_vrefp * 1e15:.2f} fF on VREFP "
-                                      f"and {on_vrefn * 1e15:.2f} fF on VREFN, not {code} units and {8 - code}")
-    return units
 
 
 def record_means(time, values, edges):
@@ -394,13 +380,12 @@ def run(folder, header, netlist):
         modes[mode]["ph2_s"] = timing["ph2_slots"] * SLOT_S - step["delay_s"]
 
     # FRAME PATH
-    log = decks.run("model_glitch.sp", "model_glitch",
-                    "switch array, OTA and buffer held at each code's level for a fast frame, and a one-level "
-                    "step; each held array's units at AC", record_name="glitch_record.txt",
-                    columns=GLITCH_COLUMNS + GLITCH_VG_COLUMNS)
+    decks.run("model_glitch.sp", "model_glitch",
+              "switch array, OTA and buffer held at each code's level for a fast frame, and a one-level step",
+              record_name="glitch_record.txt", columns=GLITCH_COLUMNS + GLITCH_VG_COLUMNS)
     glitch = decks.record("glitch_record.txt", GLITCH_COLUMNS + GLITCH_VG_COLUMNS)
     offsets, jump = glitch_and_jump(glitch, modes["fast"]["ph2_s"], modes["fast"]["tau_s"])
-    charges = held_charges(glitch, held_units(log), cf, cp)
+    charges = held_charges(glitch, cu, cf, cp)
     for mode in MODES:
         # the fast frame's hold offset and held charges stand for the slow mode's too
         modes[mode]["glitch_vo_v"] = list(GLITCH_LEVELS)

@@ -264,52 +264,10 @@ def test_glitch_offsets_and_jump_are_read_back(offsets, jump):
 @pytest.mark.parametrize("drops", [np.linspace(-0.2e-3, 0.6e-3, 9), np.linspace(0.6e-3, -0.2e-3, 9)])
 def test_held_charges_are_the_balance_that_moved_vo(drops):
     # VO lower by d at the end with VG at VCM: a charge of (CF + sum Cu) d, each level its own
-    cf, cp = 8e-12, 0.3e-12
-    units = [(code * 250e-15, (8 - code) * 250e-15) for code in range(9)]
+    cu, cf, cp = [250e-15] * 8, 8e-12, 0.3e-12
     data = glitch_record(np.zeros(9), 0.0, drops=drops)
-    found = charge_transfer.held_charges(data, units, cf, cp)
+    found = charge_transfer.held_charges(data, cu, cf, cp)
     assert found == pytest.approx((cf + 2e-12) * drops, abs=1e-19)
-
-
-def test_a_held_arrays_own_units_take_its_mismatch():
-    # code 4 whose units on VREFP read 1 fF more, with VO held at 1.5 V: the balance finds the 1.2 fC that
-    # the larger units would sample, which a held VO says reached VG from elsewhere
-    cf, cp = 8e-12, 0.3e-12
-    units = [(code * 250e-15, (8 - code) * 250e-15) for code in range(9)]
-    units[4] = (1.001e-12, 1e-12)
-    data = glitch_record(np.zeros(9), 0.0)
-    found = charge_transfer.held_charges(data, units, cf, cp)
-    assert found[4] == pytest.approx(-1e-15 * (charge_transfer.VCM - charge_transfer.VREFP), abs=1e-19)
-    assert found[3] == pytest.approx(0.0, abs=1e-19)
-
-
-def units_log(tmp_path, units):
-    lines = [f"units{side}{name} = {value:.12e}" for name, (p, n) in zip(charge_transfer.GLITCH_NAMES, units)
-             for side, value in (("p", p), ("n", n))]
-    path = tmp_path / "model_glitch.log"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_held_units_are_read_in_code_order(tmp_path):
-    units = [(code * 251e-15, (8 - code) * 251e-15) for code in range(9)]
-    assert np.array(charge_transfer.held_units(units_log(tmp_path, units))) == pytest.approx(np.array(units))
-
-
-@pytest.mark.parametrize("wrong", [(3 * 251e-15, 5 * 251e-15), (5 * 251e-15, 3 * 251e-15)])
-def test_held_units_of_another_code_fail(tmp_path, wrong):
-    units = [(code * 251e-15, (8 - code) * 251e-15) for code in range(9)]
-    units[4] = wrong
-    with pytest.raises(charge_transfer.ChargeTransferError, match="code 4"):
-        charge_transfer.held_units(units_log(tmp_path, units))
-
-
-def test_a_missing_units_reading_fails(tmp_path):
-    units = [(code * 251e-15, (8 - code) * 251e-15) for code in range(9)]
-    path = units_log(tmp_path, units)
-    path.write_text(path.read_text().replace("unitsn2v7", "unitsx2v7"))
-    with pytest.raises(charge_transfer.ChargeTransferError, match="no figure unitsn2v7"):
-        charge_transfer.held_units(path)
 
 
 def test_glitch_record_that_ends_early_is_refused():

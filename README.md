@@ -47,20 +47,39 @@ the corner or sample that limits the row.
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | fast | routed layout of the logic | met |
 | flow_violations: route DRC, unrouted and antenna nets | 0 | 0 | | routed layout of the logic | met |
 
+Since then the model follows the frame (doc/notes/confirmed-sndr.md), and the rows that it makes read
+differently; the table above is not yet refreshed. No CI run of the landed state ended green in the session
+that built it. The CI of c1197d3 failed model_agreement (2.862 mV at code 2 at ss_cold, with a first-order buffer
+in the slow mode). The CI of aff3d8b, with the second order there, passed every row but the sndr runs at 125 C,
+whose AC reading of the held arrays' units was then reverted (doc/notes/held-arrays-own-units.md); it took 70
+minutes (434 core-minutes). From those runs: model_agreement 0.198 to 0.724 mV over the five corners (aff3d8b,
+worst at ss_cold, code 2), and sndr_fast 65.52 dB and sndr_slow 66.43 dB at ss_cold, sample 3 (c1197d3, whose
+held charge is the landed one and whose slow mode was first order).
+
 `signoff run --release` passed on both configurations at commit 45d3395 (`SIGNOFF PASS`, release bars applied),
 run in the clean clone of the CI run above after it ended: signoff/buffer.toml in 16 s and signoff/imacal.toml
 in 27.5 minutes, 28 of 28 spec items and 3 of 3 faults.
 
-The whole-circuit tone at the usual tolerance (`make tone`, trtol 7, schematic with the buffer and bias extracted, at c5c47bc outside CI) reads 75.82 dB at tt and 71.93 dB at ss_cold, and 72.02 dB at ss_cold at trtol 3 and reltol 1e-4, whose harmonics lie within 15 uV of trtol 7's (doc/notes/converged-tones.md).
+### SNDR on transistors and in the model
 
-The SNDR rows are limited by the buffer. At ss_cold its transient distortion at the tone (c3 up to 206 uV, about
--74 dBc, fast mode) and, in a mismatch sample, its input-pair handover step (0.87 mV in sample 4, slow mode)
-bound the model's SNDR near 68 to 70 dB, while at tt without mismatch it reads 92.1 dB slow and 82.7 dB fast
-(`make sndr`). The whole-circuit tone at tt (70.25 dB) lies 12 dB below the model's tt figure in the same mode.
-Much of that is the tone deck's truncation tolerance of 50: its H2 and H4 near -75 dBc come from VO at codes 2
-and 6, and are gone at the usual tolerance of 7, where the whole tone, run outside CI, read 75.82 dB. What is
-left lies mostly in the pin's path from one level to the next, which the model does not hold
-(doc/notes/model-against-the-tone.md).
+The fast mode at -1 dBFS and 2 kHz, without mismatch. The whole-circuit tone's figure is the in-band SNDR of
+the pin's frame means over one tone period (1280 frames); the model's on the same codes uses the same measure,
+and the sndr bench's reads 40 periods of the model with a Blackman window and its noise estimate added.
+
+| figure | tt | ss_cold | source and tolerance | run |
+|---|---|---|---|---|
+| whole circuit, CI's function_tone | 70.25 dB | | schematic, buffer and bias extracted; trtol 50 | CI run of 45d3395 |
+| whole circuit, one tone period | 75.82 dB | 71.93 dB | the same; trtol 7 | `make tone CORNER=tt` and `CORNER=ss_cold` at c5c47bc |
+| whole circuit, one tone period | | 72.02 dB | the same; trtol 3, reltol 1e-4 | `make tone CORNER=ss_cold TRTOL=3 RELTOL=1e-4` at c5c47bc |
+| model on the same codes, same measure | 76.88 dB | 72.39 dB | model; its block runs on the schematic with the buffer and bias extracted | `make model-tone` (doc/notes/confirmed-sndr.md) |
+| model, sndr bench | 79.45 dB | 73.17 dB | the same | `signoff sim signoff/imacal.toml sndr --samples 0` |
+
+On the same codes each of the model's harmonics H2 to H5 lies within 12.0 uV of the transistors' at tt and
+20.4 uV at ss_cold (doc/notes/confirmed-sndr.md). The model reads 0.5 to 1 dB above the transistors there: its
+harmonics are each a little smaller and in phase with theirs. The SNDR rows are limited by the buffer: at
+ss_cold its dynamics make 206 uV of H3 in the fast mode, and in a mismatch sample its input-pair handover step
+adds H2 (336 uV in the worst of 16 samples at ss_cold, `make terms CORNER=ss_cold`), against the plan's
+allowances of 100 and 60 uV.
 
 Our own rows from the design review, from the same run:
 
@@ -174,8 +193,8 @@ tone's being the sum of its ngspice processes.
 | bench | deck | runs | time a run (median) | rows |
 |---|---|---|---|---|
 | tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (reruns 2) | 796 s wall, 3104 s CPU | function_tone, tone_code_errors, tone_window_ideal_sqnr |
-| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 211 s wall, 258 s CPU | model_agreement |
-| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 139 s wall, 81 s CPU | sndr_slow, sndr_fast and their stretch rows |
+| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 211 s wall, 258 s CPU; 570 s wall, 650 s CPU in the CI of aff3d8b | model_agreement |
+| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 139 s wall, 81 s CPU; 880 s wall, 500 s CPU in the CI of aff3d8b | sndr_slow, sndr_fast and their stretch rows |
 | flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 319 s wall, 413 s CPU | flow_setup, flow_hold, flow_violations |
 | midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 20 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
 | levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 147 s CPU | function_levels, levels_code_errors |

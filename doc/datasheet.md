@@ -82,7 +82,9 @@ figures with the corner that limits each row.
 |---|---|---|---|---|---|---|
 | SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 68.7 | 78.8 | 95.7 | dB | model |
 | SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 68.3 | 75.3 | 90.4 | dB | model |
-| SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode | | 70.25 | | dB | schematic, buffer and bias extracted |
+| SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode, trtol 50 (CI) | | 70.25 | | dB | schematic, buffer and bias extracted |
+| SNDR, whole circuit | the same at trtol 7, tt and ss_cold (`make tone`, c5c47bc) | 71.93 | 75.82 | | dB | schematic, buffer and bias extracted |
+| SNDR, model on the same codes | the same measure, tt and ss_cold (`make model-tone`) | 72.39 | 76.88 | | dB | model |
 | model against transistors | settled level, nine codes | | 0.21 | 1.27 | mV | model and schematic |
 | static level error | five words from −0.9 to +0.9 of full scale, both modes | | 1.47 | 2.92 | mV | schematic, buffer and bias extracted |
 | midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −4.26 | | 4.16 | mV | schematic, buffer and bias extracted |
@@ -98,9 +100,11 @@ figures with the corner that limits each row.
 | reference current, one supply up | either power-up order | | | 0.0001 | µA | schematic, buffer and bias extracted |
 | logic timing slack | routed, slow and fast corners, 5% derate | setup 33.58, hold 0.119 | | | ns | routed layout |
 
-The whole-circuit SNDR comes from a deck run at a truncation tolerance of 50, which reads the circuit low: the
-same tone at the usual tolerance of 7, run outside CI at commit 45f8a96, read 75.82 dB
-(doc/notes/model-against-the-tone.md).
+The whole-circuit SNDR in CI comes from a deck run at a truncation tolerance of 50, which reads the circuit
+low; the same tone at the usual tolerance of 7, run outside CI, reads 75.82 dB at tt and 71.93 dB at ss_cold,
+and 72.02 dB at ss_cold at trtol 3 (doc/notes/converged-tones.md). The model on the same codes agrees with it
+within 12.0 uV at tt and 20.4 uV at ss_cold at each of H2 to H5, and reads 0.5 to 1 dB higher
+(doc/notes/confirmed-sndr.md).
 
 The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
 kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.

@@ -47,9 +47,8 @@ and 40 times a slow one (model/imacal_model.sv):
 - The Chebyshev terms are gone.
 
 Every parameter comes from the sndr bench's block runs at the row's corner and sample: model_array, model_ota_dc,
-ota_loop, model_noise, model_step, model_glitch (ten arrays held at each code's level and one one-level step),
-and the buffer's DC, tone and AC decks. model_glitch also reads each held array's own units at AC after its
-transient, since in a mismatch sample each array draws its own.
+ota_loop, model_noise, model_step, model_glitch (nine arrays held one at each code's level and one stepped by a level),
+and the buffer's DC, tone and AC decks.
 
 ### Where the plan changed
 
@@ -129,38 +128,43 @@ The sndr rows in CI come from this model. Without mismatch (`signoff sim signoff
 
 | corner | sndr_slow_db | sndr_fast_db | before (frame-stepped model) |
 |---|---|---|---|
-| tt | 82.30 | 79.45 | 92.06 and 82.68 |
-| ss_cold | 79.90 | 73.17 | 81.83 and 73.53 |
+| tt | 83.01 | 79.45 | 92.06 and 82.68 |
+| ss_cold | 79.90 (first-order slow mode) | 73.17 | 81.83 and 73.53 |
 
+The ss_cold slow figure was taken before the slow mode went back to the second order and was not run again.
 The bench's block runs took 285 s of wall time and 328 CPU-seconds alone at ss_cold (model_glitch 186 s of
 it), against 77 s and 92 s before. The model itself took 63 s in the slow mode and 77 s in the fast mode for
-53,200 frames with the 8 cores busy, not the 15 s a mode of the plan.
+53,200 frames with the 8 cores busy, not the 15 s a mode of the plan. In the CI run of aff3d8b a sndr run took
+about 500 CPU-seconds (with the AC reading since reverted) and the whole of CI 70 minutes (434 core-minutes),
+against 28.5 minutes at 45d3395: the sndr bench's block runs and the model's sub-steps are the new cost.
 
 ## 4. The terms apart (R36)
 
 `make terms CORNER=ss_cold` ran sndr over 16 mismatch samples at ss_cold (signoff's samples 1 to 16) and then
 the worst sample's model in the fast mode with no error term, each term alone and all of them
-(build/terms/ss_cold/terms.json). The fast mode read 67.56 to 73.20 dB over the samples and the slow mode 68.79
-to 78.85 dB; the worst in both is sample 3, whose buffer tone run reads -68.40 dBc and whose handover step is
-0.42 mV.
+(build/terms/ss_cold/terms.json). With the model as landed the fast mode read 65.52 to 73.14 dB over the samples
+and the slow mode 66.43 to 79.07 dB (slow mode still first order in that run); the worst in both is sample 3,
+whose buffer tone run reads -68.40 dBc and whose handover step is 0.42 mV.
 
 | terms on (sample 3, fast) | sndr_db | H2 uV | H3 uV | H4 uV | H5 uV |
 |---|---|---|---|---|---|
-| none | 118.33 | 1.0 | 0.3 | 0.1 | 0.8 |
-| frame path | 80.09 | 43.9 | 91.2 | 18.0 | 12.9 |
-| buffer dynamics | 73.63 | 40.1 | 205.6 | 3.4 | 66.2 |
-| handover step | 69.76 | 335.8 | 24.3 | 9.2 | 49.5 |
-| held charge | 79.96 | 81.4 | 64.0 | 11.9 | 14.0 |
+| none | 118.32 | 1.0 | 0.3 | 0.1 | 0.8 |
+| frame path | 80.09 | 43.9 | 91.2 | 18.0 | 13.0 |
+| buffer dynamics | 73.63 | 39.9 | 205.6 | 3.4 | 66.3 |
+| handover step | 69.76 | 335.9 | 24.2 | 9.2 | 49.5 |
+| held charge | 71.92 | 195.9 | 129.0 | 84.6 | 100.9 |
 | noise | 97.88 | 1.6 | 2.3 | 2.6 | 1.4 |
-| all | 67.56 | 371.3 | 217.9 | 21.4 | 84.6 |
+| all | 65.52 | 485.7 | 216.1 | 75.7 | 150.0 |
 
 - Against the plan's budget (slope-proportional H3 at most 100 uV, handover at most 60 uV, the rest at most
-  100 uV root sum), the buffer's dynamics make 206 uV of H3 and the handover step 336 uV of H2 in this sample:
-  the buffer misses both allowances, and the handover step, not the loop gain, is the larger term here.
+  100 uV root sum), the buffer's dynamics make 206 uV of H3 and the handover step 336 uV of H2 in this sample.
+- The held-charge row is not the single core's: in a mismatch sample each held array of model_glitch draws its
+  own units and the balance reads them with model_array's (doc/notes/held-arrays-own-units.md). With each
+  array's own units read at AC, which works at ss_cold but not at 125 C and is reverted, the same sample read
+  67.56 dB in all, the held charge alone 81.4, 64.0, 11.9 and 14.0 uV (H2 to H5), the other rows within
+  0.2 uV of the table above, and the 16 samples 67.56 to 73.20 dB fast and 68.79 to 78.85 dB slow.
 - Without mismatch the held charge alone gives H2 of 92 uV and 78.7 dB at ss_cold, and switching it off moves
   the whole model from 73.17 to 72.57 dB, so it partly cancels the other terms.
-- The first run of this target read each held array with model_array's units and put 196 uV of H2 in the held
-  charge of sample 3 (65.52 dB in all); doc/notes/held-arrays-own-units.md gives the cause and the fix.
 
 ## Waveforms read
 

@@ -106,6 +106,10 @@ and 72.02 dB at ss_cold at trtol 3 (doc/notes/converged-tones.md). The model on 
 within 12.0 uV at tt and 20.4 uV at ss_cold at each of H2 to H5, and reads 0.5 to 1 dB higher
 (doc/notes/confirmed-sndr.md).
 
+The model's SNDR rows above are the frame-stepped model's of 45d3395. The model that follows the frame reads
+65.52 dB in the fast mode and 66.43 dB in the slow mode at ss_cold, sample 3 (CI of c1197d3, slow mode then
+first order), and is not yet through a green CI (README, Results).
+
 The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
 kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.
 

@@ -54,7 +54,9 @@ in the slow mode). The CI of aff3d8b, with the second order there, passed every 
 whose AC reading of the held arrays' units was then reverted (doc/notes/held-arrays-own-units.md); it took 70
 minutes (434 core-minutes). From those runs: model_agreement 0.198 to 0.724 mV over the five corners (aff3d8b,
 worst at ss_cold, code 2), and sndr_fast 65.52 dB and sndr_slow 66.43 dB at ss_cold, sample 3 (c1197d3, whose
-held charge is the landed one and whose slow mode was first order).
+held charge is the landed one and whose slow mode was first order). The landed code's sndr at the two
+corners that failed in the CI of aff3d8b, run alone with `signoff sim signoff/imacal.toml sndr --samples 4` at
+bde7a11: 66.50 dB slow and 66.58 dB fast at ss_hot, 72.49 and 71.17 dB at ff_hot, all met.
 
 `signoff run --release` passed on both configurations at commit 45d3395 (`SIGNOFF PASS`, release bars applied),
 run in the clean clone of the CI run above after it ended: signoff/buffer.toml in 16 s and signoff/imacal.toml

@@ -43,8 +43,8 @@ STEP_FAST_PH2_FIRST_SLOT = 4
 READ_BEFORE_END_S = 1e-9
 
 # GLITCH DECK
-# Five arrays held at these levels through frame 1, from phase 2 of frame 0 as in the step deck, and a
-# sixth that steps from 1.5 V by one level at the start of frame 1.
+# Nine arrays, one held at each code's level through frame 1, from phase 2 of frame 0 as in the step deck,
+# and a tenth that steps from 1.5 V by one level at the start of frame 1.
 GLITCH_CODES = tuple(range(9))
 GLITCH_LEVELS = tuple(round(VREFN + code * (VREFP - VREFN) / 8, 6) for code in GLITCH_CODES)
 GLITCH_STEP_FROM = 1.5

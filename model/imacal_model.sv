@@ -152,6 +152,7 @@ module imacal_model (
     if (which == 2) return glitch[index] + fraction * (glitch[index + 1] - glitch[index]);
     if (which == 5) return charge_error[index] + fraction * (charge_error[index + 1] - charge_error[index]);
     if (which == 3) return lag[index] + fraction * (lag[index + 1] - lag[index]);
+    if (which == 4) return curvature[index] + fraction * (curvature[index + 1] - curvature[index]);
     return buffer_out[index] + fraction * (buffer_out[index + 1] - buffer_out[index]);
   endfunction
 
@@ -202,28 +203,21 @@ module imacal_model (
   //   x[k+1] = (I - h A/2)^-1 ((I + h A/2) x[k] + (0, h/a2) B),  A = [0 1; -1/a2 -a1/a2]
   real pin_now, pin_slope;
   task automatic buffer_follow(input real drive, input real h, output real area);
-    real a1, a2, c, det, next, slope, position, fraction;
-    int index;
+    real a1, a2, c, det, next, slope;
     // without dynamics the pin is B(v), held over the sub-step
     if (dynamics_on == 0) begin
       area = h * drive;
       pin_now = drive;
       return;
     end
-    position = (pin_now - level_start) / level_step;
-    if (position < 0.0) position = 0.0;
-    if (position > level_count - 1) position = level_count - 1;
-    index = $rtoi(position);
-    if (index > level_count - 2) index = level_count - 2;
-    fraction = position - index;
-    a1 = lag[index] + fraction * (lag[index + 1] - lag[index]);
+    a1 = level_table(pin_now, 3);
     if (order == 1) begin
       c = 0.5 * h / a1;
       next = (pin_now * (1.0 - c) + 2.0 * c * drive) / (1.0 + c);
       slope = (next - pin_now) / h;
     end
     else begin
-      a2 = curvature[index] + fraction * (curvature[index + 1] - curvature[index]);
+      a2 = level_table(pin_now, 4);
       c = 0.5 * h / a2;
       det = 1.0 + c * a1 + 0.5 * h * c;
       next = ((1.0 + c * a1 - 0.5 * h * c) * pin_now + h * pin_slope + h * c * drive) / det;

@@ -13,50 +13,23 @@ xbias avdd 0 speed_h ib_ota ib_buf imacal_bias
 xota avdd 0 vcm vg vo ib_ota speed_h imacal_ota
 
 * FEEDBACK NETWORK OF PHASE 2
-* CF and eight units between VO and VG; each unit reaches VO and VG through a transmission gate held on.
-xcf vgn vo cap_cmim w=73u l=73u
-xu0 top0 bot0 cap_cmim w=12.9u l=12.9u
-xtn0 vo avdd top0 0 sg13_hv_nmos w=2u l=0.45u
-xtp0 vo 0 top0 avdd sg13_hv_pmos w=4u l=0.45u
-xbn0 vgn avdd bot0 0 sg13_hv_nmos w=2u l=0.45u
-xbp0 vgn 0 bot0 avdd sg13_hv_pmos w=4u l=0.45u
-xu1 top1 bot1 cap_cmim w=12.9u l=12.9u
-xtn1 vo avdd top1 0 sg13_hv_nmos w=2u l=0.45u
-xtp1 vo 0 top1 avdd sg13_hv_pmos w=4u l=0.45u
-xbn1 vgn avdd bot1 0 sg13_hv_nmos w=2u l=0.45u
-xbp1 vgn 0 bot1 avdd sg13_hv_pmos w=4u l=0.45u
-xu2 top2 bot2 cap_cmim w=12.9u l=12.9u
-xtn2 vo avdd top2 0 sg13_hv_nmos w=2u l=0.45u
-xtp2 vo 0 top2 avdd sg13_hv_pmos w=4u l=0.45u
-xbn2 vgn avdd bot2 0 sg13_hv_nmos w=2u l=0.45u
-xbp2 vgn 0 bot2 avdd sg13_hv_pmos w=4u l=0.45u
-xu3 top3 bot3 cap_cmim w=12.9u l=12.9u
-xtn3 vo avdd top3 0 sg13_hv_nmos w=2u l=0.45u
-xtp3 vo 0 top3 avdd sg13_hv_pmos w=4u l=0.45u
-xbn3 vgn avdd bot3 0 sg13_hv_nmos w=2u l=0.45u
-xbp3 vgn 0 bot3 avdd sg13_hv_pmos w=4u l=0.45u
-xu4 top4 bot4 cap_cmim w=12.9u l=12.9u
-xtn4 vo avdd top4 0 sg13_hv_nmos w=2u l=0.45u
-xtp4 vo 0 top4 avdd sg13_hv_pmos w=4u l=0.45u
-xbn4 vgn avdd bot4 0 sg13_hv_nmos w=2u l=0.45u
-xbp4 vgn 0 bot4 avdd sg13_hv_pmos w=4u l=0.45u
-xu5 top5 bot5 cap_cmim w=12.9u l=12.9u
-xtn5 vo avdd top5 0 sg13_hv_nmos w=2u l=0.45u
-xtp5 vo 0 top5 avdd sg13_hv_pmos w=4u l=0.45u
-xbn5 vgn avdd bot5 0 sg13_hv_nmos w=2u l=0.45u
-xbp5 vgn 0 bot5 avdd sg13_hv_pmos w=4u l=0.45u
-xu6 top6 bot6 cap_cmim w=12.9u l=12.9u
-xtn6 vo avdd top6 0 sg13_hv_nmos w=2u l=0.45u
-xtp6 vo 0 top6 avdd sg13_hv_pmos w=4u l=0.45u
-xbn6 vgn avdd bot6 0 sg13_hv_nmos w=2u l=0.45u
-xbp6 vgn 0 bot6 avdd sg13_hv_pmos w=4u l=0.45u
-xu7 top7 bot7 cap_cmim w=12.9u l=12.9u
-xtn7 vo avdd top7 0 sg13_hv_nmos w=2u l=0.45u
-xtp7 vo 0 top7 avdd sg13_hv_pmos w=4u l=0.45u
-xbn7 vgn avdd bot7 0 sg13_hv_nmos w=2u l=0.45u
-xbp7 vgn 0 bot7 avdd sg13_hv_pmos w=4u l=0.45u
-xwvg vgn 0 cparasitic c=100f
-xwvo vo 0 cparasitic c=100f
+* The switch array itself, held in phase 2: CF and the eight units between VO and VG through its own
+* transmission gates, with its drawn capacitance when it is extracted. The shifted phases are held at
+* AVDD levels and every bit at zero.
+vrefp vrefp 0 2.7
+vrefn vrefn 0 0.3
+vph1 ph1_h 0 0
+vph2 ph2_h 0 {vdd}
+vbits bits 0 0
+xswitches avdd 0 vrefp vrefn vcm vgn vo ph1_h ph2_h bits bits bits bits bits bits bits bits imacal_switches
+
+* WIRES BETWEEN BLOCKS
+.include $ROOT/spice/imacal_core.sp
+xwirevg vgn 0 cparasitic c={wire_vg}
+xwirevo vo 0 cparasitic c={wire_vo}
+
+* The array's held logic makes the operating point hard at ff_cold; nodesets start it in phase 2.
+.nodeset v(xswitches.p1)=0 v(xswitches.p2)={vdd} v(xswitches.p1top)=0 v(xswitches.p2top)={vdd}
 
 * NEXT STAGE
 * The buffer follows VO into its pin load of 10 kohm to 1.65 V and 100 pF.

@@ -24,9 +24,4 @@ xmout out x avss avss sg13_hv_nmos w=100u l=1u ng=10 ; gm near 1.3 mS at ss_cold
 * just above the loop's unity-gain frequency. A larger one flattens the loop gain near 0 dB.
 xrz x cz avss rppd w=1u l=16u b=0 ; about 4.2 kohm
 xcc cz out cap_cmim w=33u l=33u ; 1.63 pF
-
-* WIRE LOADS
-xwx x avss cparasitic c=20f ; estimate
-xwt tail avss cparasitic c=20f ; estimate
-xwo out avss cparasitic c=50f ; estimate
 .ends imacal_ota

@@ -1,9 +1,9 @@
-# Drawn buffer and bias
+# Drawn buffer, bias and OTA
 
 `make layout` runs imacal_buffer.py and imacal_bias.py, which write build/layout/imacal_buffer.gds and
 build/layout/imacal_bias.gds from the kit's PCells; `make extract` extracts the buffer and runs buffer_loop at tt on
-the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png and doc/imacal_bias_layout.png. Both
-scripts take their rows, channel, tap rings and via stacks from drawing.py.
+the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png, doc/imacal_bias_layout.png and doc/imacal_ota_layout.png.
+imacal_ota.py writes build/layout/imacal_ota.gds; `make layout` does not run it yet. All three scripts take their rows, channel, tap rings and via stacks from drawing.py.
 
 ## Buffer floorplan
 
@@ -63,3 +63,62 @@ with capacitance alone, like the buffer, and no longer holds its wire estimates 
 | buffer_loop pm_deg, extracted buffer and bias | same, five corners, both modes, no mismatch | 59.04 (ff_hot, fast) to 64.88 deg (ss_hot, slow) |
 
 buffer_pm reads as it did with the bias from its schematic: the buffer's loop does not see the bias's wiring.
+
+## OTA floorplan
+
+- The buffer's scheme: a PMOS row above, an NMOS row below and a channel of eight Metal4 tracks (ib, tail, inp,
+  inn, d1, x, cz and a 2 um wide out) between them; 152 x 75 um.
+- The PMOS input pair has its own well tied to tail, whose ntap1 ring drops a stub onto the tail track. Its halves
+  (two fingers of 12u/2u each) stand ABBA, xmin1 (d1, inn) outside and xmin2 (x, inp) inside, with a shorted
+  one-finger dummy on tail at each end.
+- The mirror xmref, xmtail and xmload is one 24-finger PCell of 18u/1.5u units in the avdd well, 4.5 um from the
+  pair's well (NBL.c). Its drain columns read T O O O O T R T O O O O O: the reference (two fingers) in the
+  middle with the tail on both sides, and the tail's and the load's odd finger counts (5 and 17) taking the two
+  ends.
+- NMOS row in one ptap1 ring: the load pair xmm1 and xmm2 in one four-finger PCell of 16u/8u, ABBA with xmm1's
+  drains at the ends and xmm2's shared drain in the middle, a shorted dummy finger on avss at each side; then
+  xmout (ten fingers of 10u/1u).
+- Right of the rows: xcc (cap_cmim 33 x 33 um) above the channel, its top plate (cz) down to its track through
+  TopVia1 and Via4, its bottom plate (out) on a Metal5 strap to the out track; below the channel xrz, a straight
+  rppd of 16 um, its top head on cz and its bottom head back to x on Metal3.
+- speed_h is not used inside; it has a labelled Metal4 pad of its own at the channel's left end.
+
+## OTA results
+
+We checked the OTA in a scratch configuration that includes the OTA's locked limits and lists the buffer, the bias
+and the OTA with their layouts, each extracted with capacitance alone (the buffer and the OTA with their fingers
+merged, the bias as Magic writes it). ota_loop holds all three, so a configuration without the buffer stops at its
+subcircuit (see the note on the OTA loop and the buffer). The schematic's three wire estimates (x 20 fF, tail
+20 fF, out 50 fF) are gone, so the `--schematic` runs carry no wiring at all. Every figure in the "extracted"
+column comes from the extracted layout.
+
+| Check or figure | Run | Result |
+|---|---|---|
+| drc, lvs, pex | signoff run --only drc,lvs,pex | pass (10 devices and 7 ports match) |
+| area | same | 11,485 um2 (152 x 75 um) |
+| wiring capacitance | same | 327 fF in all; ib 107 fF, d1 84 fF, out 64 fF, tail 62 fF, x 49 fF |
+
+ota_loop from `signoff sim CONFIG ota_loop --corner CORNER --at speed=S`, once on the extracted layout and once
+with `--schematic`. The locked limit is 50 degrees; the design aims at 70 in the fast mode at ss_cold.
+
+| corner | mode | pm_deg extracted | pm_deg schematic | ugf_mhz extracted | ugf_mhz schematic | dc_gain_db extracted |
+|---|---|---|---|---|---|---|
+| tt | fast | 79.58 | 80.51 | 15.17 | 15.44 | 93.8 |
+| tt | slow | 63.61 | 64.35 | 5.63 | 5.72 | 96.7 |
+| ss_cold | fast | 82.79 | 83.83 | 13.88 | 14.12 | 95.5 |
+| ff_hot | fast | 75.33 | 76.12 | 16.71 | 17.02 | 89.5 |
+
+The wiring costs about one degree and 2% of the crossover everywhere. The other corners and modes we ran on the
+extracted layout alone, with the same command:
+
+| corner | mode | pm_deg | ugf_mhz | dc_gain_db |
+|---|---|---|---|---|
+| ss_cold | slow | 65.40 | 5.04 | 98.1 |
+| ss_hot | fast | 81.90 | 12.03 | 91.9 |
+| ss_hot | slow | 66.30 | 4.47 | 95.6 |
+| ff_cold | fast | 76.11 | 19.26 | 94.3 |
+| ff_cold | slow | 59.89 | 7.20 | 96.9 |
+| ff_hot | slow | 60.89 | 6.42 | 94.0 |
+
+The worst of all ten is 59.89 deg (ff_cold, slow mode), the fast mode's worst 75.33 deg (ff_hot). We ran no
+mismatch sample, and no `signoff run --only spec`.

@@ -85,11 +85,11 @@ buffer_pm reads as it did with the bias from its schematic: the buffer's loop do
 
 ## OTA results
 
-We checked the OTA in a scratch configuration that includes the OTA's locked limits and lists the buffer, the bias
+At commit 758665b, outside CI, we checked the OTA in a scratch configuration that includes the OTA's locked limits and lists the buffer, the bias
 and the OTA with their layouts, each extracted with capacitance alone (the buffer and the OTA with their fingers
 merged, the bias as Magic writes it). ota_loop holds all three, so a configuration without the buffer stops at its
 subcircuit (see the note on the OTA loop and the buffer). The schematic's three wire estimates (x 20 fF, tail
-20 fF, out 50 fF) are gone, so the `--schematic` runs carry no wiring at all. Every figure in the "extracted"
+20 fF, out 50 fF) are gone, so the `--schematic` runs carry none of the OTA's wiring. Every figure in the "extracted"
 column comes from the extracted layout.
 
 | Check or figure | Run | Result |

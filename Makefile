@@ -40,7 +40,7 @@ $(BUILD)/model/imacal_buffer.vvp: model/imacal_model.sv model/imacal_buffer_tb.s
 
 # WHOLE CIRCUIT AT TYPICAL
 typ: build merged
-	@echo "whole circuit at tt, $(SPEED) mode: the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
+	@echo "whole circuit at tt, $(SPEED) mode: every block from its extracted layout, the wires between blocks estimated"
 	$(SIGNOFF) sim $(CONFIG) midscale --corner tt --at speed=$(speed_bit) --samples 0
 	$(SIGNOFF) sim $(CONFIG) levels --corner tt --at speed=$(speed_bit)
 	$(if $(filter fast,$(SPEED)),$(SIGNOFF) sim $(CONFIG) tone --corner tt,@echo "the tone runs in the fast mode only")
@@ -57,7 +57,7 @@ CHECK_SEGMENTS ?=
 tone_results = $(BUILD)/tone/$(CORNER)_trtol$(TRTOL)$(if $(RELTOL),_reltol$(RELTOL))$(if $(CHECK_SEGMENTS),_check$(CHECK_SEGMENTS))
 
 tone: build merged
-	@echo "whole-circuit tone at $(CORNER), trtol $(TRTOL), reltol $(or $(RELTOL),of the deck): the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
+	@echo "whole-circuit tone at $(CORNER), trtol $(TRTOL), reltol $(or $(RELTOL),of the deck): every block from its extracted layout, the wires between blocks estimated"
 	-IMACAL_TONE_TRTOL=$(TRTOL) IMACAL_TONE_RELTOL=$(RELTOL) IMACAL_TONE_CHECK_SEGMENTS=$(CHECK_SEGMENTS) \
 	  $(SIGNOFF) sim tone/tone.toml tone --corner $(CORNER)
 	rm -rf $(tone_results)
@@ -72,7 +72,7 @@ model_tone_results = $(BUILD)/model_tone/$(CORNER)
 
 model-tone: build merged
 	@test -f $(TONE)/frames.npz || { echo "TONE must name a make tone run's folder, such as build/tone/$(CORNER)_trtol7"; exit 1; }
-	@echo "the model at $(CORNER) on the codes of $(TONE): its parameters come from the block runs (buffer and bias extracted, the other blocks schematic)"
+	@echo "the model at $(CORNER) on the codes of $(TONE): its parameters come from the block runs (every block extracted)"
 	-$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) --samples 0
 	rm -rf $(model_tone_results)
 	mkdir -p $(model_tone_results)
@@ -88,7 +88,7 @@ model-tone: build merged
 terms_results = $(BUILD)/terms/$(CORNER)
 
 terms: build merged
-	@echo "sndr at $(CORNER) over 16 mismatch samples, from the real-number model; its parameters come from each sample's block runs (buffer and bias extracted, the other blocks schematic)"
+	@echo "sndr at $(CORNER) over 16 mismatch samples, from the real-number model; its parameters come from each sample's block runs (every block extracted)"
 	-$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) --samples 16
 	rm -rf $(terms_results)
 	mkdir -p $(terms_results)
@@ -97,28 +97,26 @@ terms: build merged
 
 # EVERY CORNER
 corners: build merged
-	@echo "every bench at every corner: the buffer and bias from their extracted layout, the other blocks from their schematics with estimated wire loads"
+	@echo "every bench at every corner: every block from its extracted layout, the wires between blocks estimated"
 	$(SIGNOFF) run $(CONFIG) --only spec
 
 # CROSSINGS OF THE RANGES
 # Outside CI: the results go in doc/crossings.md.
-crossings: build
-	@echo "each block's shortest bench at the crossings of the ranges, schematic with estimated wire loads"
+crossings: build merged
+	@echo "each block's shortest bench at the crossings of the ranges, every block from its extracted layout"
 	$(SIGNOFF) run crossings/crossings.toml
 
-# DRAWN BUFFER AND BIAS
+# DRAWN BLOCKS
 PYTHON_EXE ?= python3
+DRAWN := imacal_buffer imacal_bias imacal_ota imacal_lvlshift imacal_switches
 
 layout:
-	$(PYTHON_EXE) layout/imacal_buffer.py
-	$(PYTHON_EXE) layout/imacal_bias.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # Every bench simulates the extraction with its parallel fingers merged, which signoff checks against
 # the schematic and Magic's capacitance. Magic's own extraction is taken with the merged paths blanked.
-DRAWN := imacal_buffer imacal_bias
-
 merged: layout
-	$(SIGNOFF) extract $(DRAWN:imacal_%=-D merged_%=) signoff/buffer.toml $(DRAWN)
+	$(SIGNOFF) extract $(DRAWN:imacal_%=-D merged_%=) signoff/dct.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
 
 extract: merged
@@ -132,7 +130,7 @@ extract: merged
 other_speed = $(if $(filter fast,$(SPEED)),slow,fast)
 
 sndr: build merged
-	@echo "SNDR at tt, $(SPEED) mode, from the real-number model; its parameters come from the block runs named below (buffer and bias extracted, the other blocks schematic)"
+	@echo "SNDR at tt, $(SPEED) mode, from the real-number model; its parameters come from the block runs named below (every block extracted)"
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0 > $(BUILD)/sndr_$(SPEED).txt || { cat $(BUILD)/sndr_$(SPEED).txt; exit 1; }
 	@grep -v "_$(other_speed)_" $(BUILD)/signoff/imacal.sim.sndr/spec/sndr/tt/command.log

@@ -2,13 +2,12 @@ levels: whole circuit, one static word from -0.9 to +0.9 of full scale, settled 
 
 * The levels bench runs this deck once for each of the five words, side by side. The logic loads the
 * bit-true state of the word's frame 64 after reset, and the word's .ic line sets VO, VG and the pin
-* to the ideal DCT state there. The kit buffers drive the level shifters, so that one whole-circuit
-* deck runs them at every corner.
+* to the ideal DCT state there.
 .param program=1
 .include $ROOT/benches/fixtures/supplies.inc
 .include $ROOT/benches/fixtures/logic.inc
 .include $ROOT/benches/fixtures/fixed_mode.inc
-.include $ROOT/benches/fixtures/drivers_kit.inc
+.include $ROOT/benches/fixtures/drivers_bridge.inc
 .include $ROOT/benches/fixtures/core.inc
 
 * RUN

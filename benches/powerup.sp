@@ -20,17 +20,19 @@ xcmboard cmsource vcm imacal_reference_board
 vsense vrefppad vrefp 0
 
 * LOGIC HELD IN RESET
-xdrvph1 ph1 0 dvdd 0 sg13g2_buf_2
-xdrvph2 ph2 0 dvdd 0 sg13g2_buf_2
-xdrvspeed speed 0 dvdd 0 sg13g2_buf_2
-xdrv0 t0 0 dvdd 0 sg13g2_buf_2
-xdrv1 t1 0 dvdd 0 sg13g2_buf_2
-xdrv2 t2 0 dvdd 0 sg13g2_buf_2
-xdrv3 t3 0 dvdd 0 sg13g2_buf_2
-xdrv4 t4 0 dvdd 0 sg13g2_buf_2
-xdrv5 t5 0 dvdd 0 sg13g2_buf_2
-xdrv6 t6 0 dvdd 0 sg13g2_buf_2
-xdrv7 t7 0 dvdd 0 sg13g2_buf_2
+* Each logic output, low in reset, reaches its level shifter through 500 Ohm, about a small kit buffer's
+* output resistance.
+rdrvph1 0 ph1 500
+rdrvph2 0 ph2 500
+rdrvspeed 0 speed 500
+rdrv0 0 t0 500
+rdrv1 0 t1 500
+rdrv2 0 t2 500
+rdrv3 0 t3 500
+rdrv4 0 t4 500
+rdrv5 0 t5 500
+rdrv6 0 t6 500
+rdrv7 0 t7 500
 
 * CIRCUIT AND PIN LOAD
 xcore avdd 0 dvdd vrefp vrefn vcm ph1 ph2 t0 t1 t2 t3 t4 t5 t6 t7 speed out imacal_core

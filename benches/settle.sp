@@ -19,17 +19,18 @@ vph1 ph1src 0 pulse(0 {dvdd} 48.83n 0.2n 0.2n 97.46n 390.625n)
 vph2 ph2src 0 pulse(0 {dvdd} 195.31n 0.2n 0.2n 195.11n 390.625n)
 vbits bitsrc 0 pwl(0 0 1171.675n 0 1171.875n {dvdd})
 vspeed speedsrc 0 {dvdd}
-xdrvph1 ph1 ph1src dvdd 0 sg13g2_buf_2
-xdrvph2 ph2 ph2src dvdd 0 sg13g2_buf_2
-xdrvspeed speed speedsrc dvdd 0 sg13g2_buf_2
-xdrv0 t0 bitsrc dvdd 0 sg13g2_buf_2
-xdrv1 t1 bitsrc dvdd 0 sg13g2_buf_2
-xdrv2 t2 bitsrc dvdd 0 sg13g2_buf_2
-xdrv3 t3 bitsrc dvdd 0 sg13g2_buf_2
-xdrv4 t4 bitsrc dvdd 0 sg13g2_buf_2
-xdrv5 t5 bitsrc dvdd 0 sg13g2_buf_2
-xdrv6 t6 bitsrc dvdd 0 sg13g2_buf_2
-xdrv7 t7 bitsrc dvdd 0 sg13g2_buf_2
+* Each source reaches its level shifter through 500 Ohm, about a small kit buffer's output resistance.
+rdrvph1 ph1src ph1 500
+rdrvph2 ph2src ph2 500
+rdrvspeed speedsrc speed 500
+rdrv0 bitsrc t0 500
+rdrv1 bitsrc t1 500
+rdrv2 bitsrc t2 500
+rdrv3 bitsrc t3 500
+rdrv4 bitsrc t4 500
+rdrv5 bitsrc t5 500
+rdrv6 bitsrc t6 500
+rdrv7 bitsrc t7 500
 
 * CIRCUIT AND LOAD
 xcore avdd 0 dvdd vrefp vrefn vcm ph1 ph2 t0 t1 t2 t3 t4 t5 t6 t7 speed out imacal_core

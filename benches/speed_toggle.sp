@@ -10,7 +10,7 @@ speed_toggle: whole circuit at the midscale word, SPEED from fast to slow and ba
 * MODE
 * Frame 0 runs slow from slot 6 to 46, then fast frames. SPEED falls in the middle of slot 89 (frame 6),
 * so frames 7 to 10 run slow from slot 94, and rises in the middle of slot 235, so frame 11 on runs
-* fast from slot 254. Both edges come through the kit buffer, 2 ns each.
+* fast from slot 254. Both edges take 2 ns.
 .param slot=48.828125n
 vspeed speedsource 0 pwl(0 {dvdd} {89.5*slot} {dvdd} {89.5*slot + 2n} 0 {235.5*slot} 0 {235.5*slot + 2n} {dvdd})
 

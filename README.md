@@ -199,7 +199,7 @@ tone's being the sum of its ngspice processes.
 | sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 139 s wall, 81 s CPU; 880 s wall, 500 s CPU in the CI of aff3d8b | sndr_slow, sndr_fast and their stretch rows |
 | flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 319 s wall, 413 s CPU | flow_setup, flow_hold, flow_violations |
 | midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 20 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another, kit buffers as drivers | 10 | 147 s CPU | function_levels, levels_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another | 10 | 147 s CPU | function_levels, levels_code_errors |
 | settle | benches/settle.sp | 5 | | settling |
 | powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | | powerup_overlap, powerup_reference_current |
 | buffer_ring | benches/buffer_ring.sp | 42 | | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |

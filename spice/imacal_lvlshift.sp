@@ -15,9 +15,4 @@ xoutp out node avdd avdd sg13_hv_pmos w=2u l=0.45u ; drives about 50 fF of gate 
 xoutn out node avss avss sg13_hv_nmos w=1u l=0.45u ; half of xoutp for equal edges
 xoutbp outb nodeb avdd avdd sg13_hv_pmos w=2u l=0.45u ; same as xoutp
 xoutbn outb nodeb avss avss sg13_hv_nmos w=1u l=0.45u ; same as xoutn
-
-* wire loads
-xwire1 node avss cparasitic c=3f ; estimated wire load
-xwire2 nodeb avss cparasitic c=3f ; estimated wire load
-xwire3 inb avss cparasitic c=2f ; estimated wire load
 .ends imacal_lvlshift

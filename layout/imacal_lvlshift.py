@@ -11,8 +11,16 @@ TRACKS = ["in", "out", "node", "nodeb", "outb", "inb"]
 # The longest fingers are 2 um; the 1 um and 0.5 um ones have their bars past their far end.
 d = Drawing("imacal_lvlshift", TRACKS, p_room=2.8, n_room=2.8)
 track_y, taps = d.track_y, d.taps
+# Tighter than drawing.py's rows, which leave room for wide devices: 0.5 um between the channel and the rings,
+# 1.5 um from a ring to the gate side of its devices, 1 um from a ring to their far side and to a slot's end.
+d.p_ring_y, d.n_ring_y = d.channel_top + 0.5, -0.5
+d.p_base, d.n_base = d.p_ring_y + RING + 1.5, d.n_ring_y - RING - 1.5
+d.p_ring_top, d.n_ring_bottom = d.p_base + d.p_room + 1.0, d.n_base - d.n_room - 1.0
+d.avdd_y, d.avss_y = d.p_ring_top + RING / 2, d.n_ring_bottom - RING / 2
+SIDE = RING + 1.0 + 0.6  # from a ring's outer edge to the first device's active area
 SPACE = 1.0  # between two devices' slots
 GRID = 0.65
+DVDD_RAIL = 1.5
 
 
 def grid_points(kind, x1, x2):
@@ -94,27 +102,28 @@ def mos(kind, x0, w, l, ng, columns, gate, mirror=None):
 # INPUT INVERTER
 # xinvp alone in a dvdd well at the left, xinvn below it in the NMOS row.
 left = 0.0
-dvdd_slot = mos("p", left + RING + 2.5, 1.0, 0.45, 1, ["dvdd", "inb"], "in")
-mos("n", left + RING + 2.5, 0.5, 0.45, 1, ["avss", "inb"], "in")
-dvdd_right = dvdd_slot[1] + 2.5 + RING
+dvdd_slot = mos("p", left + SIDE, 1.0, 0.45, 1, ["dvdd", "inb"], "in")
+mos("n", left + SIDE, 0.5, 0.45, 1, ["avss", "inb"], "in")
+dvdd_right = dvdd_slot[1] + SIDE - 0.6
 
 # LATCH AND OUTPUT INVERTERS
 # The left half is drawn as is and the right half as its mirror image about the axis, so node and nodeb, and
 # out and outb, are wired alike. The kit asks 3.2 um of PWell between the buried layers of wells on different
 # supplies; 4.5 um between the two wells keeps it (as in the buffer).
 avdd_left = dvdd_right + 4.5
-x = avdd_left + RING + 2.5
+x = avdd_left + SIDE
 outp = mos("p", x, 2.0, 0.45, 1, ["avdd", "out"], "node")
 latch = mos("p", outp[1] + SPACE + 0.6, 0.3, 1.0, 1, ["avdd", "node"], "nodeb")
 axis = round(round((latch[1] + SPACE / 2) / GRID) * GRID, 3)
 mos("p", latch[0] + 0.6, 0.3, 1.0, 1, ["avdd", "nodeb"], "node", mirror=axis)  # xlatch2
 mos("p", x, 2.0, 0.45, 1, ["avdd", "outb"], "nodeb", mirror=axis)  # xoutbp
 # NMOS: the pull-downs side by side at the axis, each with its drain shared between its two fingers
-pulln = mos("n", round(axis - SPACE / 2 - 5.1 + 0.6, 3), 4.0, 0.45, 2, ["avss", "node", "avss"], "in")
+pulln = mos("n", axis - SPACE / 2 - 3.9, 4.0, 0.45, 2, ["avss", "node", "avss"], "in")
 mos("n", pulln[0] + 0.6, 4.0, 0.45, 2, ["avss", "nodeb", "avss"], "inb", mirror=axis)  # xpulln2
-outn = mos("n", round(pulln[0] - SPACE - 5.1 + 0.6, 3), 1.0, 0.45, 1, ["avss", "out"], "node")
+outn = mos("n", pulln[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")
 mos("n", outn[0] + 0.6, 1.0, 0.45, 1, ["avss", "outb"], "nodeb", mirror=axis)  # xoutbn
-right = round(2 * axis - avdd_left, 3)
+# The rings' right ends mirror the left end of the avdd well or of the NMOS row's latch, whichever is further out.
+right = round(2 * axis - min(avdd_left, outn[0] - SIDE + 0.6), 3)
 
 # WELLS, TAP RINGS AND SUPPLY RAILS
 for x1, x2 in [(left, dvdd_right), (avdd_left, right)]:
@@ -128,12 +137,12 @@ d.ring("ptap1", left, d.n_ring_bottom - RING, right, d.n_ring_y)
 top, bottom = d.avdd_y + RAIL_WIDTH / 2, d.avss_y - RAIL_WIDTH / 2
 d.rect(METAL[4], left, d.avdd_y - RAIL_WIDTH / 2, right, top)
 d.rect(METAL[4], left, bottom, right, d.avss_y + RAIL_WIDTH / 2)
-d.rect(METAL[3], left, bottom, left + 2.0, top)
+d.rect(METAL[3], left, bottom, left + DVDD_RAIL, top)
 # Ties: the avdd ring on the NMOS row's grid points and the avss ring on the PMOS row's, which the other row's
 # supply stubs leave free; the dvdd ring's left bar all along.
 for x in grid_points("n", avdd_left + 0.5, right - 0.5)[::4]:
     d.stack(x, d.avdd_y, 1, 4)
-for x in grid_points("p", left + 2.5, right - 0.5)[::4]:
+for x in grid_points("p", left + DVDD_RAIL + 0.5, right - 0.5)[::4]:
     d.stack(x, d.avss_y, 1, 4)
 y = d.p_ring_y + RING / 2
 while y < d.p_ring_top + RING:
@@ -141,10 +150,11 @@ while y < d.p_ring_top + RING:
     y += 2.0
 
 # TRACKS
-# in reaches the left edge, out and outb the right edge.
+# in reaches the left edge. out and outb run the cell's full width, so that node and nodeb have the same
+# neighbours along their whole length, and reach both edges.
 taps["in"].append(left + 0.5)
-taps["out"].append(right - 0.5)
-taps["outb"].append(right - 0.5)
+for net in ["out", "outb"]:
+    taps[net] += [left + 0.5, right - 0.5]
 d.tracks()
 
 # PORTS

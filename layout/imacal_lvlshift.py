@@ -9,7 +9,7 @@ METAL3_LABEL = (30, 25)
 # halves see the same neighbours.
 TRACKS = ["in", "out", "node", "nodeb", "outb", "inb"]
 # The longest fingers are 2 um; the 1 um and 0.5 um ones have their bars past their far end.
-d = Drawing("imacal_lvlshift", TRACKS, p_room=2.8, n_room=2.8)
+d = Drawing("imacal_lvlshift", TRACKS, p_room=2.8, n_room=2.8, widths={net: 0.4 for net in TRACKS})
 track_y, taps = d.track_y, d.taps
 # Tighter than drawing.py's rows, which leave room for wide devices: 0.5 um between the channel and the rings,
 # 1.5 um from a ring to the gate side of its devices, 1 um from a ring to their far side and to a slot's end.
@@ -63,7 +63,9 @@ def mos(kind, x0, w, l, ng, columns, gate, mirror=None):
         assert min(bar_y) - 0.2 > d.n_base - d.n_room, (columns, wf)
     # The PCell is symmetric, so its mirror image is the same PCell placed at the mirrored corner.
     d.place(pcell, min(fx(x0), fx(x0 + active)), y0, w=f"{w}u", l=f"{l}u", ng=ng)
-    for net, by in zip(nets, bar_y):
+    # Each bar runs only from its columns to its stub, which keeps the latch's nets short.
+    for k, (net, by) in enumerate(zip(nets, bar_y)):
+        ends = [points[k]]
         for i, column in enumerate(columns):
             if column == net:
                 xc = x0 + 0.15 + i * pitch
@@ -72,7 +74,8 @@ def mos(kind, x0, w, l, ng, columns, gate, mirror=None):
                 else:
                     rect(METAL[1], xc - 0.145, far, xc + 0.145, by)
                 d.via(1, fx(xc), by)
-        rect(METAL[2], slot[0], by - 0.2, slot[1], by + 0.2)
+                ends.append(xc)
+        rect(METAL[2], min(ends) - 0.2, by - 0.2, max(ends) + 0.2, by + 0.2)
     # Gate: poly fingers joined by a bar on the channel side, a Metal1 strap over it
     edge = y0 if kind == "p" else y0 + wf
     for j in range(ng):
@@ -83,7 +86,8 @@ def mos(kind, x0, w, l, ng, columns, gate, mirror=None):
     while xc + 0.08 < x0 + 0.34 + (ng - 1) * pitch + l - 0.07:
         rect(CONT, xc - 0.08, gate_y - 0.08, xc + 0.08, gate_y + 0.08)
         xc += 1.0
-    rect(METAL[1], min(slot[0], x0 + 0.3), gate_y - 0.2, slot[1], gate_y + 0.2)
+    rect(METAL[1], min(points[len(nets)] - 0.2, x0 + 0.3), gate_y - 0.2,
+         max(points[len(nets)] + 0.2, x0 + 0.34 + (ng - 1) * pitch + l), gate_y + 0.2)
     # Stubs: avdd and avss up to their rails, dvdd down onto its own ring, all else onto its track
     for (net, by), x in zip(zip(nets, bar_y), points):
         x = fx(x)
@@ -107,18 +111,18 @@ mos("n", left + SIDE, 0.5, 0.45, 1, ["avss", "inb"], "in")
 dvdd_right = dvdd_slot[1] + SIDE - 0.6
 
 # LATCH AND OUTPUT INVERTERS
-# The left half is drawn as is and the right half as its mirror image about the axis, so node and nodeb, and
-# out and outb, are wired alike. The kit asks 3.2 um of PWell between the buried layers of wells on different
-# supplies; 4.5 um between the two wells keeps it (as in the buffer).
+# The left half (node) is drawn as is and the right half (nodeb) as its mirror image about the axis, so node and
+# nodeb, and out and outb, are wired alike. The kit asks 3.2 um of PWell between the buried layers of wells on
+# different supplies; 4.5 um between the two wells keeps it (as in the buffer).
 avdd_left = dvdd_right + 4.5
 x = avdd_left + SIDE
 outp = mos("p", x, 2.0, 0.45, 1, ["avdd", "out"], "node")
-latch = mos("p", outp[1] + SPACE + 0.6, 0.3, 1.0, 1, ["avdd", "node"], "nodeb")
+latch = mos("p", outp[1] + SPACE + 0.6, 0.3, 1.0, 1, ["avdd", "node"], "nodeb")  # xlatch1
 axis = round(round((latch[1] + SPACE / 2) / GRID) * GRID, 3)
 mos("p", latch[0] + 0.6, 0.3, 1.0, 1, ["avdd", "nodeb"], "node", mirror=axis)  # xlatch2
 mos("p", x, 2.0, 0.45, 1, ["avdd", "outb"], "nodeb", mirror=axis)  # xoutbp
 # NMOS: the pull-downs side by side at the axis, each with its drain shared between its two fingers
-pulln = mos("n", axis - SPACE / 2 - 3.9, 4.0, 0.45, 2, ["avss", "node", "avss"], "in")
+pulln = mos("n", axis - SPACE / 2 - 3.9, 4.0, 0.45, 2, ["avss", "node", "avss"], "in")  # xpulln1
 mos("n", pulln[0] + 0.6, 4.0, 0.45, 2, ["avss", "nodeb", "avss"], "inb", mirror=axis)  # xpulln2
 outn = mos("n", pulln[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")
 mos("n", outn[0] + 0.6, 1.0, 0.45, 1, ["avss", "outb"], "nodeb", mirror=axis)  # xoutbn
@@ -150,11 +154,11 @@ while y < d.p_ring_top + RING:
     y += 2.0
 
 # TRACKS
-# in reaches the left edge. out and outb run the cell's full width, so that node and nodeb have the same
-# neighbours along their whole length, and reach both edges.
+# in reaches the left edge, out and outb the right edge. out and outb both span the avdd well's width, mirror
+# images of each other about the axis, so that node and nodeb have the same neighbours along their length.
 taps["in"].append(left + 0.5)
 for net in ["out", "outb"]:
-    taps[net] += [left + 0.5, right - 0.5]
+    taps[net] += [round(2 * axis - right, 3) + 0.5, right - 0.5]
 d.tracks()
 
 # PORTS

@@ -11,6 +11,8 @@ TRACKS = ["in", "out", "node", "nodeb", "outb", "inb"]
 # The longest fingers are 2 um; the 1 um and 0.5 um ones have their bars past their far end.
 d = Drawing("imacal_lvlshift", TRACKS, p_room=2.8, n_room=2.8, widths={net: 0.4 for net in TRACKS})
 track_y, taps = d.track_y, d.taps
+# inb, which the small dvdd inverter drives, lies 0.6 um further from outb, in the gap above the ptap ring.
+track_y["inb"] -= 0.6
 # Tighter than drawing.py's rows, which leave room for wide devices: 0.5 um between the channel and the rings,
 # 1.5 um from a ring to the gate side of its devices, 1 um from a ring to their far side and to a slot's end.
 d.p_ring_y, d.n_ring_y = d.channel_top + 0.5, -0.5
@@ -106,8 +108,8 @@ def mos(kind, x0, w, l, ng, columns, gate, mirror=None):
 # INPUT INVERTER
 # xinvp alone in a dvdd well at the left, xinvn below it in the NMOS row.
 left = 0.0
-dvdd_slot = mos("p", left + SIDE, 1.0, 0.45, 1, ["dvdd", "inb"], "in")
-mos("n", left + SIDE, 0.5, 0.45, 1, ["avss", "inb"], "in")
+dvdd_slot = mos("p", left + SIDE, 1.0, 0.45, 1, ["dvdd", "inb"], "in")  # xinvp
+invn = mos("n", left + SIDE, 0.5, 0.45, 1, ["avss", "inb"], "in")  # xinvn
 dvdd_right = dvdd_slot[1] + SIDE - 0.6
 
 # LATCH AND OUTPUT INVERTERS
@@ -116,7 +118,7 @@ dvdd_right = dvdd_slot[1] + SIDE - 0.6
 # different supplies; 4.5 um between the two wells keeps it (as in the buffer).
 avdd_left = dvdd_right + 4.5
 x = avdd_left + SIDE
-outp = mos("p", x, 2.0, 0.45, 1, ["avdd", "out"], "node")
+outp = mos("p", x, 2.0, 0.45, 1, ["avdd", "out"], "node")  # xoutp
 latch = mos("p", outp[1] + SPACE + 0.6, 0.3, 1.0, 1, ["avdd", "node"], "nodeb")  # xlatch1
 axis = round(round((latch[1] + SPACE / 2) / GRID) * GRID, 3)
 mos("p", latch[0] + 0.6, 0.3, 1.0, 1, ["avdd", "nodeb"], "node", mirror=axis)  # xlatch2
@@ -124,9 +126,11 @@ mos("p", x, 2.0, 0.45, 1, ["avdd", "outb"], "nodeb", mirror=axis)  # xoutbp
 # NMOS: the pull-downs side by side at the axis, each with its drain shared between its two fingers
 pulln = mos("n", axis - SPACE / 2 - 3.9, 4.0, 0.45, 2, ["avss", "node", "avss"], "in")  # xpulln1
 mos("n", pulln[0] + 0.6, 4.0, 0.45, 2, ["avss", "nodeb", "avss"], "inb", mirror=axis)  # xpulln2
-outn = mos("n", pulln[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")
+outn = mos("n", pulln[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")  # xoutn
+assert invn[1] + SPACE <= outn[0], (invn, outn)
 mos("n", outn[0] + 0.6, 1.0, 0.45, 1, ["avss", "outb"], "nodeb", mirror=axis)  # xoutbn
-# The rings' right ends mirror the left end of the avdd well or of the NMOS row's latch, whichever is further out.
+# The rings' right ends mirror the left end of the avdd well or of xoutn's slot, whichever lies further out: a
+# mirrored gate strap past the ptap ring's inner edge shorts nodeb to avss, which DRC does not see.
 right = round(2 * axis - min(avdd_left, outn[0] - SIDE + 0.6), 3)
 
 # WELLS, TAP RINGS AND SUPPLY RAILS
@@ -157,8 +161,9 @@ while y < d.p_ring_top + RING:
 # in reaches the left edge, out and outb the right edge. out and outb both span the avdd well's width, mirror
 # images of each other about the axis, so that node and nodeb have the same neighbours along their length.
 taps["in"].append(left + 0.5)
+mirrored_left = round(2 * axis - right, 3)
 for net in ["out", "outb"]:
-    taps[net] += [round(2 * axis - right, 3) + 0.5, right - 0.5]
+    taps[net] += [mirrored_left + 0.5, right - 0.5]
 d.tracks()
 
 # PORTS

@@ -1,9 +1,11 @@
-# Drawn buffer and bias
+# Drawn buffer, bias and level shifter
 
 `make layout` runs imacal_buffer.py and imacal_bias.py, which write build/layout/imacal_buffer.gds and
 build/layout/imacal_bias.gds from the kit's PCells; `make extract` extracts the buffer and runs buffer_loop at tt on
-the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png and doc/imacal_bias_layout.png. Both
-scripts take their rows, channel, tap rings and via stacks from drawing.py.
+the extracted netlist. plot_layout.py draws doc/imacal_buffer_layout.png, doc/imacal_bias_layout.png and
+doc/imacal_lvlshift_layout.png. Both scripts take their rows, channel, tap rings and via stacks from drawing.py. imacal_lvlshift.py writes
+build/layout/imacal_lvlshift.gds the same way; `make layout` and `make merged` do not run it yet, and no committed
+configuration lists the level shifter with its layout.
 
 ## Buffer floorplan
 
@@ -63,3 +65,54 @@ with capacitance alone, like the buffer, and no longer holds its wire estimates 
 | buffer_loop pm_deg, extracted buffer and bias | same, five corners, both modes, no mismatch | 59.04 (ff_hot, fast) to 64.88 deg (ss_hot, slow) |
 
 buffer_pm reads as it did with the bias from its schematic: the buffer's loop does not see the bias's wiring.
+
+## Level shifter floorplan
+
+The core holds eleven level shifters, to be tiled in a column, so the cell is small and its supplies are straight
+rails on its edges.
+
+- Rails: avdd on Metal4 along the top edge, avss on Metal4 along the bottom edge, dvdd on Metal3 along the left
+  edge, each the cell's full length. Instances stack with every other one mirrored about its horizontal edge, so
+  that avdd meets avdd and avss meets avss, and the dvdd rails join; without the mirror, avss would meet avdd.
+  Pins: in on Metal4 at the left edge, out and outb on Metal4 at the right edge.
+- The buffer's scheme with tighter rows: the PMOS row above, the NMOS row below, and six Metal4 tracks of 0.4 um
+  between them (in, out, node, nodeb, outb, inb from the top); inb lies 0.6 um further from outb. We keep 0.5 um
+  between the channel and the rings, 1.5 um from a ring to the gate side of its devices and 1 um to their far side.
+- xinvp stands alone in a dvdd well with its own ntap1 ring, tied to the dvdd rail along the ring's left bar; its
+  source stub lands on the ring's top bar under the avdd rail, with no Via3 there. 4.5 um further right, the avdd
+  well holds xoutp, xlatch1, xlatch2 and xoutbp in its own ntap1 ring. One ptap1 ring holds the six NMOS, with
+  xinvn under the dvdd well.
+- The latch is drawn once and mirrored: the left half (xoutp, xlatch1, xoutn, xpulln1) as it is, the right half
+  (xlatch2, xoutbp, xpulln2, xoutbn) as its mirror image about an axis on the 0.65 um grid, so that mirrored stubs
+  stay on their row's grid points. The pull-downs xpulln1 and xpulln2 stand side by side at the axis, each with its
+  drain shared between its two fingers. out and outb both span the avdd well, mirror images of each other.
+- The script places devices with its own `mos`, a copy of drawing.py's Row.mos that can mirror a device and its
+  wiring, brings dvdd down onto its ring instead of up to a rail, and cuts each Metal2 bar and gate strap to the
+  span between the device and its stub. Rows, rings, vias and tracks come from drawing.py's Drawing.
+
+## Level shifter results
+
+From the extracted layout (parasitics "c", fingers merged by merge_fingers.py). We ran signoff on a configuration
+of our own that lists imacal_lvlshift alone, with its layout and merged extraction, as signoff/buffer.toml does for
+the buffer; the delays come from a deck of our own, described below the table.
+
+| Check or figure | Run | Result |
+|---|---|---|
+| drc, lvs, pex | signoff run --only drc,lvs,pex | pass |
+| area | same | 927.6 um2 (38.3 x 24.2 um) |
+| wiring capacitance | same | 35.3 fF |
+| node, nodeb, inb | signoff extract, Magic's capacitors on each net summed | 7.52, 7.62, 5.12 fF (the schematic estimated 3, 3 and 2 fF) |
+| three cells stacked, the middle one mirrored | signoff run --only drc on a GDS of three instances | pass |
+| delay in rising to out rising / outb falling, ss_cold | signoff sim, own deck | 0.61 / 1.69 ns (0.54 / 1.46 ns on the schematic with its estimates) |
+| delay in falling to out falling / outb rising, ss_cold | same | 4.15 / 2.96 ns (3.42 / 2.47 ns on the schematic with its estimates) |
+| delay in falling to inb rising, ss_cold | same | 1.16 ns (0.85 ns on the schematic with its estimates) |
+| slowest edge (in falling to out falling), tt / ff_hot | same | 2.69 / 2.41 ns |
+
+The deck drives in from 0 V to DVDD with 100 ps edges, loads out and outb with 50 fF each (the gate load xoutp is
+sized for), and measures from DVDD/2 at in (and inb) to AVDD/2 at out and outb. ss_cold is ss transistors at
+-40 C with AVDD 3.0 V and DVDD 1.08 V; "the schematic with its estimates" is the schematic before the wire loads
+were removed (3, 3 and 2 fF on node, nodeb and inb). The slow edge is node rising through the weak latch PMOS
+after nodeb falls; it stays well inside the 10 ns of level-shifter delay that row R3 of the design review budgets.
+inb crosses DVDD/2 1.16 ns after in at ss_cold, where the schematic sizes xinvp for inb to rise within 1 ns
+(0.85 ns on the same measure with the estimates). inb's wiring runs from xinvp across the whole channel and
+along it to xpulln2, right of the axis.

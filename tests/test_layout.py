@@ -12,6 +12,7 @@ PORTS = {
     "imacal_buffer": ["avdd", "avss", "inp", "inn", "out", "ib", "speed_h"],
     "imacal_bias": ["avdd", "avss", "speed_h", "ib_ota", "ib_buf"],
     "imacal_lvlshift": ["dvdd", "avdd", "avss", "in", "out", "outb"],
+    "imacal_ota": ["avdd", "avss", "inp", "inn", "out", "ib", "speed_h"],
 }
 # PCells of each kind: MOS, cmim, rppd
 DEVICES = {
@@ -22,6 +23,9 @@ DEVICES = {
     "imacal_bias": (15 + 4, 0, 3),
     # Ten MOS of the schematic, one PCell each.
     "imacal_lvlshift": (10, 0, 0),
+    # The input pair in four halves and the load pair in one PCell, each with two dummies; the three mirror
+    # devices in one PCell; xmout; xcc and xrz.
+    "imacal_ota": (4 + 2 + 1 + 2 + 1 + 1, 1, 1),
 }
 METALS = {8, 10, 30, 50, 67, 126}
 

@@ -34,15 +34,10 @@ xunit7 avdd avss vrefp vrefn vcm vg vo b7 p1top p1topn p2top p2topn p1bot p1botn
 
 * FEEDBACK CAPACITOR
 xcf vo vg cap_cmim w=73.03u l=73.03u ; 8 pF, a = CF/sum(Cu) = 4
-xcfbottom vg avss cparasitic c=40f ; bottom plate of CF to substrate, estimated
-xwirevg vg avss cparasitic c=30f ; estimated wire load of VG
-xwirevo vo avss cparasitic c=30f ; estimated wire load of VO
 .ends imacal_switches
 
 .subckt imacal_switches_unit avdd avss vrefp vrefn vcm vg vo bit p1top p1topn p2top p2topn p1bot p1botn p2bot p2botn
 xcu top bottom cap_cmim w=12.91u l=12.91u ; 250 fF unit, sigma(dC/C) about 0.08 %
-xtopwire top avss cparasitic c=6f ; estimated wire load
-xbotwire bottom avss cparasitic c=6f ; bottom plate to substrate and wire, estimated
 
 * bit gated with the top-plate phase 1
 xnand pgate p1top bit avdd avss imacal_switches_nand

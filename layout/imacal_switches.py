@@ -1,0 +1,234 @@
+"""Draws the switch array imacal_switches from the IHP kit's PCells and writes build/layout/imacal_switches.gds."""
+
+from drawing import METAL, VIA, RING, Drawing
+
+# CHANNEL
+# Nets local to the phase logic or to one unit's column share a track height (a slot) with the same kind of
+# net in every other column. The VG side (bot0 to bot7, vg) lies at the channel's foot, under an avss shield.
+SLOTS = [f"slot{k}" for k in range(10)]
+PHASES = ["p1top", "p1topn", "p2top", "p2topn", "p1bot", "p1botn", "p2bot", "p2botn"]
+TOPS = [f"top{k}" for k in range(8)]
+BOTTOMS = [f"bot{k}" for k in range(8)]
+TRACKS = SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] + BOTTOMS + ["vg"]
+d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
+track_y, taps = d.track_y, d.taps
+LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "n1mid", "n2mid", "p1", "p2", "p1delay", "p2delay"]
+UNIT_NETS = ["b", "pgate", "ngate", "nandmid", "normid"]
+
+
+def local(net, slot):
+    track_y[net] = track_y[SLOTS[slot]]
+    d.widths[net] = d.widths[SLOTS[slot]]
+    taps[net] = []
+
+
+for k, net in enumerate(LOGIC_NETS):
+    local(net, k)
+for unit in range(8):
+    for k, net in enumerate(UNIT_NETS):
+        local(f"{net}{unit}", k)
+SPACE = 1.0
+
+# PHASE LOGIC
+# Left end: the input inverters, the break-before-make NORs, the bottom-plate drivers and the top-plate delays.
+p = d.row("p", RING + 2.5)
+n = d.row("n", RING + 2.5)
+LV = 0.45
+for name, out, gate, wp, wn, length in [
+    ("xinv1", "ph1n", "ph1", 1, 0.5, LV), ("xinv2", "ph2n", "ph2", 1, 0.5, LV),
+]:
+    p.mos(name, wp, length, 1, ["avdd", out], gate, SPACE)
+    n.mos(name, wn, length, 1, ["avss", out], gate, SPACE)
+# NORs: the PMOS in series through n1mid and n2mid
+for out, a, b, mid in [("p1", "ph1n", "p2top", "n1mid"), ("p2", "ph2n", "p1top", "n2mid")]:
+    p.mos("xpa", 2, LV, 1, ["avdd", mid], a, SPACE)
+    p.mos("xpb", 2, LV, 1, [mid, out], b, SPACE)
+    n.mos("xna", 0.5, LV, 1, ["avss", out], a, SPACE)
+    n.mos("xnb", 0.5, LV, 1, ["avss", out], b, SPACE)
+for name, out, gate, wp, wn, length in [
+    ("xbot1a", "p1botn", "p1", 4, 2, LV), ("xbot1b", "p1bot", "p1botn", 4, 2, LV),
+    ("xbot2a", "p2botn", "p2", 4, 2, LV), ("xbot2b", "p2bot", "p2botn", 4, 2, LV),
+    ("xtop1a", "p1delay", "p1bot", 1, 0.5, 3), ("xtop1b", "p1top", "p1delay", 1, 0.5, 3),
+    ("xtop1c", "p1topn", "p1top", 4, 2, LV),
+    ("xtop2a", "p2delay", "p2bot", 1, 0.5, 3), ("xtop2b", "p2top", "p2delay", 1, 0.5, 3),
+    ("xtop2c", "p2topn", "p2top", 4, 2, LV),
+]:
+    p.mos(name, wp, length, 1, ["avdd", out], gate, SPACE)
+    n.mos(name, wn, length, 1, ["avss", out], gate, SPACE)
+
+# UNIT COLUMNS
+# One column a unit: the NAND and NOR gating its bit, the top-plate switches, then the bottom-plate
+# transmission gates with their half-size dummies. Both rows start each column at the same x.
+for unit in range(8):
+    start = max(p.x, n.x) + 2.0
+    p.x = n.x = start
+    bit, pgate, ngate = f"b{unit}", f"pgate{unit}", f"ngate{unit}"
+    nandmid, normid, top, bottom = f"nandmid{unit}", f"normid{unit}", f"top{unit}", f"bot{unit}"
+    # gating
+    p.mos("xnand.xpa", 1, LV, 1, ["avdd", pgate], "p1top", SPACE)
+    p.mos("xnand.xpb", 1, LV, 1, ["avdd", pgate], bit, SPACE)
+    p.mos("xnor.xpa", 2, LV, 1, ["avdd", normid], "p1topn", SPACE)
+    p.mos("xnor.xpb", 2, LV, 1, [normid, ngate], bit, SPACE)
+    n.mos("xnand.xna", 1, LV, 1, [nandmid, pgate], "p1top", SPACE)
+    n.mos("xnand.xnb", 1, LV, 1, ["avss", nandmid], bit, SPACE)
+    n.mos("xnor.xna", 0.5, LV, 1, ["avss", ngate], "p1topn", SPACE)
+    n.mos("xnor.xnb", 0.5, LV, 1, ["avss", ngate], bit, SPACE)
+    # top plate
+    p.mos("xrefp", 2, LV, 1, ["vrefp", top], pgate, SPACE)
+    p.mos("xoutp", 4, LV, 1, ["vo", top], "p2topn", SPACE)
+    n.mos("xrefn", 1, LV, 1, ["vrefn", top], ngate, SPACE)
+    n.mos("xoutn", 2, LV, 1, ["vo", top], "p2top", SPACE)
+    # bottom plate
+    start = max(p.x, n.x)
+    p.x = n.x = start
+    p.mos("xcmp", 1, LV, 1, ["vcm", bottom], "p1botn", SPACE)
+    p.mos("xcmdp", 0.5, LV, 1, [bottom, bottom], "p1bot", SPACE)
+    p.mos("xvgp", 1, LV, 1, ["vg", bottom], "p2botn", SPACE)
+    p.mos("xvgdp", 0.5, LV, 1, [bottom, bottom], "p2bot", SPACE)
+    n.mos("xcmn", 1, LV, 1, ["vcm", bottom], "p1bot", SPACE)
+    n.mos("xcmdn", 0.5, LV, 1, [bottom, bottom], "p1botn", SPACE)
+    n.mos("xvgn", 1, LV, 1, ["vg", bottom], "p2bot", SPACE)
+    n.mos("xvgdn", 0.5, LV, 1, [bottom, bottom], "p2botn", SPACE)
+right = max(p.x, n.x) - SPACE - 0.6 + 2.5 + RING
+
+# WELL, TAP RINGS AND SUPPLY RAILS
+d.wells_and_rails([(0.0, right)], 0.0, right, (0.0, right))
+
+# UNIT ARRAY
+# 4 x 6 cap_cmim of 12.91 um: the eight units in the middle 2 x 4, dummies around them with both plates on
+# avss. Every inner unit leaves through a column gap, its bottom plate on a Metal5 strap and its top plate on a
+# TopMetal1 strap beside it, down to its two tracks. Row-0 dummies drop to the shield track, the others reach a
+# Metal5 frame that drops to it too.
+UNIT = 12.91
+GAP_X, GAP_Y = 10.0, 2.0  # the gaps hold two units' straps (TopMetal1 wants 1.64 um width and space)
+PITCH_X, PITCH_Y = UNIT + 1.2 + GAP_X, UNIT + 1.2 + GAP_Y
+x0 = right + 10.0
+y0 = d.p_ring_y + 6.0
+
+
+def mim(column, row):
+    return x0 + column * PITCH_X, y0 + row * PITCH_Y
+
+
+def topmetal_landing(x, y, net):
+    """TopVia1 and Via4 from a TopMetal1 strap down to the track of net at (x, y)."""
+    d.rect(METAL[5], x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+    d.rect(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    d.via(4, x, y)
+    taps[net].append(x)
+
+
+def tm1(x1, y1, x2, y2):
+    d.rect(METAL[6], x1, y1, x2, y2)
+
+
+FRAME = 1.2
+frame_left = x0 - 0.6 - 2.4 - FRAME
+frame_right = x0 + 5 * PITCH_X + UNIT + 0.6 + 2.4 + FRAME
+frame_top = y0 + 3 * PITCH_Y + UNIT + 0.6 + 2.4 + FRAME
+d.rect(METAL[5], frame_left, track_y["shield"] - 0.6, frame_left + FRAME, frame_top)
+d.rect(METAL[5], frame_right - FRAME, track_y["shield"] - 0.6, frame_right, frame_top)
+d.rect(METAL[5], frame_left, frame_top - FRAME, frame_right, frame_top)
+for x in (frame_left + FRAME / 2, frame_right - FRAME / 2):
+    d.via(4, x, track_y["shield"])
+    taps["shield"].append(x)
+
+
+def dummy_tie(mx, my, side):
+    """Both plates of a dummy to avss: a Metal5 tab from its bottom plate and a TopMetal1 tab from its top plate
+    meet at a TopVia1 outside the MIM, on the frame or (side "down") on a strap to the shield track."""
+    cx, cy = mx + UNIT / 2, my + UNIT / 2
+    if side == "left":
+        xv = frame_left + FRAME / 2
+        d.rect(METAL[5], xv, cy - 0.6, mx, cy + 0.6)
+        tm1(xv - 1.0, cy - 1.0, mx + 1.0, cy + 1.0)
+        d.rect(VIA[5], xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
+    elif side == "right":
+        xv = frame_right - FRAME / 2
+        d.rect(METAL[5], mx + UNIT, cy - 0.6, xv, cy + 0.6)
+        tm1(mx + UNIT - 1.0, cy - 1.0, xv + 1.0, cy + 1.0)
+        d.rect(VIA[5], xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
+    elif side == "up":
+        yv = frame_top - FRAME / 2
+        d.rect(METAL[5], cx - 0.6, my + UNIT, cx + 0.6, yv)
+        tm1(cx - 1.0, my + UNIT - 1.0, cx + 1.0, yv + 1.0)
+        d.rect(VIA[5], cx - 0.21, yv - 0.21, cx + 0.21, yv + 0.21)
+    else:
+        yv = my - 2.4
+        d.rect(METAL[5], cx - 0.6, track_y["shield"] - 0.6, cx + 0.6, my)
+        tm1(cx - 1.0, yv - 1.0, cx + 1.0, my + 1.0)
+        d.rect(VIA[5], cx - 0.21, yv - 0.21, cx + 0.21, yv + 0.21)
+        d.via(4, cx, track_y["shield"])
+        taps["shield"].append(cx)
+
+
+def unit_straps(unit, mx, my, side):
+    """An inner unit's straps in the gap on its side: Metal5 (bottom plate) nearer the unit's column edge for
+    a left exit, TopMetal1 (top plate) beside it."""
+    cy = my + UNIT / 2
+    if side == "left":
+        edge = mx - 0.6  # right edge of the gap
+        m5, tm = edge - 1.2, edge - 3.0
+    else:
+        edge = mx + UNIT + 0.6
+        m5, tm = edge + 1.2, edge + 3.0
+    top, bottom = f"top{unit}", f"bot{unit}"
+    d.rect(METAL[5], min(edge, m5 - 0.5), cy - 1.0, max(edge, m5 + 0.5), cy + 1.0)
+    d.rect(METAL[5], m5 - 0.5, track_y[bottom] - 0.6, m5 + 0.5, cy + 1.0)
+    for dy in (-0.3, 0.3):
+        d.via(4, m5, track_y[bottom] + dy)
+    taps[bottom].append(m5)
+    tm1(min(tm - 1.0, mx + UNIT / 2), cy - 1.0, max(tm + 1.0, mx + UNIT / 2), cy + 1.0)
+    tm1(tm - 1.0, track_y[top] - 1.0, tm + 1.0, cy + 1.0)
+    topmetal_landing(tm, track_y[top], top)
+
+
+inner = {(column, row): (row - 1) * 4 + column - 1 for row in (1, 2) for column in range(1, 5)}
+for row in range(4):
+    for column in range(6):
+        mx, my = mim(column, row)
+        d.place("cmim", mx, my, w=f"{UNIT}u", l=f"{UNIT}u")
+        if (column, row) in inner:
+            unit_straps(inner[column, row], mx, my, "left" if row == 1 else "right")
+        elif column == 0 and row < 3:
+            dummy_tie(mx, my, "left")
+        elif column == 5 and row < 3:
+            dummy_tie(mx, my, "right")
+        elif row == 3:
+            dummy_tie(mx, my, "up")
+        else:
+            dummy_tie(mx, my, "down")
+
+# FEEDBACK CAPACITOR
+# Below the channel, under the array: top plate (vo) up a TopMetal1 strap in the free half of the first gap,
+# bottom plate (vg) up a Metal5 strap onto the channel's lowest track.
+CF = 73.03
+cf_x, cf_top = right + 6.0, d.n_ring_y - 2.0
+d.place("cmim", cf_x, cf_top - CF, w=f"{CF}u", l=f"{CF}u")
+xs = x0 + UNIT + 0.6 + 3.0
+tm1(xs - 1.0, track_y["vo"] + 1.0, xs + 1.0, cf_top - 1.0)
+topmetal_landing(xs, track_y["vo"], "vo")
+xg = cf_x + CF - 6.0
+d.rect(METAL[5], xg - 1.5, track_y["vg"] + 0.6, xg + 1.5, cf_top)
+for dx in (-0.6, 0.0, 0.6):
+    d.via(4, xg + dx, track_y["vg"])
+taps["vg"] += [xg - 1.0, xg + 1.0]
+
+# SHIELD TIE
+# The shield track reaches the avss rail on Metal3 right of the NMOS ring.
+x_tie = right + 2.0
+d.rect(METAL[3], x_tie - 0.15, d.avss_y, x_tie + 0.15, track_y["shield"])
+d.via(3, x_tie, track_y["shield"])
+d.via(3, x_tie, d.avss_y)
+d.rect(METAL[4], right - 1.0, d.avss_y - 1.5, x_tie + 0.5, d.avss_y + 1.5)
+taps["shield"].append(x_tie)
+
+# TRACKS
+d.tracks()
+
+# PORTS
+for net in ["vrefp", "vrefn", "vcm", "vg", "vo", "ph1", "ph2"] + [f"b{k}" for k in range(8)]:
+    d.label(net, min(taps[net]), track_y[net])
+d.label("avdd", 1.0, d.avdd_y)
+d.label("avss", 1.0, d.avss_y)
+d.write()

@@ -57,13 +57,13 @@ for name, out, gate, wp, wn, length in [
     n.mos(name, wn, length, 1, ["avss", out], gate, SPACE)
 
 # UNIT COLUMNS
-# One column a unit: the NAND and NOR gating its bit, the top-plate switches, then the bottom-plate
-# transmission gates with their half-size dummies. Both rows start each column at the same x.
+# One column a unit: the NAND and NOR gating its bit and the top-plate switches. Both rows start each column
+# at the same x.
 for unit in range(8):
     start = max(p.x, n.x) + 2.0
     p.x = n.x = start
     bit, pgate, ngate = f"b{unit}", f"pgate{unit}", f"ngate{unit}"
-    nandmid, normid, top, bottom = f"nandmid{unit}", f"normid{unit}", f"top{unit}", f"bot{unit}"
+    nandmid, normid, top = f"nandmid{unit}", f"normid{unit}", f"top{unit}"
     # gating
     p.mos("xnand.xpa", 1, LV, 1, ["avdd", pgate], "p1top", SPACE)
     p.mos("xnand.xpb", 1, LV, 1, ["avdd", pgate], bit, SPACE)
@@ -78,9 +78,14 @@ for unit in range(8):
     p.mos("xoutp", 4, LV, 1, ["vo", top], "p2topn", SPACE)
     n.mos("xrefn", 1, LV, 1, ["vrefn", top], ngate, SPACE)
     n.mos("xoutn", 2, LV, 1, ["vo", top], "p2top", SPACE)
-    # bottom plate
-    start = max(p.x, n.x)
+
+# BOTTOM-PLATE BANK
+# The units' bottom-plate transmission gates and their dummies, a short column each, next to the array: the
+# VG side's tracks start here, so no bit, gated net or top-plate phase runs beside or across them.
+for unit in range(8):
+    start = max(p.x, n.x) + 2.0
     p.x = n.x = start
+    bottom = f"bot{unit}"
     p.mos("xcmp", 1, LV, 1, ["vcm", bottom], "p1botn", SPACE)
     p.mos("xcmdp", 0.5, LV, 1, [bottom, bottom], "p1bot", SPACE)
     p.mos("xvgp", 1, LV, 1, ["vg", bottom], "p2botn", SPACE)

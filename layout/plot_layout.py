@@ -1,4 +1,5 @@
-"""Draws doc/imacal_buffer_layout.png and doc/imacal_bias_layout.png from their GDS with KLayout's own renderer."""
+"""Draws doc/imacal_buffer_layout.png, doc/imacal_bias_layout.png and doc/imacal_switches_layout.png from their GDS
+with KLayout's own renderer."""
 
 import os
 from pathlib import Path
@@ -9,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Wide like the blocks; 1600 pixels show the fingers of the buffer's larger devices.
-for cell, width, height in [("imacal_buffer", 1600, 420), ("imacal_bias", 1000, 190)]:
+for cell, width, height in [("imacal_buffer", 1600, 420), ("imacal_bias", 1000, 190),
+                            ("imacal_switches", 1600, 470)]:
     view = lay.LayoutView()
     view.load_layout(str(ROOT / f"build/layout/{cell}.gds"))
     view.load_layer_props(str(LAYERS))

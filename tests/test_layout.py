@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "imacal_buffer": ["avdd", "avss", "inp", "inn", "out", "ib", "speed_h"],
     "imacal_bias": ["avdd", "avss", "speed_h", "ib_ota", "ib_buf"],
+    "imacal_switches": ["avdd", "avss", "vrefp", "vrefn", "vcm", "vg", "vo", "ph1", "ph2"] + [f"b{k}" for k in range(8)],
 }
 # PCells of each kind: MOS, cmim, rppd
 DEVICES = {
@@ -19,6 +20,8 @@ DEVICES = {
     # 15 MOS of the schematic in 15 PCells (xmn2 in four quarters; xmn1, xmb1 and xmo1 in two halves; xmb2 with
     # xmo2; xmp1 with xmp2), plus four dummies; xr between two dummies.
     "imacal_bias": (15 + 4, 0, 3),
+    # 32 MOS of the phase logic and 20 a unit, one PCell each; eight units, CF and 16 dummy units.
+    "imacal_switches": (32 + 8 * 20, 8 + 1 + 16, 0),
 }
 METALS = {8, 10, 30, 50, 67, 126}
 

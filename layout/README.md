@@ -63,3 +63,61 @@ with capacitance alone, like the buffer, and no longer holds its wire estimates 
 | buffer_loop pm_deg, extracted buffer and bias | same, five corners, both modes, no mismatch | 59.04 (ff_hot, fast) to 64.88 deg (ss_hot, slow) |
 
 buffer_pm reads as it did with the bias from its schematic: the buffer's loop does not see the bias's wiring.
+
+## Switch array floorplan
+
+imacal_switches.py writes build/layout/imacal_switches.gds (694 x 204 um) in the buffer's scheme: a PMOS row in one
+avdd well with its ntap1 ring above, an NMOS row in a ptap1 ring below, one channel of Metal4 tracks between them,
+and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schematic's size.
+
+- Left end: the phase logic in the schematic's order (input inverters, the break-before-make NORs, the
+  bottom-plate drivers, the two delay stages and the top-plate driver of each phase).
+- Then one column a unit: the NAND and NOR that gate its bit, then its top-plate switches (xrefp, xoutp above,
+  xrefn, xoutn below). Nets that stay in one column (the bit, pgate, ngate and the two series nodes) share a track
+  height with the same net of every other column, so the channel holds ten such heights for all of them.
+- Right of the columns, a bank of the eight units' bottom-plate transmission gates with their half-size dummies,
+  a short column each. The VG side's tracks (bot0 to bot7 and vg) start in the bank and run to the array at the
+  channel's foot, under an avss shield track, so no bit, gated net or top-plate phase runs beside or across them.
+  The only logic lines there are the four bottom-plate phases, which drive those switches.
+- Unit array right of the rows, above the channel: 4 x 6 cap_cmim of 12.91 um at 24.11 x 16.11 um pitch, the
+  eight units in the middle 2 x 4 and 16 dummies around them. Each unit leaves through a 10 um column gap (the lower
+  row to its left, the upper row to its right) on a Metal5 strap from its bottom plate and a TopMetal1 strap from
+  its top plate, down to its own two tracks; the top-plate tracks take the crossings of the bottom-plate straps.
+- Each dummy's plates meet at a TopVia1 outside its MIM. The lower row's dummies drop straight onto the shield
+  track, the others reach a Metal5 frame that drops onto it at both ends, and the shield reaches the avss rail on
+  Metal3 right of the NMOS ring. LVS drops the 16 shorted dummies and compares the nine real MIMs.
+- CF (73.03 um) below the channel under the array: its top plate rises to vo on a TopMetal1 strap in the free half
+  of the first column gap, its bottom plate to vg, the channel's lowest track, on a Metal5 strap.
+
+## Switch array results
+
+We ran these in a scratch configuration of kind analog that lists imacal_switches alone with its layout, parasitics
+"c" and `extracted` on the merged netlist (build/merged/imacal_switches.spice), as signoff/buffer.toml does for the
+buffer; the schematic no longer holds its five wire estimates. Magic's own extraction is taken with the merged path
+blanked (`signoff extract -D merged_switches= ...`), then merged by layout/merge_fingers.py. All figures come from
+the extracted layout.
+
+| Check or figure | Run | Result |
+|---|---|---|
+| drc, lvs, pex | signoff run (scratch configuration) --only drc,lvs,pex | pass |
+| area | same | 141,294 um2 (694 x 204 um) |
+| wiring capacitance | same | 2380 fF; vg 146 fF, vo 135 fF, each bottom plate 71 to 75 fF |
+| extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1130 capacitors |
+| coupling onto the VG side | python3 -m imacal.coupling build/extracted/imacal_switches.spice | see below; worst 43.80 fF (p1bot) |
+
+Capacitance from each logic net onto the VG side (vg and the eight bottom plates together), against a budget of
+0.05 fF a net, from `python3 -m imacal.coupling build/extracted/imacal_switches.spice` on Magic's per-finger
+extraction:
+
+| Aggressor nets | coupling_fF each |
+|---|---|
+| bits b0 to b7 | 0.0000 |
+| each unit's pgate, ngate, xnand_mid, xnor_mid | 0.0000 |
+| ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, p1, p2, p1delay, p2delay | 0.0000 |
+| top-plate phases p1top, p1topn, p2top, p2topn | 0.0000 |
+| bottom-plate phases p1bot / p1botn / p2bot / p2botn | 43.80 / 40.23 / 37.56 / 36.67 |
+| worst | 43.80 (p1bot); 4 of 58 nets over the budget |
+
+Magic writes no capacitor at all between the VG side and any bit, gated net or top-plate phase. The bottom-plate
+phases drive the sixteen bottom-plate gates of every unit and reach the VG side through their own devices' gate
+wiring and through their stubs in the bank; they switch every frame whatever the code.

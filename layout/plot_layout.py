@@ -10,7 +10,7 @@ LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g
 
 # Wide like the blocks; 1600 pixels show the fingers of the buffer's larger devices.
 for cell, width, height in [("imacal_buffer", 1600, 420), ("imacal_bias", 1000, 190), ("imacal_ota", 900, 450),
-                            ("imacal_lvlshift", 800, 505)]:
+                            ("imacal_lvlshift", 800, 505), ("imacal_switches", 1600, 470)]:
     view = lay.LayoutView()
     view.load_layout(str(ROOT / f"build/layout/{cell}.gds"))
     view.load_layer_props(str(LAYERS))

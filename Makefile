@@ -14,7 +14,7 @@ RTL := rtl/imacal_coefficients.svh rtl/imacal_sync.sv rtl/imacal_phase.sv rtl/im
 COSIM := $(BUILD)/logic/imacal_cosim.vvp
 MODEL := $(BUILD)/model/imacal_model.vvp $(BUILD)/model/imacal_codes.vvp $(BUILD)/model/imacal_buffer.vvp
 
-.PHONY: all build typ tone model-tone terms corners crossings layout merged extract sndr datasheet logic flow test check clean
+.PHONY: all build typ tone model-tone terms corners crossings layout merged coupling extract sndr datasheet logic flow test check clean
 
 all: build
 
@@ -118,6 +118,10 @@ layout:
 merged: layout
 	$(SIGNOFF) extract $(DRAWN:imacal_%=-D merged_%=) signoff/dct.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
+
+# Magic's capacitance from each logic net of the switch array onto its VG side
+coupling: merged
+	$(PYTHON) -m imacal.coupling $(BUILD)/extracted/imacal_switches.spice
 
 extract: merged
 	@echo "buffer_loop and thd at tt on the extracted layout, parallel fingers merged"

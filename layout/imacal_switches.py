@@ -4,12 +4,16 @@ from drawing import METAL, VIA, RING, Drawing
 
 # CHANNEL
 # Nets local to the phase logic or to one unit's column share a track height (a slot) with the same kind of
-# net in every other column. The VG side (bot0 to bot7, vg) lies at the channel's foot, under an avss shield.
+# net in every other column. The VG side (bot0 to bot7, vg) lies near the channel's foot between two avss
+# shields; below them run copies of the bottom-plate phases for the NMOS gates of the bank (see there).
 SLOTS = [f"slot{k}" for k in range(10)]
 PHASES = ["p1top", "p1topn", "p2top", "p2topn", "p1bot", "p1botn", "p2bot", "p2botn"]
 TOPS = [f"top{k}" for k in range(8)]
 BOTTOMS = [f"bot{k}" for k in range(8)]
-TRACKS = SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] + BOTTOMS + ["vg"]
+BOTTOM_PHASES = ["p1bot", "p1botn", "p2bot", "p2botn"]
+LOWER = [f"{net}_lower" for net in BOTTOM_PHASES]
+TRACKS = (SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] + BOTTOMS + ["vg", "shield_lower"]
+          + LOWER)
 d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
 track_y, taps = d.track_y, d.taps
 LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "n1mid", "n2mid", "p1", "p2", "p1delay", "p2delay"]
@@ -27,6 +31,8 @@ for k, net in enumerate(LOGIC_NETS):
 for unit in range(8):
     for k, net in enumerate(UNIT_NETS):
         local(f"{net}{unit}", k)
+for k, net in enumerate(BOTTOM_PHASES):
+    local(f"{net}_upper", k)
 SPACE = 1.0
 
 # PHASE LOGIC
@@ -81,19 +87,31 @@ for unit in range(8):
 
 # BOTTOM-PLATE BANK
 # The units' bottom-plate transmission gates and their dummies, a short column each, next to the array: the
-# VG side's tracks start here, so no bit, gated net or top-plate phase runs beside or across them.
+# VG side's tracks start here, so no bit, gated net or top-plate phase runs beside or across them. The bank's
+# PMOS gates take copies of the bottom-plate phases at the channel's top, its NMOS gates copies at its foot, so
+# that no gate stub runs along a bottom-plate stub; one Metal3 jumper a phase, left of the bank where the VG side
+# has no track yet, joins each phase to its two copies.
+jumpers = n.grid_points(max(p.x, n.x) + 1.0, max(p.x, n.x) + 1.0 + 4 * 2 * 0.65)[:4]
+for net, x in zip(BOTTOM_PHASES, jumpers):
+    upper, lower = track_y[f"{net}_upper"], track_y[f"{net}_lower"]
+    d.rect(METAL[3], x - 0.15, lower, x + 0.15, upper)
+    for level in (f"{net}_upper", net, f"{net}_lower"):
+        d.via(3, x, track_y[level])
+        taps[level].append(x)
+bank_left = jumpers[-1] + 2.0
+p.x = n.x = bank_left - 2.0
 for unit in range(8):
     start = max(p.x, n.x) + 2.0
     p.x = n.x = start
     bottom = f"bot{unit}"
-    p.mos("xcmp", 1, LV, 1, ["vcm", bottom], "p1botn", SPACE)
-    p.mos("xcmdp", 0.5, LV, 1, [bottom, bottom], "p1bot", SPACE)
-    p.mos("xvgp", 1, LV, 1, ["vg", bottom], "p2botn", SPACE)
-    p.mos("xvgdp", 0.5, LV, 1, [bottom, bottom], "p2bot", SPACE)
-    n.mos("xcmn", 1, LV, 1, ["vcm", bottom], "p1bot", SPACE)
-    n.mos("xcmdn", 0.5, LV, 1, [bottom, bottom], "p1botn", SPACE)
-    n.mos("xvgn", 1, LV, 1, ["vg", bottom], "p2bot", SPACE)
-    n.mos("xvgdn", 0.5, LV, 1, [bottom, bottom], "p2botn", SPACE)
+    p.mos("xcmp", 1, LV, 1, ["vcm", bottom], "p1botn_upper", SPACE)
+    p.mos("xcmdp", 0.5, LV, 1, [bottom, bottom], "p1bot_upper", SPACE)
+    p.mos("xvgp", 1, LV, 1, ["vg", bottom], "p2botn_upper", SPACE)
+    p.mos("xvgdp", 0.5, LV, 1, [bottom, bottom], "p2bot_upper", SPACE)
+    n.mos("xcmn", 1, LV, 1, ["vcm", bottom], "p1bot_lower", SPACE)
+    n.mos("xcmdn", 0.5, LV, 1, [bottom, bottom], "p1botn_lower", SPACE)
+    n.mos("xvgn", 1, LV, 1, ["vg", bottom], "p2bot_lower", SPACE)
+    n.mos("xvgdn", 0.5, LV, 1, [bottom, bottom], "p2botn_lower", SPACE)
 right = max(p.x, n.x) - SPACE - 0.6 + 2.5 + RING
 
 # WELL, TAP RINGS AND SUPPLY RAILS
@@ -220,13 +238,14 @@ for dx in (-0.6, 0.0, 0.6):
 taps["vg"] += [xg - 1.0, xg + 1.0]
 
 # SHIELD TIE
-# The shield track reaches the avss rail on Metal3 right of the NMOS ring.
+# Both shields run the bank's length and reach the avss rail on one Metal3 line right of the NMOS ring.
 x_tie = right + 2.0
 d.rect(METAL[3], x_tie - 0.15, d.avss_y, x_tie + 0.15, track_y["shield"])
-d.via(3, x_tie, track_y["shield"])
+for level in ("shield", "shield_lower"):
+    d.via(3, x_tie, track_y[level])
+    taps[level] += [bank_left, x_tie]
 d.via(3, x_tie, d.avss_y)
 d.rect(METAL[4], right - 1.0, d.avss_y - 1.5, x_tie + 0.5, d.avss_y + 1.5)
-taps["shield"].append(x_tie)
 
 # TRACKS
 d.tracks()

@@ -66,7 +66,7 @@ buffer_pm reads as it did with the bias from its schematic: the buffer's loop do
 
 ## Switch array floorplan
 
-imacal_switches.py writes build/layout/imacal_switches.gds (694 x 204 um) in the buffer's scheme: a PMOS row in one
+imacal_switches.py writes build/layout/imacal_switches.gds (700 x 210 um) in the buffer's scheme: a PMOS row in one
 avdd well with its ntap1 ring above, an NMOS row in a ptap1 ring below, one channel of Metal4 tracks between them,
 and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schematic's size.
 
@@ -77,15 +77,19 @@ and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schemat
   height with the same net of every other column, so the channel holds ten such heights for all of them.
 - Right of the columns, a bank of the eight units' bottom-plate transmission gates with their half-size dummies,
   a short column each. The VG side's tracks (bot0 to bot7 and vg) start in the bank and run to the array at the
-  channel's foot, under an avss shield track, so no bit, gated net or top-plate phase runs beside or across them.
-  The only logic lines there are the four bottom-plate phases, which drive those switches.
+  channel's foot between two avss shield tracks, so no bit, gated net or top-plate phase runs beside or across
+  them. The only logic lines there are the four bottom-plate phases, which drive those switches.
+- The bank's PMOS gates take copies of the bottom-plate phases at the channel's top (on the column nets' track
+  heights, free in the bank) and its NMOS gates copies at its foot, below the lower shield. Gate stubs then stay
+  short and no longer run beside the bottom-plate stubs; one Metal3 jumper a phase joins each phase to its two
+  copies left of the bank, where the VG side has no track yet.
 - Unit array right of the rows, above the channel: 4 x 6 cap_cmim of 12.91 um at 24.11 x 16.11 um pitch, the
   eight units in the middle 2 x 4 and 16 dummies around them. Each unit leaves through a 10 um column gap (the lower
   row to its left, the upper row to its right) on a Metal5 strap from its bottom plate and a TopMetal1 strap from
   its top plate, down to its own two tracks; the top-plate tracks take the crossings of the bottom-plate straps.
 - Each dummy's plates meet at a TopVia1 outside its MIM. The lower row's dummies drop straight onto the shield
-  track, the others reach a Metal5 frame that drops onto it at both ends, and the shield reaches the avss rail on
-  Metal3 right of the NMOS ring. LVS drops the 16 shorted dummies and compares the nine real MIMs.
+  track, the others reach a Metal5 frame that drops onto it at both ends, and both shields reach the avss rail on
+  one Metal3 line right of the NMOS ring. LVS drops the 16 shorted dummies and compares the nine real MIMs.
 - CF (73.03 um) below the channel under the array: its top plate rises to vo on a TopMetal1 strap in the free half
   of the first column gap, its bottom plate to vg, the channel's lowest track, on a Metal5 strap.
 
@@ -100,10 +104,10 @@ the extracted layout.
 | Check or figure | Run | Result |
 |---|---|---|
 | drc, lvs, pex | signoff run (scratch configuration) --only drc,lvs,pex | pass |
-| area | same | 141,294 um2 (694 x 204 um) |
-| wiring capacitance | same | 2380 fF; vg 146 fF, vo 135 fF, each bottom plate 71 to 75 fF |
-| extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1130 capacitors |
-| coupling onto the VG side | python3 -m imacal.coupling build/extracted/imacal_switches.spice | see below; worst 43.80 fF (p1bot) |
+| area | same | 147,052 um2 (700 x 210 um) |
+| wiring capacitance | same | 2434 fF; vg 159 fF, vo 146 fF, each bottom plate 66 to 77 fF |
+| extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1128 capacitors |
+| coupling onto the VG side | python3 -m imacal.coupling build/extracted/imacal_switches.spice | see below; worst 13.85 fF (p2botn) |
 
 Capacitance from each logic net onto the VG side (vg and the eight bottom plates together), against a budget of
 0.05 fF a net, from `python3 -m imacal.coupling build/extracted/imacal_switches.spice` on Magic's per-finger
@@ -115,9 +119,10 @@ extraction:
 | each unit's pgate, ngate, xnand_mid, xnor_mid | 0.0000 |
 | ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, p1, p2, p1delay, p2delay | 0.0000 |
 | top-plate phases p1top, p1topn, p2top, p2topn | 0.0000 |
-| bottom-plate phases p1bot / p1botn / p2bot / p2botn | 43.80 / 40.23 / 37.56 / 36.67 |
-| worst | 43.80 (p1bot); 4 of 58 nets over the budget |
+| bottom-plate phases p1bot / p1botn / p2bot / p2botn | 13.37 / 12.96 / 12.82 / 13.85 |
+| worst | 13.85 (p2botn); 4 of 58 nets over the budget |
 
 Magic writes no capacitor at all between the VG side and any bit, gated net or top-plate phase. The bottom-plate
-phases drive the sixteen bottom-plate gates of every unit and reach the VG side through their own devices' gate
-wiring and through their stubs in the bank; they switch every frame whatever the code.
+phases drive the bottom-plate gates: each reaches each unit's bottom plate with about 1.5 fF, most of it the
+gate wiring of its own two devices there, the rest where the bottom-plate stubs cross its copies. They switch
+every frame whatever the code, and the half-size dummies are there for their charge.

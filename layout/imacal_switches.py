@@ -16,8 +16,8 @@ TRACKS = (SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] +
           + LOWER)
 d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
 track_y, taps = d.track_y, d.taps
-LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "n1mid", "n2mid", "p1", "p2", "p1delay", "p2delay"]
-UNIT_NETS = ["b", "pgate", "ngate", "nandmid", "normid"]
+LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "nor1_mid", "nor2_mid", "p1", "p2", "p1delay", "p2delay"]
+UNIT_NETS = ["b", "pgate", "ngate", "nand_mid", "nor_mid"]
 
 
 def local(net, slot):
@@ -39,28 +39,28 @@ SPACE = 1.0
 # Left end: the input inverters, the break-before-make NORs, the bottom-plate drivers and the top-plate delays.
 p = d.row("p", RING + 2.5)
 n = d.row("n", RING + 2.5)
-LV = 0.45
-for name, out, gate, wp, wn, length in [
-    ("xinv1", "ph1n", "ph1", 1, 0.5, LV), ("xinv2", "ph2n", "ph2", 1, 0.5, LV),
+SHORT = 0.45  # the schematic's minimum analog length
+for name, out, gate, width_p, width_n, length in [
+    ("xinv1", "ph1n", "ph1", 1, 0.5, SHORT), ("xinv2", "ph2n", "ph2", 1, 0.5, SHORT),
 ]:
-    p.mos(name, wp, length, 1, ["avdd", out], gate, SPACE)
-    n.mos(name, wn, length, 1, ["avss", out], gate, SPACE)
-# NORs: the PMOS in series through n1mid and n2mid
-for out, a, b, mid in [("p1", "ph1n", "p2top", "n1mid"), ("p2", "ph2n", "p1top", "n2mid")]:
-    p.mos("xpa", 2, LV, 1, ["avdd", mid], a, SPACE)
-    p.mos("xpb", 2, LV, 1, [mid, out], b, SPACE)
-    n.mos("xna", 0.5, LV, 1, ["avss", out], a, SPACE)
-    n.mos("xnb", 0.5, LV, 1, ["avss", out], b, SPACE)
-for name, out, gate, wp, wn, length in [
-    ("xbot1a", "p1botn", "p1", 4, 2, LV), ("xbot1b", "p1bot", "p1botn", 4, 2, LV),
-    ("xbot2a", "p2botn", "p2", 4, 2, LV), ("xbot2b", "p2bot", "p2botn", 4, 2, LV),
+    p.mos(name, width_p, length, 1, ["avdd", out], gate, SPACE)
+    n.mos(name, width_n, length, 1, ["avss", out], gate, SPACE)
+# NORs: the PMOS in series through nor1_mid and nor2_mid
+for out, a, b, mid in [("p1", "ph1n", "p2top", "nor1_mid"), ("p2", "ph2n", "p1top", "nor2_mid")]:
+    p.mos("xpa", 2, SHORT, 1, ["avdd", mid], a, SPACE)
+    p.mos("xpb", 2, SHORT, 1, [mid, out], b, SPACE)
+    n.mos("xna", 0.5, SHORT, 1, ["avss", out], a, SPACE)
+    n.mos("xnb", 0.5, SHORT, 1, ["avss", out], b, SPACE)
+for name, out, gate, width_p, width_n, length in [
+    ("xbot1a", "p1botn", "p1", 4, 2, SHORT), ("xbot1b", "p1bot", "p1botn", 4, 2, SHORT),
+    ("xbot2a", "p2botn", "p2", 4, 2, SHORT), ("xbot2b", "p2bot", "p2botn", 4, 2, SHORT),
     ("xtop1a", "p1delay", "p1bot", 1, 0.5, 3), ("xtop1b", "p1top", "p1delay", 1, 0.5, 3),
-    ("xtop1c", "p1topn", "p1top", 4, 2, LV),
+    ("xtop1c", "p1topn", "p1top", 4, 2, SHORT),
     ("xtop2a", "p2delay", "p2bot", 1, 0.5, 3), ("xtop2b", "p2top", "p2delay", 1, 0.5, 3),
-    ("xtop2c", "p2topn", "p2top", 4, 2, LV),
+    ("xtop2c", "p2topn", "p2top", 4, 2, SHORT),
 ]:
-    p.mos(name, wp, length, 1, ["avdd", out], gate, SPACE)
-    n.mos(name, wn, length, 1, ["avss", out], gate, SPACE)
+    p.mos(name, width_p, length, 1, ["avdd", out], gate, SPACE)
+    n.mos(name, width_n, length, 1, ["avss", out], gate, SPACE)
 
 # UNIT COLUMNS
 # One column a unit: the NAND and NOR gating its bit and the top-plate switches. Both rows start each column
@@ -69,21 +69,21 @@ for unit in range(8):
     start = max(p.x, n.x) + 2.0
     p.x = n.x = start
     bit, pgate, ngate = f"b{unit}", f"pgate{unit}", f"ngate{unit}"
-    nandmid, normid, top = f"nandmid{unit}", f"normid{unit}", f"top{unit}"
+    nand_mid, nor_mid, top = f"nand_mid{unit}", f"nor_mid{unit}", f"top{unit}"
     # gating
-    p.mos("xnand.xpa", 1, LV, 1, ["avdd", pgate], "p1top", SPACE)
-    p.mos("xnand.xpb", 1, LV, 1, ["avdd", pgate], bit, SPACE)
-    p.mos("xnor.xpa", 2, LV, 1, ["avdd", normid], "p1topn", SPACE)
-    p.mos("xnor.xpb", 2, LV, 1, [normid, ngate], bit, SPACE)
-    n.mos("xnand.xna", 1, LV, 1, [nandmid, pgate], "p1top", SPACE)
-    n.mos("xnand.xnb", 1, LV, 1, ["avss", nandmid], bit, SPACE)
-    n.mos("xnor.xna", 0.5, LV, 1, ["avss", ngate], "p1topn", SPACE)
-    n.mos("xnor.xnb", 0.5, LV, 1, ["avss", ngate], bit, SPACE)
+    p.mos("xnand.xpa", 1, SHORT, 1, ["avdd", pgate], "p1top", SPACE)
+    p.mos("xnand.xpb", 1, SHORT, 1, ["avdd", pgate], bit, SPACE)
+    p.mos("xnor.xpa", 2, SHORT, 1, ["avdd", nor_mid], "p1topn", SPACE)
+    p.mos("xnor.xpb", 2, SHORT, 1, [nor_mid, ngate], bit, SPACE)
+    n.mos("xnand.xna", 1, SHORT, 1, [nand_mid, pgate], "p1top", SPACE)
+    n.mos("xnand.xnb", 1, SHORT, 1, ["avss", nand_mid], bit, SPACE)
+    n.mos("xnor.xna", 0.5, SHORT, 1, ["avss", ngate], "p1topn", SPACE)
+    n.mos("xnor.xnb", 0.5, SHORT, 1, ["avss", ngate], bit, SPACE)
     # top plate
-    p.mos("xrefp", 2, LV, 1, ["vrefp", top], pgate, SPACE)
-    p.mos("xoutp", 4, LV, 1, ["vo", top], "p2topn", SPACE)
-    n.mos("xrefn", 1, LV, 1, ["vrefn", top], ngate, SPACE)
-    n.mos("xoutn", 2, LV, 1, ["vo", top], "p2top", SPACE)
+    p.mos("xrefp", 2, SHORT, 1, ["vrefp", top], pgate, SPACE)
+    p.mos("xoutp", 4, SHORT, 1, ["vo", top], "p2topn", SPACE)
+    n.mos("xrefn", 1, SHORT, 1, ["vrefn", top], ngate, SPACE)
+    n.mos("xoutn", 2, SHORT, 1, ["vo", top], "p2top", SPACE)
 
 # BOTTOM-PLATE BANK
 # The units' bottom-plate transmission gates and their dummies, a short column each, next to the array: the
@@ -104,14 +104,14 @@ for unit in range(8):
     start = max(p.x, n.x) + 2.0
     p.x = n.x = start
     bottom = f"bot{unit}"
-    p.mos("xcmp", 1, LV, 1, ["vcm", bottom], "p1botn_upper", SPACE)
-    p.mos("xcmdp", 0.5, LV, 1, [bottom, bottom], "p1bot_upper", SPACE)
-    p.mos("xvgp", 1, LV, 1, ["vg", bottom], "p2botn_upper", SPACE)
-    p.mos("xvgdp", 0.5, LV, 1, [bottom, bottom], "p2bot_upper", SPACE)
-    n.mos("xcmn", 1, LV, 1, ["vcm", bottom], "p1bot_lower", SPACE)
-    n.mos("xcmdn", 0.5, LV, 1, [bottom, bottom], "p1botn_lower", SPACE)
-    n.mos("xvgn", 1, LV, 1, ["vg", bottom], "p2bot_lower", SPACE)
-    n.mos("xvgdn", 0.5, LV, 1, [bottom, bottom], "p2botn_lower", SPACE)
+    p.mos("xcmp", 1, SHORT, 1, ["vcm", bottom], "p1botn_upper", SPACE)
+    p.mos("xcmdp", 0.5, SHORT, 1, [bottom, bottom], "p1bot_upper", SPACE)
+    p.mos("xvgp", 1, SHORT, 1, ["vg", bottom], "p2botn_upper", SPACE)
+    p.mos("xvgdp", 0.5, SHORT, 1, [bottom, bottom], "p2bot_upper", SPACE)
+    n.mos("xcmn", 1, SHORT, 1, ["vcm", bottom], "p1bot_lower", SPACE)
+    n.mos("xcmdn", 0.5, SHORT, 1, [bottom, bottom], "p1botn_lower", SPACE)
+    n.mos("xvgn", 1, SHORT, 1, ["vg", bottom], "p2bot_lower", SPACE)
+    n.mos("xvgdn", 0.5, SHORT, 1, [bottom, bottom], "p2botn_lower", SPACE)
 right = max(p.x, n.x) - SPACE - 0.6 + 2.5 + RING
 
 # WELL, TAP RINGS AND SUPPLY RAILS
@@ -120,8 +120,8 @@ d.wells_and_rails([(0.0, right)], 0.0, right, (0.0, right))
 # UNIT ARRAY
 # 4 x 6 cap_cmim of 12.91 um: the eight units in the middle 2 x 4, dummies around them with both plates on
 # avss. Every inner unit leaves through a column gap, its bottom plate on a Metal5 strap and its top plate on a
-# TopMetal1 strap beside it, down to its two tracks. Row-0 dummies drop to the shield track, the others reach a
-# Metal5 frame that drops to it too.
+# TopMetal1 strap beside it, down to its two tracks. The lower row's dummies drop to the shield track, the others
+# reach a Metal5 frame that drops to it too.
 UNIT = 12.91
 GAP_X, GAP_Y = 10.0, 2.0  # the gaps hold two units' straps (TopMetal1 wants 1.64 um width and space)
 PITCH_X, PITCH_Y = UNIT + 1.2 + GAP_X, UNIT + 1.2 + GAP_Y
@@ -141,7 +141,7 @@ def topmetal_landing(x, y, net):
     taps[net].append(x)
 
 
-def tm1(x1, y1, x2, y2):
+def top_metal(x1, y1, x2, y2):
     d.rect(METAL[6], x1, y1, x2, y2)
 
 
@@ -164,30 +164,30 @@ def dummy_tie(mx, my, side):
     if side == "left":
         xv = frame_left + FRAME / 2
         d.rect(METAL[5], xv, cy - 0.6, mx, cy + 0.6)
-        tm1(xv - 1.0, cy - 1.0, mx + 1.0, cy + 1.0)
+        top_metal(xv - 1.0, cy - 1.0, mx + 1.0, cy + 1.0)
         d.rect(VIA[5], xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
     elif side == "right":
         xv = frame_right - FRAME / 2
         d.rect(METAL[5], mx + UNIT, cy - 0.6, xv, cy + 0.6)
-        tm1(mx + UNIT - 1.0, cy - 1.0, xv + 1.0, cy + 1.0)
+        top_metal(mx + UNIT - 1.0, cy - 1.0, xv + 1.0, cy + 1.0)
         d.rect(VIA[5], xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
     elif side == "up":
         yv = frame_top - FRAME / 2
         d.rect(METAL[5], cx - 0.6, my + UNIT, cx + 0.6, yv)
-        tm1(cx - 1.0, my + UNIT - 1.0, cx + 1.0, yv + 1.0)
+        top_metal(cx - 1.0, my + UNIT - 1.0, cx + 1.0, yv + 1.0)
         d.rect(VIA[5], cx - 0.21, yv - 0.21, cx + 0.21, yv + 0.21)
     else:
         yv = my - 2.4
         d.rect(METAL[5], cx - 0.6, track_y["shield"] - 0.6, cx + 0.6, my)
-        tm1(cx - 1.0, yv - 1.0, cx + 1.0, my + 1.0)
+        top_metal(cx - 1.0, yv - 1.0, cx + 1.0, my + 1.0)
         d.rect(VIA[5], cx - 0.21, yv - 0.21, cx + 0.21, yv + 0.21)
         d.via(4, cx, track_y["shield"])
         taps["shield"].append(cx)
 
 
 def unit_straps(unit, mx, my, side):
-    """An inner unit's straps in the gap on its side: Metal5 (bottom plate) nearer the unit's column edge for
-    a left exit, TopMetal1 (top plate) beside it."""
+    """An inner unit's straps in the gap on its side: Metal5 (bottom plate) nearer the unit, TopMetal1 (top
+    plate) beyond it, each down to the unit's own track."""
     cy = my + UNIT / 2
     if side == "left":
         edge = mx - 0.6  # right edge of the gap
@@ -201,8 +201,8 @@ def unit_straps(unit, mx, my, side):
     for dy in (-0.3, 0.3):
         d.via(4, m5, track_y[bottom] + dy)
     taps[bottom].append(m5)
-    tm1(min(tm - 1.0, mx + UNIT / 2), cy - 1.0, max(tm + 1.0, mx + UNIT / 2), cy + 1.0)
-    tm1(tm - 1.0, track_y[top] - 1.0, tm + 1.0, cy + 1.0)
+    top_metal(min(tm - 1.0, mx + UNIT / 2), cy - 1.0, max(tm + 1.0, mx + UNIT / 2), cy + 1.0)
+    top_metal(tm - 1.0, track_y[top] - 1.0, tm + 1.0, cy + 1.0)
     topmetal_landing(tm, track_y[top], top)
 
 
@@ -224,12 +224,12 @@ for row in range(4):
 
 # FEEDBACK CAPACITOR
 # Below the channel, under the array: top plate (vo) up a TopMetal1 strap in the free half of the first gap,
-# bottom plate (vg) up a Metal5 strap onto the channel's lowest track.
+# bottom plate up a Metal5 strap onto vg, which no other track passes there.
 CF = 73.03
 cf_x, cf_top = right + 6.0, d.n_ring_y - 2.0
 d.place("cmim", cf_x, cf_top - CF, w=f"{CF}u", l=f"{CF}u")
 xs = x0 + UNIT + 0.6 + 3.0
-tm1(xs - 1.0, track_y["vo"] + 1.0, xs + 1.0, cf_top - 1.0)
+top_metal(xs - 1.0, track_y["vo"] + 1.0, xs + 1.0, cf_top - 1.0)
 topmetal_landing(xs, track_y["vo"], "vo")
 xg = cf_x + CF - 6.0
 d.rect(METAL[5], xg - 1.5, track_y["vg"] + 0.6, xg + 1.5, cf_top)

@@ -107,7 +107,7 @@ the extracted layout.
 | area | same | 147,052 um2 (700 x 210 um) |
 | wiring capacitance | same | 2434 fF; vg 159 fF, vo 146 fF, each bottom plate 66 to 77 fF |
 | extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1128 capacitors |
-| coupling onto the VG side | python3 -m imacal.coupling build/extracted/imacal_switches.spice | see below; worst 13.85 fF (p2botn) |
+| coupling onto the VG side | python3 -m imacal.coupling (below) | worst 13.85 fF (p2botn) |
 
 Capacitance from each logic net onto the VG side (vg and the eight bottom plates together), against a budget of
 0.05 fF a net, from `python3 -m imacal.coupling build/extracted/imacal_switches.spice` on Magic's per-finger

@@ -109,6 +109,11 @@ the extracted layout.
 | extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1128 capacitors |
 | coupling onto the VG side | python3 -m imacal.coupling (below) | worst 13.85 fF (p2botn) |
 
+In this extraction Magic writes one line a pair of nets, `Cw<n> <net> <net> <farads>`, with the two names in
+alphabetical order and a plain number in farads; each net's capacitance to the substrate is a line to avss, and no
+line goes to node 0. imacal/coupling.py adds up the lines between each aggressor and the VG side in either order,
+and refuses a netlist that lacks a VG-side net or a bit, or holds a capacitor line it can't read.
+
 Capacitance from each logic net onto the VG side (vg and the eight bottom plates together), against a budget of
 0.05 fF a net, from `python3 -m imacal.coupling build/extracted/imacal_switches.spice` on Magic's per-finger
 extraction:
@@ -124,5 +129,6 @@ extraction:
 
 Magic writes no capacitor at all between the VG side and any bit, gated net or top-plate phase. The bottom-plate
 phases drive the bottom-plate gates: each reaches each unit's bottom plate with about 1.5 fF, most of it the
-gate wiring of its own two devices there, the rest where the bottom-plate stubs cross its copies. They switch
-every frame whatever the code, and the half-size dummies are there for their charge.
+gate wiring of its own two devices there (two such devices drawn alone read 1.08 fF), the rest where the
+bottom-plate stubs cross its copies. They switch every frame whatever the code, so their charge is the same in
+every frame.

@@ -6,7 +6,7 @@ from drawing import METAL, VIA, RING, Drawing
 # Nets local to the phase logic or to one unit's column share a track height (a slot) with the same kind of
 # net in every other column. The VG side (bot0 to bot7, vg) lies near the channel's foot between two avss
 # shields; below them run copies of the bottom-plate phases for the NMOS gates of the bank (see there).
-SLOTS = [f"slot{k}" for k in range(10)]
+SLOTS = [f"slot{k}" for k in range(12)]
 PHASES = ["p1top", "p1topn", "p2top", "p2topn", "p1bot", "p1botn", "p2bot", "p2botn"]
 TOPS = [f"top{k}" for k in range(8)]
 BOTTOMS = [f"bot{k}" for k in range(8)]
@@ -16,7 +16,8 @@ TRACKS = (SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] +
           + LOWER)
 d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
 track_y, taps = d.track_y, d.taps
-LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "nor1_mid", "nor2_mid", "p1", "p2", "p1delay", "p2delay"]
+LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "nor1_mid", "nor2_mid", "p1", "p2", "p1delay", "p2delay", "p1slow",
+              "p2slow"]
 UNIT_NETS = ["b", "pgate", "ngate", "nand_mid", "nor_mid"]
 
 
@@ -54,10 +55,10 @@ for out, a, b, mid in [("p1", "ph1n", "p2top", "nor1_mid"), ("p2", "ph2n", "p1to
 for name, out, gate, width_p, width_n, length in [
     ("xbot1a", "p1botn", "p1", 4, 2, SHORT), ("xbot1b", "p1bot", "p1botn", 4, 2, SHORT),
     ("xbot2a", "p2botn", "p2", 4, 2, SHORT), ("xbot2b", "p2bot", "p2botn", 4, 2, SHORT),
-    ("xtop1a", "p1delay", "p1bot", 1, 0.5, 3), ("xtop1b", "p1top", "p1delay", 1, 0.5, 3),
-    ("xtop1c", "p1topn", "p1top", 4, 2, SHORT),
-    ("xtop2a", "p2delay", "p2bot", 1, 0.5, 3), ("xtop2b", "p2top", "p2delay", 1, 0.5, 3),
-    ("xtop2c", "p2topn", "p2top", 4, 2, SHORT),
+    ("xtop1a", "p1delay", "p1bot", 1, 0.5, 3), ("xtop1b", "p1slow", "p1delay", 1, 0.5, 3),
+    ("xtop1c", "p1topn", "p1slow", 4, 2, SHORT), ("xtop1d", "p1top", "p1topn", 4, 2, SHORT),
+    ("xtop2a", "p2delay", "p2bot", 1, 0.5, 3), ("xtop2b", "p2slow", "p2delay", 1, 0.5, 3),
+    ("xtop2c", "p2topn", "p2slow", 4, 2, SHORT), ("xtop2d", "p2top", "p2topn", 4, 2, SHORT),
 ]:
     p.mos(name, width_p, length, 1, ["avdd", out], gate, SPACE)
     n.mos(name, width_n, length, 1, ["avss", out], gate, SPACE)

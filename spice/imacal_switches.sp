@@ -15,12 +15,16 @@ xbot2a p2botn p2 avdd avss imacal_switches_driver
 xbot2b p2bot p2botn avdd avss imacal_switches_driver
 
 * top-plate phases, two slow stages after the bottom ones
+* Drivers, not the slow stages, take the drawn top-plate lines (about 120 fF of wire each): driven by a delay
+* stage, p2top's edge reached the eight units over 20 ns at ss_hot and they joined VO one after another.
 xtop1a p1delay p1bot avdd avss imacal_switches_delay
-xtop1b p1top p1delay avdd avss imacal_switches_delay
-xtop1c p1topn p1top avdd avss imacal_switches_driver
+xtop1b p1slow p1delay avdd avss imacal_switches_delay
+xtop1c p1topn p1slow avdd avss imacal_switches_driver
+xtop1d p1top p1topn avdd avss imacal_switches_driver
 xtop2a p2delay p2bot avdd avss imacal_switches_delay
-xtop2b p2top p2delay avdd avss imacal_switches_delay
-xtop2c p2topn p2top avdd avss imacal_switches_driver
+xtop2b p2slow p2delay avdd avss imacal_switches_delay
+xtop2c p2topn p2slow avdd avss imacal_switches_driver
+xtop2d p2top p2topn avdd avss imacal_switches_driver
 
 * UNITS
 xunit0 avdd avss vrefp vrefn vcm vg vo b0 p1top p1topn p2top p2topn p1bot p1botn p2bot p2botn imacal_switches_unit

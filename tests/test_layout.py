@@ -27,8 +27,8 @@ DEVICES = {
     # The input pair in four halves and the load pair in one PCell, each with two dummies; the three mirror
     # devices in one PCell; xmout; xcc and xrz.
     "imacal_ota": (4 + 2 + 1 + 2 + 1 + 1, 1, 1),
-    # 32 MOS of the phase logic and 20 a unit, one PCell each; eight units, CF and 16 dummy units.
-    "imacal_switches": (32 + 8 * 20, 8 + 1 + 16, 0),
+    # 36 MOS of the phase logic and 20 a unit, one PCell each; eight units, CF and 16 dummy units.
+    "imacal_switches": (36 + 8 * 20, 8 + 1 + 16, 0),
 }
 METALS = {8, 10, 30, 50, 67, 126}
 

@@ -10,5 +10,5 @@
   bottom-plate ones, so break-before-make keeps its order. settle at ss_hot then reads 95.0 ns
   (`signoff sim signoff/dct.toml settle --corner ss_hot`).
 - What is left: the units' top plates now join VO on a fast edge, so VO first jumps up by about 0.3 V with the
-  charge of the top plates and VG follows through CF, before the OTA pulls both back; the old schematic joined
-  the bottom plates first in effect. The settling time stays inside the 160 ns limit.
+  charge of the top plates and VG follows through CF, before the OTA pulls both back; on the schematic VO rose
+  by 0.07 V at that point. The settling time stays inside the 160 ns limit.

@@ -266,7 +266,7 @@ Review of the plan after the specification
 ------------------------------------------
 
 The plan's section on the work after the specification was reviewed with the tone records of the whole circuit
-at trtol 50 and 7. R37 and R38 belong to the drawn core and are not built yet.
+at trtol 50 and 7. R37 and R38 belong to the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,17 @@ at trtol 50 and 7. R37 and R38 belong to the drawn core and are not built yet.
      - The model switches each term on alone (frame path, buffer dynamics, handover step, held charge, noise)
        for the worst of 16 samples.
      - `make terms CORNER=ss_cold` (doc/notes/confirmed-sndr.md).
+   * - R37
+     - CI time is undercounted once ota.toml and dct.toml rerun ota_loop and settle with their own DRC, LVS and
+       extraction, and the model's sub-steps cost more than planned.
+     - medium
+     - One row a drawn-block configuration; every whole-circuit bench prints its CPU time, and the README's bench
+       table gives each configuration's wall time from the final CI run.
+     - The CI run named in the README's bench table.
+   * - R38
+     - Removing the drawn cells' wire estimates leaves the nets between blocks bare, and ota_loop's PH2 network of
+       kit devices never sees the drawn array.
+     - medium
+     - The wires between blocks are estimated in spice/imacal_core.sp (parameters that ota_loop reads too);
+       ota_loop holds imacal_switches held in phase 2; crossings.toml and tone.toml give every cell its layout.
+     - tests/test_core_wires.py; ota_pm in signoff/ota.toml on the extracted OTA, array, bias and buffer.

@@ -12,7 +12,7 @@ TOPS = [f"top{k}" for k in range(8)]
 BOTTOMS = [f"bot{k}" for k in range(8)]
 BOTTOM_PHASES = ["p1bot", "p1botn", "p2bot", "p2botn"]
 LOWER = [f"{net}_lower" for net in BOTTOM_PHASES]
-TRACKS = (SLOTS + PHASES + ["vrefp", "vrefn", "vcm"] + TOPS + ["vo", "shield"] + BOTTOMS + ["vg", "shield_lower"]
+TRACKS = (SLOTS + ["vcm"] + PHASES + ["vrefp", "vrefn"] + TOPS + ["vo", "shield"] + BOTTOMS + ["vg", "shield_lower"]
           + LOWER)
 d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
 track_y, taps = d.track_y, d.taps

@@ -57,7 +57,8 @@ set high = "$&high"
 * UNITS
 * PH1 with one bit set at a time and 1 V on VREFP: the unit's bottom plate returns its current through
 * VCM, so the reading is the capacitor between the plates alone. Each reading is taken against the
-* state with no bit set.
+* state with no bit set. A top plate's wire beside VCM's would read as unit capacitance too, so the
+* drawn array keeps VCM's track away from the top-plate tracks.
 alter vrefp acmag = 1
 ac lin 1 10k 10k
 let base = imag(i(vcm)/v(vrefp))/(2*pi*1e4)

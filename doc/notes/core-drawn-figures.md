@@ -13,7 +13,7 @@ bias extracted, the other blocks from their schematics with their wire estimates
 | AVDD current | midscale, tt, fast | 831 uA | 847 uA |
 | model_agreement | agree, ss_cold | 0.724 mV | 1.139 mV |
 | sndr, no mismatch, fast / slow | sndr --samples 0, ss_cold | 73.17 / 79.78 dB | 71.05 / 74.18 dB |
-| sndr, worst of 4 samples, fast / slow | sndr, ss_cold | 67.56 / 68.80 dB (CI of aff3d8b, same model) | 66.07 / 66.83 dB |
+| sndr, worst of 4 samples, fast / slow | sndr, ss_cold | 67.56 / 68.80 dB (CI of aff3d8b, whose held arrays read their own units) | 66.07 / 66.83 dB |
 | sndr, worst of 4 samples, fast / slow | sndr, ss_hot | 66.58 / 66.50 dB (run alone, as the README says) | 66.72 / 67.01 dB |
 
 - **Settling.** The drawn top-plate lines first slowed the units' joining of VO (doc/notes/switches-top-plate-

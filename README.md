@@ -127,14 +127,21 @@ model's SNDR uses a Blackman window over 40 periods instead.
 
 ### Drawn cells
 
-layout/imacal_buffer.py draws the buffer (797 x 201 um, doc/imacal_buffer_layout.png) and layout/imacal_bias.py
-the bias (257 x 46 um, doc/imacal_bias_layout.png), both from the kit's PCells with the helpers of
-layout/drawing.py. signoff/buffer.toml checks both in DRC and LVS and judges buffer_pm on their extractions;
-signoff/imacal.toml names both layouts, so buffer_thd and every whole-circuit row run the extracted buffer and
-bias with the other blocks from their schematics. Every bench simulates the extractions with each device's
-parallel fingers merged (`make merged`, layout/merge_fingers.py): the buffer's 225 MOS become 37, with every
-capacitor kept, and buffer_loop and thd read the same figures as from the per-finger netlist within 0.06 deg and
-0.01 dB in about a third of the time (doc/notes/extracted-fingers-merged.md).
+Every leaf block is drawn by a short script of its own in layout/, from the kit's PCells with the helpers of
+layout/drawing.py: the buffer, the bias, the OTA, the level shifter (one cell, which the core holds eleven times)
+and the switch array with its units and CF (layout/README.md gives each floorplan, its DRC, LVS and extraction
+results and the switch array's coupling onto VG; the pictures are doc/imacal_*_layout.png). Each configuration
+lists every cell that its benches hold with its layout: signoff/buffer.toml judges buffer_pm, signoff/ota.toml
+ota_pm and signoff/dct.toml settling on the extracted cells, and signoff/imacal.toml runs every whole-circuit
+row, the model's block runs and the agree bench on all five extractions. Every bench simulates them with each
+device's parallel fingers merged (`make merged`, layout/merge_fingers.py); every capacitor is kept, and for the
+buffer buffer_loop and thd read the same figures as from the per-finger netlist within 0.06 deg and 0.01 dB in
+about a third of the time (doc/notes/extracted-fingers-merged.md). The composition imacal_core is not drawn: the
+wires between blocks carry estimates in spice/imacal_core.sp, which tests/test_core_wires.py keeps complete.
+
+No bench holds a kit cell. The level shifters' inputs and the logic's reset and SPEED inputs are driven by
+sources with 0.2 to 0.5 ns edges through 500 Ohm, about a small kit buffer's output resistance, since the kit's
+buffer cells have no drawn layout in this project.
 
 ## Use
 
@@ -149,25 +156,26 @@ The test command, which CI runs after `.ci/run` has installed the packages, is:
 make check
 ```
 
-It builds the logic for the co-simulation, draws and extracts the buffer and the bias, runs the project's pytest tests, then runs
+It builds the logic for the co-simulation, runs the project's pytest tests, draws and extracts the five cells, then runs
 `signoff run` whole on every configuration in signoff/ and prints signoff/pending.
 
 | target | what it does | figures from |
 |---|---|---|
-| `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | schematic, with the buffer and bias extracted |
-| `make tone CORNER=tt TRTOL=7` (`RELTOL=1e-4` optional) | the whole-circuit tone outside CI at that corner and tolerance, its records, report and frame means kept in build/tone/ | schematic, with the buffer and bias extracted |
-| `make model-tone CORNER=ss_cold TONE=build/tone/ss_cold_trtol7` | the sndr bench's block runs at that corner, then the model on that tone's codes, started as its segments are, and both sets of in-band bins | model, its parameters from the schematic with the buffer and bias extracted |
+| `make typ SPEED=slow` or `SPEED=fast` | the whole circuit at typical: midscale and levels, and the tone in the fast mode | extracted layout, wires between blocks estimated |
+| `make tone CORNER=tt TRTOL=7` (`RELTOL=1e-4` optional) | the whole-circuit tone outside CI at that corner and tolerance, its records, report and frame means kept in build/tone/ | extracted layout, wires between blocks estimated |
+| `make model-tone CORNER=ss_cold TONE=build/tone/ss_cold_trtol7` | the sndr bench's block runs at that corner, then the model on that tone's codes, started as its segments are, and both sets of in-band bins | model, its parameters from the extracted layout |
 | `make terms CORNER=ss_cold` | sndr over 16 mismatch samples at that corner, then the worst sample's model in the fast mode with no error term, each term alone and all | model, as above |
-| `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | schematic, with the buffer and bias extracted |
+| `make corners` | every bench at every corner and mismatch sample (`signoff run --only spec`) | extracted layout |
 | `make logic` | the NTF script, the logic bench and the reset test | RTL in Icarus against the bit-true model |
-| `make check` | tests and sign-off, as CI runs them | schematic, with the buffer and bias extracted |
-| `make crossings` | each block's shortest bench at the crossings of the ranges | schematic |
-| `make layout` | draws build/layout/imacal_buffer.gds and imacal_bias.gds | |
-| `make merged` | extracts both drawn cells with signoff and merges their parallel fingers into build/merged/ | |
+| `make check` | tests and sign-off, as CI runs them | extracted layout |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | extracted layout |
+| `make layout` | draws the five cells into build/layout/ | |
+| `make merged` | extracts the five drawn cells with signoff and merges their parallel fingers into build/merged/ | |
+| `make coupling` | `make merged`, then the capacitance from each logic net of the switch array onto its VG side | extracted layout |
 | `make extract` | `make merged`, then buffer_loop in both modes and thd at tt on the extracted cells | extracted layout |
-| `make sndr SPEED=slow` or `SPEED=fast` | SNDR at -1 dBFS at tt in that mode, with the harmonics and the block runs' parameters | model, its parameters from the schematic with the buffer and bias extracted |
+| `make sndr SPEED=slow` or `SPEED=fast` | SNDR at -1 dBFS at tt in that mode, with the harmonics and the block runs' parameters | model, its parameters from the extracted layout |
 | `make flow` | the logic through the kit's stock OpenROAD flow, slack at the slow and fast corners, violations | routed layout of the logic |
-| `make datasheet` | runs sndr, thd (ss_cold) and settle, then draws doc/plots/ with doc/datasheet_plots.py | model, schematic and extracted layout |
+| `make datasheet` | runs sndr, thd (ss_cold) and settle, then draws doc/plots/ with doc/datasheet_plots.py | model and extracted layout |
 
 ## Layout of the repository
 
@@ -180,7 +188,7 @@ It builds the logic for the co-simulation, draws and extracts the buffer and the
 | benches/ | ngspice decks, their shared fixtures, the co-simulation wrapper and post scripts |
 | imacal/ | the NTF design and bit-true loop, the wrdata reader, code, spectrum and agreement measures, the model's runner and its block runs |
 | signoff/ | the locked limits, the configurations and the pending list |
-| layout/ | the drawing scripts of the buffer and the bias, their shared helpers, the finger merge and the script of the pictures |
+| layout/ | the drawing script of each block, their shared helpers, the finger merge and the script of the pictures |
 | crossings/ | the configuration of the crossings, outside CI |
 | tone/ | the configuration of the whole-circuit tone at a tolerance of our choice, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |

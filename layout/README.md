@@ -180,7 +180,9 @@ avdd well with its ntap1 ring above, an NMOS row in a ptap1 ring below, one chan
 and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schematic's size.
 
 - Left end: the phase logic in the schematic's order (input inverters, the break-before-make NORs, the
-  bottom-plate drivers, the two delay stages and the top-plate driver of each phase).
+  bottom-plate drivers, the two delay stages and the two top-plate drivers of each phase). The drivers, not the
+  slow stages, take the top-plate lines, which run the array's length (doc/notes/switches-top-plate-lines-on-
+  delay-stages.md).
 - Then one column a unit: the NAND and NOR that gate its bit, then its top-plate switches (xrefp, xoutp above,
   xrefn, xoutn below). Nets that stay in one column (the bit, pgate, ngate and the two series nodes) share a track
   height with the same net of every other column, so the channel holds ten such heights for all of them.
@@ -199,23 +201,24 @@ and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schemat
 - Each dummy's plates meet at a TopVia1 outside its MIM. The lower row's dummies drop straight onto the shield
   track, the others reach a Metal5 frame that drops onto it at both ends, and both shields reach the avss rail on
   one Metal3 line right of the NMOS ring. LVS drops the 16 shorted dummies and compares the nine real MIMs.
+- VCM's track lies above the phase tracks, away from every top-plate track: beside one, its coupling read as
+  unit capacitance in the model's array run (doc/notes/model-unit-read-through-vcm.md).
 - CF (73.03 um) below the channel under the array: its top plate rises to vo on a TopMetal1 strap in the free half
   of the first column gap, its bottom plate to vg, the channel's lowest track, on a Metal5 strap.
 
 ## Switch array results
 
-We ran these in a scratch configuration of kind analog that lists imacal_switches alone with its layout, parasitics
-"c" and `extracted` on the merged netlist (build/merged/imacal_switches.spice), as signoff/buffer.toml does for the
-buffer; the schematic no longer holds its five wire estimates. Magic's own extraction is taken with the merged path
+The checks and the area come from signoff/dct.toml (see Checks in CI below), the rest from the drawing's
+extraction with parasitics "c"; the schematic no longer holds its five wire estimates. Every figure is the drawing's as it
+stands. Magic's own extraction is taken with the merged path
 blanked (`signoff extract -D merged_switches= ...`), then merged by layout/merge_fingers.py. All figures come from
 the extracted layout.
 
 | Check or figure | Run | Result |
 |---|---|---|
-| drc, lvs, pex | signoff run (scratch configuration) --only drc,lvs,pex | pass |
-| area | same | 147,052 um2 (700 x 210 um) |
-| wiring capacitance | same | 2434 fF; vg 159 fF, vo 146 fF, each bottom plate 66 to 77 fF |
-| extraction, capacitance only | signoff extract | 4 s; 62.6 kB, 192 MOS and 1128 capacitors |
+| drc, lvs, pex | signoff run signoff/dct.toml | pass |
+| wiring capacitance | signoff extract, Magic's capacitor lines summed | 2507 fF; vg 160 fF, vo 151 fF, each bottom plate 66 to 79 fF |
+| extraction, capacitance only | signoff extract | 4 s; 63.4 kB, 196 MOS and 1142 capacitors |
 | coupling onto the VG side | python3 -m imacal.coupling (below) | worst 13.85 fF (p2botn) |
 
 In this extraction Magic writes one line a pair of nets, `Cw<n> <net> <net> <farads>`, with the two names in
@@ -231,13 +234,15 @@ extraction:
 |---|---|
 | bits b0 to b7 | 0.0000 |
 | each unit's pgate, ngate, xnand_mid, xnor_mid | 0.0000 |
-| ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, p1, p2, p1delay, p2delay | 0.0000 |
+| ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, p1, p2, p1delay, p2delay, p1slow, p2slow | 0.0000 |
 | top-plate phases p1top, p1topn, p2top, p2topn | 0.0000 |
 | bottom-plate phases p1bot / p1botn / p2bot / p2botn | 13.37 / 12.96 / 12.82 / 13.85 |
-| worst | 13.85 (p2botn); 4 of 58 nets over the budget |
+| worst | 13.85 (p2botn); 4 of 60 nets over the budget |
 
 Magic writes no capacitor at all between the VG side and any bit, gated net or top-plate phase. The bottom-plate
 phases drive the bottom-plate gates: each reaches each unit's bottom plate with about 1.5 fF, most of it the
 gate wiring of its own two devices there (two such devices drawn alone read 1.08 fF), the rest where the
 bottom-plate stubs cross its copies. They switch every frame whatever the code, so their charge is the same in
-every frame.
+every frame: it shows as an offset of about 5 mV at midscale, not as distortion (doc/notes/core-drawn-figures.md).
+The plan's budget of 0.05 fF a net holds for every bit, gated net and top-plate phase; the four bottom-plate
+phases stay over it.

@@ -86,8 +86,9 @@ buffer_pm reads as it did with the bias from its schematic: the buffer's loop do
 
 ## OTA results
 
-At commit 758665b, outside CI, we checked the OTA in a scratch configuration that includes the OTA's locked limits and lists the buffer, the bias
-and the OTA with their layouts, each extracted with capacitance alone (the buffer and the OTA with their fingers
+At commit 758665b, outside CI, we checked the OTA in a scratch configuration that includes the OTA's locked limits
+and lists the buffer, the bias and the OTA with their layouts, while ota_loop still built its PH2 network from kit
+devices in the bench (it now holds the drawn switch array, and signoff/ota.toml judges ota_pm; see Checks in CI below), each extracted with capacitance alone (the buffer and the OTA with their fingers
 merged, the bias as Magic writes it). ota_loop holds all three, so a configuration without the buffer stops at its
 subcircuit (see the note on the OTA loop and the buffer). The schematic's three wire estimates (x 20 fF, tail
 20 fF, out 50 fF) are gone, so the `--schematic` runs carry none of the OTA's wiring. Every figure in the "extracted"

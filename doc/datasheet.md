@@ -132,12 +132,31 @@ The largest charge transfer, all eight units from VREFN to VREFP, fast mode, at 
 
 ![settling](plots/settling.png)
 
-The drawn buffer (797 × 201 µm) and bias (257 × 46 µm):
-
-![buffer layout](imacal_buffer_layout.png)
-
-![bias layout](imacal_bias_layout.png)
-
 `make datasheet` draws the four curves with doc/datasheet_plots.py from runs at the corners named. The committed
 curves come from `make datasheet` at commit e441786; the circuits, the model and the sndr, thd and settle benches
 behind them have not changed since.
+
+## Layout
+
+Every leaf block is drawn (layout/README.md); the composition of the core is not, so its area is given as the
+sum of its cells' bounding boxes, without the space between them and without the logic. The sizes are those of
+the GDS that `make layout` drew at commit 3ca5225.
+
+| cell | size | area | instances |
+|---|---|---|---|
+| buffer | 797.4 × 201.1 µm | 160,381 µm² | 1 |
+| switch array with its units and CF | 710.8 × 212.6 µm | 151,084 µm² | 1 |
+| bias | 257.0 × 45.7 µm | 11,745 µm² | 1 |
+| OTA | 152.3 × 75.4 µm | 11,485 µm² | 1 |
+| level shifter | 38.3 × 24.2 µm | 928 µm² | 11 |
+| analog cells in all | | 344,899 µm² (0.345 mm²) | |
+
+![buffer layout](imacal_buffer_layout.png)
+
+![switch array layout](imacal_switches_layout.png)
+
+![bias layout](imacal_bias_layout.png)
+
+![OTA layout](imacal_ota_layout.png)
+
+![level shifter layout](imacal_lvlshift_layout.png)

@@ -10,6 +10,9 @@ from imacal import runner  # noqa: E402
 DECK = ROOT / "benches" / "powerup.sp"
 TIMEOUT = 3600
 FIGURE = re.compile(r"^\w+ = \S+$")
+# At ff_cold, AVDD first, seven level shifters flip together as DVDD passes 0.74 V and the transient stops
+# there with the usual sets; a truncation tolerance of 1, tighter than the deck's, runs through.
+RETRIES = runner.RETRY_OPTIONS + (".options trtol=1",)
 
 
 def main():
@@ -24,13 +27,13 @@ def main():
 
     # RUN, ONCE MORE IF IT STOPS EARLY
     # The deck itself refuses a record short of 200 us and exits non-zero.
-    attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, lambda _: True)
+    attempt = runner.run_with_retry(folder, "run.sp", TIMEOUT, lambda _: True, RETRIES)
     if attempt is None:
-        print(f"powerup: the transient failed with its own options and with each set of {runner.RETRY_OPTIONS}; no figure",
+        print(f"powerup: the transient failed with its own options and with each set of {RETRIES}; no figure",
               file=sys.stderr)
         return 1
     if attempt:
-        print(f"powerup: the transient stopped early and passed with {runner.RETRY_OPTIONS[attempt - 1]}")
+        print(f"powerup: the transient stopped early and passed with {RETRIES[attempt - 1]}")
     print(f"reruns = {attempt}")
     log = folder / f"{Path(runner.attempt_deck('run.sp', attempt)).stem}.log"
     figures = [line for line in log.read_text().splitlines() if FIGURE.match(line)]

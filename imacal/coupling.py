@@ -7,8 +7,8 @@ import sys
 UNITS = 8
 VG_SIDE = ("vg",) + tuple(f"xunit{k}_bottom" for k in range(UNITS))
 BITS = tuple(f"b{k}" for k in range(UNITS))
-PHASES = ("ph1", "ph2", "ph1n", "ph2n", "xnor1_mid", "xnor2_mid", "p1", "p2", "p1bot", "p1botn", "p2bot",
-          "p2botn", "p1delay", "p2delay", "p1slow", "p2slow", "p1top", "p1topn", "p2top", "p2topn")
+PHASES = ("ph1", "ph2", "ph1n", "ph2n", "xnor1_mid", "xnor2_mid", "xnor1_low", "xnor2_low", "p1", "p2", "p1bot",
+          "p1botn", "p2bot", "p2botn", "p1delay", "p2delay", "p1slow", "p2slow", "p1top", "p1topn", "p2top", "p2topn")
 GATED = tuple(f"xunit{k}_{net}" for k in range(UNITS) for net in ("pgate", "ngate", "xnand_mid", "xnor_mid"))
 AGGRESSORS = BITS + PHASES + GATED
 # A 3.3 V edge through 0.05 fF puts about 0.17 fC on VG, about 80 uV at VO if repeated every frame.

@@ -123,10 +123,13 @@ latch = mos("p", outp[1] + SPACE + 0.6, 0.3, 1.0, 1, ["avdd", "node"], "nodeb") 
 axis = round(round((latch[1] + SPACE / 2) / GRID) * GRID, 3)
 mos("p", latch[0] + 0.6, 0.3, 1.0, 1, ["avdd", "nodeb"], "node", mirror=axis)  # xlatch2
 mos("p", x, 2.0, 0.45, 1, ["avdd", "outb"], "nodeb", mirror=axis)  # xoutbp
-# NMOS: the pull-downs side by side at the axis, each with its drain shared between its two fingers
+# NMOS: the pull-downs side by side at the axis, each with its drain shared between its two fingers, then the
+# keepers
 pulln = mos("n", axis - SPACE / 2 - 3.9, 4.0, 0.45, 2, ["avss", "node", "avss"], "in")  # xpulln1
 mos("n", pulln[0] + 0.6, 4.0, 0.45, 2, ["avss", "nodeb", "avss"], "inb", mirror=axis)  # xpulln2
-outn = mos("n", pulln[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")  # xoutn
+keep = mos("n", pulln[0] - SPACE - 3.9, 0.3, 2.0, 1, ["avss", "node"], "nodeb")  # xkeep1
+mos("n", keep[0] + 0.6, 0.3, 2.0, 1, ["avss", "nodeb"], "node", mirror=axis)  # xkeep2
+outn = mos("n", keep[0] - SPACE - 3.9, 1.0, 0.45, 1, ["avss", "out"], "node")  # xoutn
 assert invn[1] + SPACE <= outn[0], (invn, outn)
 mos("n", outn[0] + 0.6, 1.0, 0.45, 1, ["avss", "outb"], "nodeb", mirror=axis)  # xoutbn
 # The rings' right ends mirror the left end of the avdd well or of xoutn's slot, whichever lies further out: a

@@ -6,7 +6,7 @@ from drawing import METAL, VIA, RING, Drawing
 # Nets local to the phase logic or to one unit's column share a track height (a slot) with the same kind of
 # net in every other column. The VG side (bot0 to bot7, vg) lies near the channel's foot between two avss
 # shields; below them run copies of the bottom-plate phases for the NMOS gates of the bank (see there).
-SLOTS = [f"slot{k}" for k in range(12)]
+SLOTS = [f"slot{k}" for k in range(14)]
 PHASES = ["p1top", "p1topn", "p2top", "p2topn", "p1bot", "p1botn", "p2bot", "p2botn"]
 TOPS = [f"top{k}" for k in range(8)]
 BOTTOMS = [f"bot{k}" for k in range(8)]
@@ -16,8 +16,8 @@ TRACKS = (SLOTS + ["vcm"] + PHASES + ["vrefp", "vrefn"] + TOPS + ["vo", "shield"
           + LOWER)
 d = Drawing("imacal_switches", TRACKS, p_room=4.5, n_room=3.0)
 track_y, taps = d.track_y, d.taps
-LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "nor1_mid", "nor2_mid", "p1", "p2", "p1delay", "p2delay", "p1slow",
-              "p2slow"]
+LOGIC_NETS = ["ph1", "ph2", "ph1n", "ph2n", "nor1_mid", "nor2_mid", "nor1_low", "nor2_low", "p1", "p2", "p1delay",
+              "p2delay", "p1slow", "p2slow"]
 UNIT_NETS = ["b", "pgate", "ngate", "nand_mid", "nor_mid"]
 
 
@@ -46,12 +46,15 @@ for name, out, gate, width_p, width_n, length in [
 ]:
     p.mos(name, width_p, length, 1, ["avdd", out], gate, SPACE)
     n.mos(name, width_n, length, 1, ["avss", out], gate, SPACE)
-# NORs: the PMOS in series through nor1_mid and nor2_mid
-for out, a, b, mid in [("p1", "ph1n", "p2top", "nor1_mid"), ("p2", "ph2n", "p1top", "nor2_mid")]:
-    p.mos("xpa", 2, SHORT, 1, ["avdd", mid], a, SPACE)
-    p.mos("xpb", 2, SHORT, 1, [mid, out], b, SPACE)
+# NORs: the PMOS in series through nor1_mid and nor1_low, nor2_mid and nor2_low
+for out, a, b, c, mid, low in [("p1", "ph1n", "ph2", "p2top", "nor1_mid", "nor1_low"),
+                               ("p2", "ph2n", "ph1", "p1top", "nor2_mid", "nor2_low")]:
+    p.mos("xpa", 3, SHORT, 1, ["avdd", mid], a, SPACE)
+    p.mos("xpb", 3, SHORT, 1, [mid, low], b, SPACE)
+    p.mos("xpc", 3, SHORT, 1, [low, out], c, SPACE)
     n.mos("xna", 0.5, SHORT, 1, ["avss", out], a, SPACE)
     n.mos("xnb", 0.5, SHORT, 1, ["avss", out], b, SPACE)
+    n.mos("xnc", 0.5, SHORT, 1, ["avss", out], c, SPACE)
 for name, out, gate, width_p, width_n, length in [
     ("xbot1a", "p1botn", "p1", 4, 2, SHORT), ("xbot1b", "p1bot", "p1botn", 4, 2, SHORT),
     ("xbot2a", "p2botn", "p2", 4, 2, SHORT), ("xbot2b", "p2bot", "p2botn", 4, 2, SHORT),

@@ -10,6 +10,12 @@ xpulln2 nodeb inb avss avss sg13_hv_nmos w=4u l=0.45u ng=2 ; mirror of xpulln1
 xlatch1 node nodeb avdd avdd sg13_hv_pmos w=0.3u l=1.0u ; weak and long so the NMOS wins by a factor of ten
 xlatch2 nodeb node avdd avdd sg13_hv_pmos w=0.3u l=1.0u ; mirror of xlatch1
 
+* keepers
+* With DVDD absent both pull-downs are off. The PMOS pair alone then left node and nodeb floating together,
+* and the outputs sat near mid-rail, which the switch array's phase gating read as both phases half on.
+xkeep1 node nodeb avss avss sg13_hv_nmos w=0.3u l=2.0u ; makes the latch regenerate, as weak as xlatch1
+xkeep2 nodeb node avss avss sg13_hv_nmos w=0.3u l=2.0u ; mirror of xkeep1
+
 * output inverters on avdd
 xoutp out node avdd avdd sg13_hv_pmos w=2u l=0.45u ; drives about 50 fF of gate load in 1 ns
 xoutn out node avss avss sg13_hv_nmos w=1u l=0.45u ; half of xoutp for equal edges

@@ -1,12 +1,14 @@
 .subckt imacal_switches avdd avss vrefp vrefn vcm vg vo ph1 ph2 b0 b1 b2 b3 b4 b5 b6 b7
 
 * BREAK-BEFORE-MAKE ON AVDD
-* Each phase is enabled only while the other phase's top-plate copy is low. With DVDD absent both
-* shifted phases can come up high, and the two NOR gates then latch one phase off.
+* Each phase is enabled only while the other phase is not asked for and its top-plate copy is low.
+* With DVDD absent both shifted phases can come up high. Gated by the top-plate copies alone, the two
+* NORs then ran as one ring oscillator while AVDD rose, its tops both high for tens of ns each turn;
+* gated by the other phase too, neither is enabled.
 xinv1 ph1n ph1 avdd avss imacal_switches_inverter
 xinv2 ph2n ph2 avdd avss imacal_switches_inverter
-xnor1 p1 ph1n p2top avdd avss imacal_switches_nor
-xnor2 p2 ph2n p1top avdd avss imacal_switches_nor
+xnor1 p1 ph1n ph2 p2top avdd avss imacal_switches_nor3
+xnor2 p2 ph2n ph1 p1top avdd avss imacal_switches_nor3
 
 * bottom-plate phases
 xbot1a p1botn p1 avdd avss imacal_switches_driver
@@ -89,6 +91,15 @@ xpb out b mid avdd sg13_hv_pmos w=2u l=0.45u ; same as xpa
 xna out a avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
 xnb out b avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
 .ends imacal_switches_nor
+
+.subckt imacal_switches_nor3 out a b c avdd avss
+xpa mid a avdd avdd sg13_hv_pmos w=3u l=0.45u ; three in series, so three times the inverter width
+xpb low b mid avdd sg13_hv_pmos w=3u l=0.45u ; same as xpa
+xpc out c low avdd sg13_hv_pmos w=3u l=0.45u ; same as xpa
+xna out a avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
+xnb out b avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
+xnc out c avss avss sg13_hv_nmos w=0.5u l=0.45u ; minimum analog length
+.ends imacal_switches_nor3
 
 .subckt imacal_switches_nand out a b avdd avss
 xpa out a avdd avdd sg13_hv_pmos w=1u l=0.45u ; parallel pull-up, inverter width

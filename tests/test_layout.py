@@ -22,13 +22,13 @@ DEVICES = {
     # 15 MOS of the schematic in 15 PCells (xmn2 in four quarters; xmn1, xmb1 and xmo1 in two halves; xmb2 with
     # xmo2; xmp1 with xmp2), plus four dummies; xr between two dummies.
     "imacal_bias": (15 + 4, 0, 3),
-    # Ten MOS of the schematic, one PCell each.
-    "imacal_lvlshift": (10, 0, 0),
+    # Twelve MOS of the schematic, one PCell each.
+    "imacal_lvlshift": (12, 0, 0),
     # The input pair in four halves and the load pair in one PCell, each with two dummies; the three mirror
     # devices in one PCell; xmout; xcc and xrz.
     "imacal_ota": (4 + 2 + 1 + 2 + 1 + 1, 1, 1),
-    # 36 MOS of the phase logic and 20 a unit, one PCell each; eight units, CF and 16 dummy units.
-    "imacal_switches": (36 + 8 * 20, 8 + 1 + 16, 0),
+    # 40 MOS of the phase logic and 20 a unit, one PCell each; eight units, CF and 16 dummy units.
+    "imacal_switches": (40 + 8 * 20, 8 + 1 + 16, 0),
 }
 METALS = {8, 10, 30, 50, 67, 126}
 

@@ -140,16 +140,17 @@ behind them have not changed since.
 
 Every leaf block is drawn (layout/README.md); the composition of the core is not, so its area is given as the
 sum of its cells' bounding boxes, without the space between them and without the logic. The sizes are those of
-the GDS that `make layout` drew at commit 3ca5225.
+the GDS that `make layout` drew at the commit that added the level shifter's keepers (doc/notes/powerup-phase-
+gating-with-dvdd-absent.md).
 
 | cell | size | area | instances |
 |---|---|---|---|
 | buffer | 797.4 × 201.1 µm | 160,381 µm² | 1 |
-| switch array with its units and CF | 710.8 × 212.6 µm | 151,084 µm² | 1 |
+| switch array with its units and CF | 722.5 × 215.2 µm | 155,450 µm² | 1 |
 | bias | 257.0 × 45.7 µm | 11,745 µm² | 1 |
 | OTA | 152.3 × 75.4 µm | 11,485 µm² | 1 |
-| level shifter | 38.3 × 24.2 µm | 928 µm² | 11 |
-| analog cells in all | | 344,899 µm² (0.345 mm²) | |
+| level shifter | 43.8 × 24.2 µm | 1,061 µm² | 11 |
+| analog cells in all | | 350,729 µm² (0.351 mm²) | |
 
 ![buffer layout](imacal_buffer_layout.png)
 

@@ -138,12 +138,13 @@ rails on its edges.
   between the channel and the rings, 1.5 um from a ring to the gate side of its devices and 1 um to their far side.
 - xinvp stands alone in a dvdd well with its own ntap1 ring, tied to the dvdd rail along the ring's left bar; its
   source stub lands on the ring's top bar under the avdd rail, with no Via3 there. 4.5 um further right, the avdd
-  well holds xoutp, xlatch1, xlatch2 and xoutbp in its own ntap1 ring. One ptap1 ring holds the six NMOS, with
+  well holds xoutp, xlatch1, xlatch2 and xoutbp in its own ntap1 ring. One ptap1 ring holds the eight NMOS, with
   xinvn under the dvdd well.
 - The latch is drawn once and mirrored: the left half (xoutp, xlatch1, xoutn, xpulln1) as it is, the right half
   (xlatch2, xoutbp, xpulln2, xoutbn) as its mirror image about an axis on the 0.65 um grid, so that mirrored stubs
   stay on their row's grid points. The pull-downs xpulln1 and xpulln2 stand side by side at the axis, each with its
-  drain shared between its two fingers. out and outb both span the avdd well, mirror images of each other.
+  drain shared between its two fingers, and the keepers xkeep1 and xkeep2 beside them (doc/notes/powerup-phase-
+  gating-with-dvdd-absent.md). out and outb both span the avdd well, mirror images of each other.
 - The script places devices with its own `mos`, a copy of drawing.py's Row.mos that can mirror a device and its
   wiring, brings dvdd down onto its ring instead of up to a rail, and cuts each Metal2 bar and gate strap to the
   span between the device and its stub. Rows, rings, vias and tracks come from drawing.py's Drawing.
@@ -152,12 +153,13 @@ rails on its edges.
 
 From the extracted layout (parasitics "c", fingers merged by merge_fingers.py). We ran signoff on a configuration
 of our own that lists imacal_lvlshift alone, with its layout and merged extraction, as signoff/buffer.toml does for
-the buffer; the delays come from a deck of our own, described below the table.
+the buffer; the delays come from a deck of our own, described below the table. The wiring capacitance, the
+nets' capacitance and the delays were measured before the keepers were added and have not been run since.
 
 | Check or figure | Run | Result |
 |---|---|---|
 | drc, lvs, pex | signoff run --only drc,lvs,pex | pass |
-| area | same | 927.6 um2 (38.3 x 24.2 um) |
+| area | same | 1,060.7 um2 (43.8 x 24.2 um) with the keepers; 927.6 um2 (38.3 x 24.2 um) before |
 | wiring capacitance | same | 35.3 fF |
 | node, nodeb, inb | signoff extract, Magic's capacitors on each net summed | 7.52, 7.62, 5.12 fF (the schematic estimated 3, 3 and 2 fF) |
 | three cells stacked, the middle one mirrored | signoff run --only drc on a GDS of three instances | pass |
@@ -176,12 +178,12 @@ inb crosses DVDD/2 1.16 ns after in at ss_cold, where the schematic sizes xinvp 
 along it to xpulln2, right of the axis.
 ## Switch array floorplan
 
-imacal_switches.py writes build/layout/imacal_switches.gds (700 x 210 um) in the buffer's scheme: a PMOS row in one
+imacal_switches.py writes build/layout/imacal_switches.gds (722 x 215 um) in the buffer's scheme: a PMOS row in one
 avdd well with its ntap1 ring above, an NMOS row in a ptap1 ring below, one channel of Metal4 tracks between them,
 and Metal4 rails over the outer ring bars. Every MOS is one PCell of the schematic's size.
 
-- Left end: the phase logic in the schematic's order (input inverters, the break-before-make NORs, the
-  bottom-plate drivers, the two delay stages and the two top-plate drivers of each phase). The drivers, not the
+- Left end: the phase logic in the schematic's order (input inverters, the break-before-make NORs of three
+  inputs each, the bottom-plate drivers, the two delay stages and the two top-plate drivers of each phase). The drivers, not the
   slow stages, take the top-plate lines, which run the array's length (doc/notes/switches-top-plate-lines-on-
   delay-stages.md).
 - Then one column a unit: the NAND and NOR that gate its bit, then its top-plate switches (xrefp, xoutp above,
@@ -218,8 +220,8 @@ the extracted layout.
 | Check or figure | Run | Result |
 |---|---|---|
 | drc, lvs, pex | signoff run signoff/dct.toml | pass |
-| wiring capacitance | signoff extract, Magic's capacitor lines summed | 2507 fF; vg 160 fF, vo 151 fF, each bottom plate 66 to 79 fF |
-| extraction, capacitance only | signoff extract | 4 s; 63.4 kB, 196 MOS and 1142 capacitors |
+| wiring capacitance | signoff extract, Magic's capacitor lines summed | 2576 fF; vg 162 fF, vo 149 fF, each bottom plate 67 to 80 fF |
+| extraction, capacitance only | signoff extract | 4 s; 64.4 kB, 200 MOS and 1161 capacitors |
 | coupling onto the VG side | python3 -m imacal.coupling (below) | worst 13.85 fF (p2botn) |
 
 In this extraction Magic writes one line a pair of nets, `Cw<n> <net> <net> <farads>`, with the two names in
@@ -235,10 +237,10 @@ extraction:
 |---|---|
 | bits b0 to b7 | 0.0000 |
 | each unit's pgate, ngate, xnand_mid, xnor_mid | 0.0000 |
-| ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, p1, p2, p1delay, p2delay, p1slow, p2slow | 0.0000 |
+| ph1, ph2, ph1n, ph2n, xnor1_mid, xnor2_mid, xnor1_low, xnor2_low, p1, p2, p1delay, p2delay, p1slow, p2slow | 0.0000 |
 | top-plate phases p1top, p1topn, p2top, p2topn | 0.0000 |
 | bottom-plate phases p1bot / p1botn / p2bot / p2botn | 13.37 / 12.96 / 12.82 / 13.85 |
-| worst | 13.85 (p2botn); 4 of 60 nets over the budget |
+| worst | 13.85 (p2botn); 4 of 62 nets over the budget |
 
 Magic writes no capacitor at all between the VG side and any bit, gated net or top-plate phase. The bottom-plate
 phases drive the bottom-plate gates: each reaches each unit's bottom plate with about 1.5 fF, most of it the

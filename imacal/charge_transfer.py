@@ -11,6 +11,10 @@ from imacal import record, runner
 
 BENCHES = runner.ROOT / "benches"
 TIMEOUT = 1800
+# After the phase gating and the level shifters' keepers changed, the operating points of model_step (tt,
+# mismatch sample 1) and model_glitch (sample 3) failed with gmin 1e-11 too; a shunt of 1e12 Ohm at every node,
+# as the agree deck has, converges both. It leaks 1.5 pA from VG, 3 aC a slow frame.
+RETRIES = (runner.RETRY_OPTIONS[0], ".options rshunt=1e12")
 
 # FRAME TIMING
 SLOT_S = 48.828125e-9
@@ -298,11 +302,14 @@ class Decks:
         attempt = path.name
         passed = self.attempt(attempt, record_name, columns)
 
-        # A transient that stops early runs once more with gmin alone, at the deck's own tolerances.
+        # A transient that stops early runs again with gmin, then with a shunt, at the deck's own tolerances.
         if not passed and record_name:
-            attempt = runner.retry_deck(self.folder, path.name, 1)
-            passed = self.attempt(attempt, record_name, columns)
-            what = f"{what}; run again with {runner.RETRY_OPTIONS[0]}"
+            for number, options in enumerate(RETRIES, start=1):
+                attempt = runner.retry_deck(self.folder, path.name, number, RETRIES)
+                passed = self.attempt(attempt, record_name, columns)
+                if passed:
+                    what = f"{what}; run again with {options}"
+                    break
         if not passed:
             raise RuntimeError(f"{name}: ngspice failed (see {self.folder / Path(attempt).stem}.log)")
         self.runs.append({"name": name, "what": what,

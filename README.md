@@ -15,52 +15,49 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit 45d3395 on 2026-12-24: `.ci/run` in a clean clone beside shared/,
-with an empty HOME, on 8 cores, which took 28.5 minutes (192 core-minutes of CPU). The same run of 44f0ad6,
-whose only change to a bench is how agree_run.py computes a run's start level, gave the same figures in
-29.9 minutes (200 core-minutes).
-signoff/buffer.toml and signoff/imacal.toml both ended `SIGNOFF PASS`, and signoff/pending is empty. The drawn
-buffer and bias are simulated from their extracted layouts (capacitance, parallel fingers merged) in every
-bench, and the other blocks from their schematics with estimated wire loads. The model's figures come from the
-real-number model (model/imacal_model.sv) with parameters from block runs of that corner and sample. "Worst" is
-the corner or sample that limits the row.
+The figures come from the CI run of commit d39cea2 on 2026-12-25: `.ci/run` in a clean clone beside shared/,
+with an empty HOME, on 8 cores. It took 63 minutes and stopped after signoff/imacal.toml, so signoff/ota.toml
+did not run in it. signoff/buffer.toml and signoff/dct.toml ended `SIGNOFF PASS`. signoff/imacal.toml failed:
+two of the sndr bench's 20 runs (tt, mismatch samples 1 and 3) gave no figure, since the operating points of
+their block decks model_step and model_glitch did not converge with the deck's options or with gmin 1e-11, and
+sndr_slow read 63.86 dB at ff_hot in sample 3. The charge-transfer runner now tries a shunt of 1e12 Ohm at every
+node next (imacal/charge_transfer.py); the sndr bench at tt over its four samples then gives every figure, 65.56
+dB at worst (`signoff sim signoff/imacal.toml sndr --corner tt --samples 4`). sndr_slow at ff_hot stays in
+signoff/pending (doc/notes/sndr-slow-at-ff-hot-sample-3.md), so signoff/imacal.toml now ends `SIGNOFF OPEN`.
+Every leaf block is simulated from its extracted layout (capacitance, parallel fingers merged) in every bench,
+and the wires between blocks carry the estimates of spice/imacal_core.sp. The model's figures come from the
+real-number model (model/imacal_model.sv) with parameters from block runs of that corner and sample, made on the
+same extracted cells. "Worst" is the corner or sample that limits the row.
 
 | row | limit | value (worst) | corner | source | status |
 |---|---|---|---|---|---|
-| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 70.25 dB | tt | schematic, buffer and bias extracted | met |
-| sndr_slow: 400 Hz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 68.74 dB | ss_cold, sample 4 | model | met |
-| sndr_fast: 2 kHz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 68.29 dB | ss_cold, sample 3 | model | met |
-| sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | 68.74 and 68.29 dB | ss_cold | model | stretch, missed in 10 and 11 of 20 runs |
+| function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 72.18 dB | tt | extracted, wires between blocks estimated; trtol 50 | met |
+| sndr_slow: 400 Hz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 63.86 dB | ff_hot, sample 3 | model, its block runs extracted | missed in 1 of 18 runs; pending |
+| sndr_fast: 2 kHz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 64.32 dB | ff_hot, sample 3 | model, its block runs extracted | met in 18 runs |
+| sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | 63.86 and 64.32 dB | ff_hot | model | stretch, missed in every run |
 | buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.74 dBc | ss_cold | extracted | met |
 | buffer_pm: unity gain into 100 pF, both modes (signoff/buffer.toml) | at least 50 deg | 59.12 deg | ff_hot, fast | extracted | met |
-| settling: 1.2 mV after all units switch, fast mode | at most 160 ns | 67.46 ns | tt | schematic, buffer and bias extracted | met |
-| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -4.26 to 4.16 mV | tt, fast | schematic, buffer and bias extracted | met |
-| idd_slow: AVDD current, slow mode | at most 400 uA | 261 uA | tt | schematic, buffer and bias extracted | met |
-| idd_fast: AVDD current, fast mode | at most 1200 uA | 831 uA | tt | schematic, buffer and bias extracted | met |
-| function_levels: five static words, both modes | at most 15 mV | 2.92 mV | ff_hot, fast | schematic, buffer and bias extracted | met |
-| ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 59.56 deg | ff_cold, slow | schematic, buffer and bias extracted | met |
-| bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | schematic, bias extracted | met |
-| model_agreement: nine codes, model against transistors | at most 2 mV | 1.266 mV | ss_cold, code 8 | model and schematic, buffer and bias extracted | met |
+| settling: 1.2 mV after all units switch, fast mode (signoff/dct.toml) | at most 160 ns | 95.75 ns | ss_hot | extracted | met |
+| midscale_error: mean and three sigma, 16 samples, both modes | within 15 mV | -0.84 to 8.37 mV | tt, slow | extracted, wires between blocks estimated | met |
+| idd_slow: AVDD current, slow mode | at most 400 uA | 265 uA | tt | extracted, wires between blocks estimated | met |
+| idd_fast: AVDD current, fast mode | at most 1200 uA | 851 uA | tt | extracted, wires between blocks estimated | met |
+| function_levels: five static words, both modes | at most 15 mV | 3.07 mV | ff_cold, slow | extracted, wires between blocks estimated | met |
+| ota_pm: phase-2 loop with its real load, both modes | at least 50 deg | 58.36 deg | ff_cold, slow | extracted (the OTA, the array held in PH2, bias and buffer) | met |
+| bias_startup: from a 10 us supply ramp | at most 50 us | 0 us (settled within the ramp) | every corner | extracted | met |
+| model_agreement: nine codes, model against transistors | at most 2 mV | 1.119 mV | ss_cold, code 2 | model and transistors, both extracted | met |
 | logic_bench: RTL against the bit-true loop | 0 failures | 0 | | RTL | met |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
-| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 33.58 ns | slow | routed layout of the logic | met |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 33.59 ns | slow | routed layout of the logic | met |
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | fast | routed layout of the logic | met |
 | flow_violations: route DRC, unrouted and antenna nets | 0 | 0 | | routed layout of the logic | met |
 
-Since then the model follows the frame (doc/notes/confirmed-sndr.md), and the rows that it makes read
-differently; the table above is not yet refreshed. No CI run of the landed state ended green in the session
-that built it. The CI of c1197d3 failed model_agreement (2.862 mV at code 2 at ss_cold, with a first-order buffer
-in the slow mode). The CI of aff3d8b, with the second order there, passed every row but the sndr runs at 125 C,
-whose AC reading of the held arrays' units was then reverted (doc/notes/held-arrays-own-units.md); it took 70
-minutes (434 core-minutes). From those runs: model_agreement 0.198 to 0.724 mV over the five corners (aff3d8b,
-worst at ss_cold, code 2), and sndr_fast 65.52 dB and sndr_slow 66.43 dB at ss_cold, sample 3 (c1197d3, whose
-held charge is the landed one and whose slow mode was first order). The landed code's sndr at the two
-corners that failed in the CI of aff3d8b, run alone with `signoff sim signoff/imacal.toml sndr --samples 4` at
-bde7a11: 66.50 dB slow and 66.58 dB fast at ss_hot, 72.49 and 71.17 dB at ff_hot, all met.
+The sndr rows read 4 to 5 dB lower than before the core was drawn. The held charge that model_glitch reads at
+each code's level now spans twice as much from level to level, and the bottom-plate phases' coupling onto the VG
+side moves the injected charge (doc/notes/core-drawn-figures.md). The CI run before it (7aefcfc, before the
+power-up fix) read 66.07 dB at worst (ss_cold); the redrawn array's mismatch draws are other dies, and with the
+old NORs put back ff_hot reads 68.47 dB at worst (doc/notes/sndr-slow-at-ff-hot-sample-3.md).
 
-`signoff run --release` passed on both configurations at commit 45d3395 (`SIGNOFF PASS`, release bars applied),
-run in the clean clone of the CI run above after it ended: signoff/buffer.toml in 16 s and signoff/imacal.toml
-in 27.5 minutes, 28 of 28 spec items and 3 of 3 faults.
+`signoff run --release` has not been run since commit 45d3395.
 
 ### SNDR on transistors and in the model
 
@@ -70,14 +67,18 @@ and the sndr bench's reads 40 periods of the model with a Blackman window and it
 
 | figure | tt | ss_cold | source and tolerance | run |
 |---|---|---|---|---|
+| whole circuit, CI's function_tone | 72.18 dB | | extracted, wires between blocks estimated; trtol 50 | CI run of d39cea2 |
 | whole circuit, CI's function_tone | 70.25 dB | | schematic, buffer and bias extracted; trtol 50 | CI run of 45d3395 |
 | whole circuit, one tone period | 75.82 dB | 71.93 dB | the same; trtol 7 | `make tone CORNER=tt` and `CORNER=ss_cold` at c5c47bc |
 | whole circuit, one tone period | | 72.02 dB | the same; trtol 3, reltol 1e-4 | `make tone CORNER=ss_cold TRTOL=3 RELTOL=1e-4` at c5c47bc |
 | model on the same codes, same measure | 76.88 dB | 72.39 dB | model; its block runs on the schematic with the buffer and bias extracted | `make model-tone` (doc/notes/confirmed-sndr.md) |
 | model, sndr bench | 79.45 dB | 73.17 dB | the same | `signoff sim signoff/imacal.toml sndr --samples 0` |
+| model, sndr bench | | 71.05 dB | model; its block runs on the extracted layout | the same on the drawn core, before the power-up fix (doc/notes/core-drawn-figures.md) |
 
-On the same codes each of the model's harmonics H2 to H5 lies within 12.0 uV of the transistors' at tt and
-20.4 uV at ss_cold (doc/notes/confirmed-sndr.md). The model reads 0.5 to 1 dB above the transistors there: its
+The whole-circuit tone at ss_cold and trtol 7 on the drawn core, with the model on its codes, was not run to its
+end in this session (doc/notes/core-drawn-figures.md). On the same codes each of the model's harmonics H2 to H5
+lies within 12.0 uV of the transistors' at tt and 20.4 uV at ss_cold on the schematic core
+(doc/notes/confirmed-sndr.md). The model reads 0.5 to 1 dB above the transistors there: its
 harmonics are each a little smaller and in phase with theirs. The SNDR rows are limited by the buffer: at
 ss_cold its dynamics make 206 uV of H3 in the fast mode, and in a mismatch sample its input-pair handover step
 adds H2 (336 uV in the worst of 16 samples at ss_cold, `make terms CORNER=ss_cold`), against the plan's
@@ -92,14 +93,16 @@ Our own rows from the design review, from the same run:
 | buffer_ringing_mismatch: 16 samples, both modes | at most 1 mV | 0.039 mV | tt, slow, sample 13 | met |
 | buffer_overshoot | at most 10 % | 9.02 % | ff_hot, fast | met |
 | powerup_overlap: gated PH1 and PH2, both supply orders | 0 ns | 0 ns | every corner | met |
-| powerup_reference_current: one supply up | at most 1 uA | 0.00011 uA | ff_hot, AVDD first | met |
+| powerup_reference_current: one supply up | at most 1 uA | 0.000057 uA | ss_hot, DVDD first | met |
 | midscale_code_errors, levels_code_errors, tone_code_errors | 0 frames | 0 | | met |
 | tone_window_ideal_sqnr: the tone's measure on an ideal DAC | at least 84 dB | 85.06 dB | tt | met |
 
-The planted faults (an OTA Miller capacitor drawn 13 um wide, a DWA pointer that skips a unit, bit 3's level
-shifter wired with its outputs swapped, and one half of a PMOS input device of the drawn buffer wired to the
-other side of the pair) turned their rows (ota_pm, logic_bench, model_agreement, and LVS in signoff/buffer.toml)
-from pass to fail in that CI run. With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
+The planted faults turned their rows from pass to fail in that CI run: in signoff/imacal.toml a DWA pointer that
+skips a unit (logic_bench) and bit 3's level shifter wired with its outputs swapped (model_agreement); in
+signoff/buffer.toml one half of a PMOS input device of the drawn buffer wired to the other side of the pair
+(LVS); in signoff/dct.toml unit 3's bottom-plate strap landed on unit 4's track (LVS). signoff/ota.toml's fault, the
+OTA's Miller capacitor drawn and netlisted 13 um long instead of 33 um (ota_pm), did not
+run there, since that configuration runs after signoff/imacal.toml. With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
 
 The tone read 72.98 dB in the CI run of e2b0a13, before the board's reference network and the extracted cells,
 and 69.82 and 70.25 dB in later runs, whose segments 16 and 21 took other step sequences. The whole tone at
@@ -196,36 +199,48 @@ It builds the logic for the co-simulation, runs the project's pytest tests, draw
 
 ## Benches
 
-Times from the CI run of 45d3395, in which signoff ran eight benches at once, so a wall time can be up to twice
-a run's CPU time. The command benches print their own CPU time (`cpu_s`), the
-tone's being the sum of its ngspice processes.
+Times from the CI run of d39cea2, in which signoff ran eight benches at once, so a wall time can be up to twice
+a run's CPU time. The command benches print their own CPU time (`cpu_s`), the tone's being the sum of its
+ngspice processes; a wall time is the span of the run folder's files. While that run went on, a whole-circuit
+tone at trtol 7 and block simulations of other work ran beside it at the lowest priority (`nice -n 19`), so they
+took the cores only when the CI left them idle.
 
-| bench | deck | runs | time a run (median) | rows |
-|---|---|---|---|---|
-| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 (reruns 2) | 796 s wall, 3104 s CPU | function_tone, tone_code_errors, tone_window_ideal_sqnr |
-| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 211 s wall, 258 s CPU; 570 s wall, 650 s CPU in the CI of aff3d8b | model_agreement |
-| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 139 s wall, 81 s CPU; 880 s wall, 500 s CPU in the CI of aff3d8b | sndr_slow, sndr_fast and their stretch rows |
-| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 319 s wall, 413 s CPU | flow_setup, flow_hold, flow_violations |
-| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 20 s CPU | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another | 10 | 147 s CPU | function_levels, levels_code_errors |
-| settle | benches/settle.sp | 5 | | settling |
-| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | | powerup_overlap, powerup_reference_current |
-| buffer_ring | benches/buffer_ring.sp | 42 | | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
-| thd | benches/thd.sp with benches/thd_post.py | 5 | | buffer_thd |
-| startup | benches/startup.sp | 10 | | bias_startup |
-| buffer_step | benches/buffer_step.sp | 32 | | buffer_handover_step |
-| buffer_loop, ota_loop | AC decks | 10 each | | buffer_pm, ota_pm |
-| logic | tests/logic_bench.py | 1 | | logic_bench, logic_reset |
+| configuration | wall time | result |
+|---|---|---|
+| pytest, the five layouts and their extraction | 2.3 min of tests, about 1 min of layout | 436 passed, 2 listed misses |
+| signoff/buffer.toml | under 1 min (spec 6 s) | `SIGNOFF PASS` |
+| signoff/dct.toml | 3 min (spec 138 s) | `SIGNOFF PASS` |
+| signoff/imacal.toml | 58 min (spec 2748 s, faults 704 s) | `SIGNOFF FAIL`: two sndr runs gave no figure |
+| signoff/ota.toml | not run: make check stops at the first configuration that fails | |
 
-The plain decks print no CPU time of their own; their times in the CI run of 99a6ffa are in
-doc/notes/whole-circuit-run-time.md. This machine ran the CI of 45d3395 in 28.5 minutes: the spec phase took
-1311 s and the planted faults 310 s, most of it the level-shifter fault's five agree runs, two at a time. The
-same machine ran the CI of 45f8a96, whose only other difference is the agree deck's shunts, in 24.5 minutes
-(163 core-minutes), every bench about a sixth faster. The
-CI of 7e74352 had taken 61 minutes: its last agree run ended the spec phase 6 minutes after every other
-bench, and agree runs filled its faults phase (27 minutes). The agree deck now runs at reltol 1e-3 with KLU and
-bridge drivers, in two runs side by side, with every level within 0.052 mV of the first options
-(doc/notes/whole-circuit-run-time.md, seventh round).
+| bench | deck | runs | time a run (median) | CPU in all | rows |
+|---|---|---|---|---|---|
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 | 1118 s wall, 4231 s CPU | 4231 s | function_tone, tone_code_errors, tone_window_ideal_sqnr |
+| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 533 s wall, 585 s CPU | 2940 s | model_agreement |
+| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 588 s wall, 451 s CPU | 8107 s in 18 runs | sndr_slow, sndr_fast and their stretch rows |
+| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 450 s wall, 461 s CPU | 461 s | flow_setup, flow_hold, flow_violations |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 28 s wall, 25 s CPU | 850 s | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another | 10 | 178 s wall, 169 s CPU | 1711 s | function_levels, levels_code_errors |
+| settle | benches/settle.sp | 5 | 127 s wall | | settling |
+| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | 35 s wall | | powerup_overlap, powerup_reference_current |
+| buffer_ring | benches/buffer_ring.sp | 42 | 13 s wall | | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
+| thd | benches/thd.sp with benches/thd_post.py | 5 | 11 s wall | | buffer_thd |
+| startup | benches/startup.sp | 10 | 6 s wall | | bias_startup |
+| buffer_step | benches/buffer_step.sp | 32 | 1 s wall | | buffer_handover_step |
+| buffer_loop, ota_loop | AC decks | 10 each | 1 and 6 s wall | | buffer_pm, ota_pm |
+| logic | tests/logic_bench.py | 1 | 10 s wall | | logic_bench, logic_reset |
+
+The run took 63 minutes, past the 60 that the plan allows (the plan's estimate for the drawn core was 42 to 54).
+Where the time went, against the CI of 45d3395 (28.5 minutes, the schematic core):
+
+- The sndr bench is the largest: 8107 CPU-seconds in 18 runs against about 1600 before. Each run's block runs
+  now simulate the extracted array, OTA and buffer, and model_glitch (nine held arrays) takes 235 s of a run's
+  451; the model's sub-steps take about 15 s a mode.
+- The tone took 4231 CPU-seconds against 3104, the extracted capacitance of every cell in all 24 segments.
+- The agree runs took 585 CPU-seconds a run against 258, and the level-shifter fault's five agree runs fill most
+  of the 704 s of the faults phase.
+- We have not cut any of it yet: the next step is model_glitch, whose nine arrays could run as nine decks side
+  by side, and the agree deck, which holds the whole extracted core for 35 frames.
 
 The whole-circuit decks run at a truncation tolerance of 50 (trtol, seven times the usual 7), which takes 0.45
 of the time. Against the usual tolerance the settled levels at tt, fast, read up to 1.1 mV more negative.

@@ -73,42 +73,43 @@ across the change.
 
 Over AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V and −40 to 125 °C, at the five corners of signoff/imacal.toml
 (tt at 3.3 V, 1.2 V and 27 °C; slow process with high passives at 3.0 V, 1.08 V, −40 and 125 °C; fast process
-with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit 45d3395 on 2026-12-24. Min and
+with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit d39cea2 on 2026-12-25, every leaf block simulated from its extracted layout and the
+wires between blocks estimated. Min and
 max are over the corners (and the mismatch samples where the row has them), typ is tt, the median of its samples
 where it has them. An empty cell was not measured at that end. The README's results table gives the same
-figures with the corner that limits each row.
+figures with the corner that limits each row. In that run two of the sndr bench's 20 runs (tt, samples 1 and 3)
+gave no figure, so the SNDR rows are over the other 18.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 68.7 | 78.8 | 95.7 | dB | model |
-| SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 68.3 | 75.3 | 90.4 | dB | model |
-| SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode, trtol 50 (CI) | | 70.25 | | dB | schematic, buffer and bias extracted |
+| SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 63.9 | 72.0 | 75.0 | dB | model, block runs extracted |
+| SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 64.3 | 70.6 | 72.3 | dB | model, block runs extracted |
+| SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode, trtol 50 (CI) | | 72.18 | | dB | extracted |
 | SNDR, whole circuit | the same at trtol 7, tt and ss_cold (`make tone`, c5c47bc) | 71.93 | 75.82 | | dB | schematic, buffer and bias extracted |
-| SNDR, model on the same codes | the same measure, tt and ss_cold (`make model-tone`) | 72.39 | 76.88 | | dB | model |
-| model against transistors | settled level, nine codes | | 0.21 | 1.27 | mV | model and schematic |
-| static level error | five words from −0.9 to +0.9 of full scale, both modes | | 1.47 | 2.92 | mV | schematic, buffer and bias extracted |
-| midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −4.26 | | 4.16 | mV | schematic, buffer and bias extracted |
-| AVDD current, slow mode | midscale, 10 kΩ to 1.65 V (tt) | | 261 | | µA | schematic, buffer and bias extracted |
-| AVDD current, fast mode | midscale, 10 kΩ to 1.65 V (tt) | | 831 | | µA | schematic, buffer and bias extracted |
-| charge-transfer settling | all units VREFN to VREFP, to 1.2 mV, fast mode | 57.2 | 67.5 | 67.5 | ns | schematic, buffer and bias extracted |
+| SNDR, model on the same codes | the same measure, tt and ss_cold (`make model-tone`, c5c47bc) | 72.39 | 76.88 | | dB | model, block runs on the schematic |
+| model against transistors | settled level, nine codes | | 0.59 | 1.12 | mV | model and transistors, extracted |
+| static level error | five words from −0.9 to +0.9 of full scale, both modes | | 2.00 | 3.07 | mV | extracted |
+| midscale error | mean ± 3σ, 16 mismatch samples, both modes (tt) | −0.84 | | 8.37 | mV | extracted |
+| AVDD current, slow mode | midscale, 10 kΩ to 1.65 V (tt) | | 265 | | µA | extracted |
+| AVDD current, fast mode | midscale, 10 kΩ to 1.65 V (tt) | | 851 | | µA | extracted |
+| charge-transfer settling | all units VREFN to VREFP, to 1.2 mV, fast mode | 63.5 | 74.6 | 95.7 | ns | extracted |
 | buffer THD | 2.4 Vpp at 1 kHz, AVDD 3.0 V, slow mode | −82.8 | −75.1 | −71.7 | dBc | extracted |
 | buffer phase margin | unity gain into 100 pF, both modes | 59.1 | 62.6 | 64.9 | deg | extracted |
-| OTA phase margin | phase-2 loop with its load, both modes | 59.6 | 71.5 | 82.9 | deg | schematic |
+| OTA phase margin | phase-2 loop with its load, both modes | 58.4 | 70.0 | 81.1 | deg | extracted |
 | buffer overshoot | full-scale and one-level steps | 3.1 | 5.5 | 9.0 | % | extracted |
 | buffer handover step | 16 mismatch samples, both modes (tt) | 0.02 | 0.20 | 0.44 | mV | extracted |
-| bias start-up | after a 10 µs supply ramp | | 0 | 0 | µs | bias extracted |
-| reference current, one supply up | either power-up order | | | 0.0001 | µA | schematic, buffer and bias extracted |
+| bias start-up | after a 10 µs supply ramp | | 0 | 0 | µs | extracted |
+| reference current, one supply up | either power-up order | | | 0.00006 | µA | extracted |
 | logic timing slack | routed, slow and fast corners, 5% derate | setup 33.58, hold 0.119 | | | ns | routed layout |
 
 The whole-circuit SNDR in CI comes from a deck run at a truncation tolerance of 50, which reads the circuit
-low; the same tone at the usual tolerance of 7, run outside CI, reads 75.82 dB at tt and 71.93 dB at ss_cold,
-and 72.02 dB at ss_cold at trtol 3 (doc/notes/converged-tones.md). The model on the same codes agrees with it
-within 12.0 uV at tt and 20.4 uV at ss_cold at each of H2 to H5, and reads 0.5 to 1 dB higher
-(doc/notes/confirmed-sndr.md).
+low; the same tone at the usual tolerance of 7, run outside CI on the schematic core, reads 75.82 dB at tt and
+71.93 dB at ss_cold, and 72.02 dB at ss_cold at trtol 3 (doc/notes/converged-tones.md). The model on the same
+codes agreed with it within 12.0 uV at tt and 20.4 uV at ss_cold at each of H2 to H5, and read 0.5 to 1 dB
+higher (doc/notes/confirmed-sndr.md). Neither has been run on the drawn core to its end.
 
-The model's SNDR rows above are the frame-stepped model's of 45d3395. The model that follows the frame reads
-65.52 dB in the fast mode and 66.43 dB in the slow mode at ss_cold, sample 3 (CI of c1197d3, slow mode then
-first order), and is not yet through a green CI (README, Results).
+The slow mode's SNDR at its worst, 63.9 dB at ff_hot in mismatch sample 3, is under the specification's 64 dB
+(README, Results).
 
 The model's noise is an estimate: ngspice's transient is silent, so the in-band density of the OTA, the units'
 kT/C and the buffer from `.noise` at the operating point is added to the model as seeded samples a frame.

@@ -32,4 +32,5 @@ bias extracted, the other blocks from their schematics with their wire estimates
   committed). So the held charge's level dependence is the term that moved; which drawn net carries it is not
   found yet.
 - **Not run.** The whole-circuit tone at ss_cold and trtol 7 on the drawn core, which would tell whether the
-  transistors lose the same 2 dB.
+  transistors lose the same 2 dB. We started `make tone CORNER=ss_cold TRTOL=7` at d39cea2 beside a CI run, at
+  the lowest priority, and stopped it after 8 of its 24 segments for lack of time; it gave no figure.

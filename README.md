@@ -194,6 +194,7 @@ It builds the logic for the co-simulation, runs the project's pytest tests, draw
 | layout/ | the drawing script of each block, their shared helpers, the finger merge and the script of the pictures |
 | crossings/ | the configuration of the crossings, outside CI |
 | tone/ | the configuration of the whole-circuit tone at a tolerance of our choice, outside CI |
+| filter/ | the configurations of the smoothing filter's block benches, its first cut, outside CI |
 | tests/ | pytest tests, logic testbenches and planted faults |
 | doc/ | the datasheet and its curves, the design review table and notes on design failures |
 
@@ -261,3 +262,12 @@ first, passed with the second set).
 `make crossings` runs each block's shortest bench, and the whole circuit with SPEED toggled mid-run, at the
 crossings of the specification's ranges (crossings/crossings.toml), outside CI. doc/crossings.md records the
 results.
+
+## Smoothing filter, first cut
+
+The FILTER mode's filter exists as two blocks on the schematic, not yet in the core: spice/imacal_filter.sp (two
+biquads, fc = fs/128, and a follower so that the node driving the mux carries no switched capacitor;
+doc/notes/filter-network.md) and its amplifier spice/imacal_filter_ota.sp (doc/notes/filter-ota-sizing.md).
+Their block benches run outside CI with `signoff sim filter/filter.toml BENCH` and `signoff sim
+filter/filter_ota.toml BENCH`; filter/*.limits.toml are the project's own rows, not locked. The mode's logic,
+bias sink, mux and core wiring are not on this branch yet, so no whole-circuit deck holds the filter.

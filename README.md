@@ -270,4 +270,4 @@ biquads, fc = fs/128, and a follower so that the node driving the mux carries no
 doc/notes/filter-network.md) and its amplifier spice/imacal_filter_ota.sp (doc/notes/filter-ota-sizing.md).
 Their block benches run outside CI with `signoff sim filter/filter.toml BENCH` and `signoff sim
 filter/filter_ota.toml BENCH`; filter/*.limits.toml are the project's own rows, not locked. The mode's logic,
-bias sink, mux and core wiring are not on this branch yet, so no whole-circuit deck holds the filter.
+bias sink, mux and core wiring are not built in yet, so no whole-circuit deck holds the filter.

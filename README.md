@@ -15,25 +15,23 @@ pin selects a 2 kHz band at 512 kHz or a 10 kHz band at 2.56 MHz.
 
 ## Results
 
-The figures come from the CI run of commit d39cea2 on 2026-12-25: `.ci/run` in a clean clone beside shared/,
-with an empty HOME, on 8 cores. It took 63 minutes and stopped after signoff/imacal.toml, so signoff/ota.toml
-did not run in it. signoff/buffer.toml and signoff/dct.toml ended `SIGNOFF PASS`. signoff/imacal.toml failed:
-two of the sndr bench's 20 runs (tt, mismatch samples 1 and 3) gave no figure, since the operating points of
-their block decks model_step and model_glitch did not converge with the deck's options or with gmin 1e-11, and
-sndr_slow read 63.86 dB at ff_hot in sample 3. The charge-transfer runner now tries a shunt of 1e12 Ohm at every
-node next (imacal/charge_transfer.py); the sndr bench at tt over its four samples then gives every figure, 65.56
-dB at worst (`signoff sim signoff/imacal.toml sndr --corner tt --samples 4`). sndr_slow at ff_hot stays in
-signoff/pending (doc/notes/sndr-slow-at-ff-hot-sample-3.md), so signoff/imacal.toml now ends `SIGNOFF OPEN`.
-Every leaf block is simulated from its extracted layout (capacitance, parallel fingers merged) in every bench,
-and the wires between blocks carry the estimates of spice/imacal_core.sp. The model's figures come from the
-real-number model (model/imacal_model.sv) with parameters from block runs of that corner and sample, made on the
-same extracted cells. "Worst" is the corner or sample that limits the row.
+The figures come from the CI run of commit b353355 on 2026-12-25: `.ci/run` in a clean clone beside shared/,
+with an empty HOME, on 8 cores, which took 63 minutes. signoff/buffer.toml, signoff/dct.toml and
+signoff/ota.toml ended `SIGNOFF PASS`; signoff/imacal.toml ended `SIGNOFF OPEN`, its one open row sndr_slow, 63.86 dB
+at ff_hot in mismatch sample 3 against 64 dB, which stands in signoff/pending
+(doc/notes/sndr-slow-at-ff-hot-sample-3.md). The CI run of d39cea2 before it had two sndr runs without a figure
+(tt, samples 1 and 3), whose block decks model_step and model_glitch found no operating point; the
+charge-transfer runner now retries them with a shunt of 1e12 Ohm at every node (imacal/charge_transfer.py), and
+all 20 runs gave their figures. Every leaf block is simulated from its extracted layout (capacitance, parallel
+fingers merged) in every bench, and the wires between blocks carry the estimates of spice/imacal_core.sp. The
+model's figures come from the real-number model (model/imacal_model.sv) with parameters from block runs of that
+corner and sample, made on the same extracted cells. "Worst" is the corner or sample that limits the row.
 
 | row | limit | value (worst) | corner | source | status |
 |---|---|---|---|---|---|
 | function_tone: whole circuit, 2 kHz at -1 dBFS, in-band SNDR | at least 64 dB | 72.18 dB | tt | extracted, wires between blocks estimated; trtol 50 | met |
-| sndr_slow: 400 Hz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 63.86 dB | ff_hot, sample 3 | model, its block runs extracted | missed in 1 of 18 runs; pending |
-| sndr_fast: 2 kHz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 64.32 dB | ff_hot, sample 3 | model, its block runs extracted | met in 18 runs |
+| sndr_slow: 400 Hz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 63.86 dB | ff_hot, sample 3 | model, its block runs extracted | missed in 1 of 20 runs; pending |
+| sndr_fast: 2 kHz at -1 dBFS, 5 corners x 4 samples | at least 64 dB | 64.32 dB | ff_hot, sample 3 | model, its block runs extracted | met |
 | sndr_slow_stretch, sndr_fast_stretch | at least 76 dB | 63.86 and 64.32 dB | ff_hot | model | stretch, missed in every run |
 | buffer_thd: 2.4 Vpp, 1 kHz, 3.0 V, slow mode | at most -66 dBc | -71.74 dBc | ss_cold | extracted | met |
 | buffer_pm: unity gain into 100 pF, both modes (signoff/buffer.toml) | at least 50 deg | 59.12 deg | ff_hot, fast | extracted | met |
@@ -67,7 +65,7 @@ and the sndr bench's reads 40 periods of the model with a Blackman window and it
 
 | figure | tt | ss_cold | source and tolerance | run |
 |---|---|---|---|---|
-| whole circuit, CI's function_tone | 72.18 dB | | extracted, wires between blocks estimated; trtol 50 | CI run of d39cea2 |
+| whole circuit, CI's function_tone | 72.18 dB | | extracted, wires between blocks estimated; trtol 50 | CI runs of d39cea2 and b353355 |
 | whole circuit, CI's function_tone | 70.25 dB | | schematic, buffer and bias extracted; trtol 50 | CI run of 45d3395 |
 | whole circuit, one tone period | 75.82 dB | 71.93 dB | the same; trtol 7 | `make tone CORNER=tt` and `CORNER=ss_cold` at c5c47bc |
 | whole circuit, one tone period | | 72.02 dB | the same; trtol 3, reltol 1e-4 | `make tone CORNER=ss_cold TRTOL=3 RELTOL=1e-4` at c5c47bc |
@@ -100,9 +98,8 @@ Our own rows from the design review, from the same run:
 The planted faults turned their rows from pass to fail in that CI run: in signoff/imacal.toml a DWA pointer that
 skips a unit (logic_bench) and bit 3's level shifter wired with its outputs swapped (model_agreement); in
 signoff/buffer.toml one half of a PMOS input device of the drawn buffer wired to the other side of the pair
-(LVS); in signoff/dct.toml unit 3's bottom-plate strap landed on unit 4's track (LVS). signoff/ota.toml's fault, the
-OTA's Miller capacitor drawn and netlisted 13 um long instead of 33 um (ota_pm), did not
-run there, since that configuration runs after signoff/imacal.toml. With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
+(LVS); in signoff/dct.toml unit 3's bottom-plate strap landed on unit 4's track (LVS); in signoff/ota.toml the
+OTA's Miller capacitor drawn and netlisted 13 um long instead of 33 um (ota_pm). With the level shifter swapped the agree bench read 601.6 mV at tt in a run of ours outside CI.
 
 The tone read 72.98 dB in the CI run of e2b0a13, before the board's reference network and the extracted cells,
 and 69.82 and 70.25 dB in later runs, whose segments 16 and 21 took other step sequences. The whole tone at
@@ -200,30 +197,30 @@ It builds the logic for the co-simulation, runs the project's pytest tests, draw
 
 ## Benches
 
-Times from the CI run of d39cea2, in which signoff ran eight benches at once, so a wall time can be up to twice
+Times from the CI run of b353355, in which signoff ran eight benches at once, so a wall time can be up to twice
 a run's CPU time. The command benches print their own CPU time (`cpu_s`), the tone's being the sum of its
-ngspice processes; a wall time is the span of the run folder's files. While that run went on, a whole-circuit
-tone at trtol 7 and block simulations of other work ran beside it at the lowest priority (`nice -n 19`), so they
-took the cores only when the CI left them idle.
+ngspice processes; a wall time is the span of the run folder's files. While that run went on, block simulations
+of other work ran beside it at the lowest priority (`nice -n 19`), so they took the cores only when the CI left
+them idle.
 
 | configuration | wall time | result |
 |---|---|---|
-| pytest, the five layouts and their extraction | 2.3 min of tests, about 1 min of layout | 436 passed, 2 listed misses |
-| signoff/buffer.toml | under 1 min (spec 6 s) | `SIGNOFF PASS` |
-| signoff/dct.toml | 3 min (spec 138 s) | `SIGNOFF PASS` |
-| signoff/imacal.toml | 58 min (spec 2748 s, faults 704 s) | `SIGNOFF FAIL`: two sndr runs gave no figure |
-| signoff/ota.toml | not run: make check stops at the first configuration that fails | |
+| pytest, the five layouts and their extraction | about 3.5 min | 436 passed, 2 listed misses |
+| signoff/buffer.toml | under 1 min (spec 8 s) | `SIGNOFF PASS` |
+| signoff/dct.toml | 3 min (spec 154 s) | `SIGNOFF PASS` |
+| signoff/imacal.toml | 57 min (spec 2792 s, faults 623 s) | `SIGNOFF OPEN`: sndr_slow pending |
+| signoff/ota.toml | about 1 min (spec 14 s, faults 27 s) | `SIGNOFF PASS` |
 
 | bench | deck | runs | time a run (median) | CPU in all | rows |
 |---|---|---|---|---|---|
-| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 | 1118 s wall, 4231 s CPU | 4231 s | function_tone, tone_code_errors, tone_window_ideal_sqnr |
-| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 533 s wall, 585 s CPU | 2940 s | model_agreement |
-| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 588 s wall, 451 s CPU | 8107 s in 18 runs | sndr_slow, sndr_fast and their stretch rows |
-| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 450 s wall, 461 s CPU | 461 s | flow_setup, flow_hold, flow_violations |
-| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 28 s wall, 25 s CPU | 850 s | midscale_error, idd_slow, idd_fast, midscale_code_errors |
-| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another | 10 | 178 s wall, 169 s CPU | 1711 s | function_levels, levels_code_errors |
+| tone | benches/tone.sp in 24 segments of 61 frames, eight at a time, by benches/tone_segments.py | 1 | 1123 s wall, 4376 s CPU | 4376 s | function_tone, tone_code_errors, tone_window_ideal_sqnr |
+| agree | benches/agree.sp in two runs side by side (19 and 16 slow frames) and the model by benches/agree_run.py | 5 | 511 s wall, 562 s CPU | 2856 s | model_agreement |
+| sndr | block runs (imacal/charge_transfer.py, imacal/buffer_transfer.py) and the model in both modes by benches/sndr_run.py | 20 | 507 s wall, 462 s CPU | 9141 s | sndr_slow, sndr_fast and their stretch rows |
+| flow | flow/run_flow.py, the stock OpenROAD flow on 4 cores | 1 | 417 s wall, 440 s CPU | 440 s | flow_setup, flow_hold, flow_violations |
+| midscale | benches/midscale.sp by benches/whole_run.py, 8 frames | 34 | 26 s wall, 24 s CPU | 841 s | midscale_error, idd_slow, idd_fast, midscale_code_errors |
+| levels | benches/levels.sp by benches/levels_words.py, five words of 12 frames one after another | 10 | 172 s wall, 166 s CPU | 1679 s | function_levels, levels_code_errors |
 | settle | benches/settle.sp | 5 | 127 s wall | | settling |
-| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | 35 s wall | | powerup_overlap, powerup_reference_current |
+| powerup | benches/powerup.sp, 200 us at a 50 ns maximum step, by benches/powerup_run.py | 10 | 34 s wall | | powerup_overlap, powerup_reference_current |
 | buffer_ring | benches/buffer_ring.sp | 42 | 13 s wall | | buffer_ringing, buffer_ringing_mismatch, buffer_overshoot |
 | thd | benches/thd.sp with benches/thd_post.py | 5 | 11 s wall | | buffer_thd |
 | startup | benches/startup.sp | 10 | 6 s wall | | bias_startup |
@@ -231,15 +228,15 @@ took the cores only when the CI left them idle.
 | buffer_loop, ota_loop | AC decks | 10 each | 1 and 6 s wall | | buffer_pm, ota_pm |
 | logic | tests/logic_bench.py | 1 | 10 s wall | | logic_bench, logic_reset |
 
-The run took 63 minutes, past the 60 that the plan allows (the plan's estimate for the drawn core was 42 to 54).
-Where the time went, against the CI of 45d3395 (28.5 minutes, the schematic core):
+The run took 63 minutes, past the 60 that the plan allows (the plan's estimate for the drawn core was 42
+to 54). Where the time went, against the CI of 45d3395 (28.5 minutes, the schematic core):
 
-- The sndr bench is the largest: 8107 CPU-seconds in 18 runs against about 1600 before. Each run's block runs
-  now simulate the extracted array, OTA and buffer, and model_glitch (nine held arrays) takes 235 s of a run's
-  451; the model's sub-steps take about 15 s a mode.
-- The tone took 4231 CPU-seconds against 3104, the extracted capacitance of every cell in all 24 segments.
-- The agree runs took 585 CPU-seconds a run against 258, and the level-shifter fault's five agree runs fill most
-  of the 704 s of the faults phase.
+- The sndr bench is the largest: 9141 CPU-seconds in 20 runs against about 1600 before. Each run's block runs
+  now simulate the extracted array, OTA and buffer, and model_glitch (nine held arrays) takes about 235 s of a
+  run's 462; the model's sub-steps take about 15 s a mode.
+- The tone took 4376 CPU-seconds against 3104, the extracted capacitance of every cell in all 24 segments.
+- The agree runs took 562 CPU-seconds a run against 258, and the level-shifter fault's five agree runs fill most
+  of the faults phase.
 - We have not cut any of it yet: the next step is model_glitch, whose nine arrays could run as nine decks side
   by side, and the agree deck, which holds the whole extracted core for 35 frames.
 

@@ -73,17 +73,16 @@ across the change.
 
 Over AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V and −40 to 125 °C, at the five corners of signoff/imacal.toml
 (tt at 3.3 V, 1.2 V and 27 °C; slow process with high passives at 3.0 V, 1.08 V, −40 and 125 °C; fast process
-with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit d39cea2 on 2026-12-25, every leaf block simulated from its extracted layout and the
+with low passives at 3.6 V, 1.32 V, −40 and 125 °C), from the CI run of commit b353355 on 2026-12-25, every leaf block simulated from its extracted layout and the
 wires between blocks estimated. Min and
 max are over the corners (and the mismatch samples where the row has them), typ is tt, the median of its samples
 where it has them. An empty cell was not measured at that end. The README's results table gives the same
-figures with the corner that limits each row. In that run two of the sndr bench's 20 runs (tt, samples 1 and 3)
-gave no figure, so the SNDR rows are over the other 18.
+figures with the corner that limits each row.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 63.9 | 72.0 | 75.0 | dB | model, block runs extracted |
-| SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 64.3 | 70.6 | 72.3 | dB | model, block runs extracted |
+| SNDR, slow mode | 400 Hz at −1 dBFS, 5 corners × 4 mismatch samples | 63.9 | 69.5 | 75.0 | dB | model, block runs extracted |
+| SNDR, fast mode | 2 kHz at −1 dBFS, 5 corners × 4 mismatch samples | 64.3 | 68.7 | 72.3 | dB | model, block runs extracted |
 | SNDR, whole circuit | 2 kHz at −1 dBFS, one tone period, fast mode, trtol 50 (CI) | | 72.18 | | dB | extracted |
 | SNDR, whole circuit | the same at trtol 7, tt and ss_cold (`make tone`, c5c47bc) | 71.93 | 75.82 | | dB | schematic, buffer and bias extracted |
 | SNDR, model on the same codes | the same measure, tt and ss_cold (`make model-tone`, c5c47bc) | 72.39 | 76.88 | | dB | model, block runs on the schematic |

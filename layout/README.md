@@ -252,26 +252,24 @@ phases stay over it.
 
 ## Checks in CI
 
-From the CI run of d39cea2 (`make check` in a clean clone). signoff/buffer.toml and signoff/dct.toml run DRC,
-LVS and the capacitance extraction on the cells that they list, each with its layout and its finger-merged
-extraction; signoff/ota.toml lists the same four cells as dct.toml without the level shifter and did not run in
-that CI, which stops at the first configuration that fails (README, Results). The areas are each GDS's bounding
-box.
+From the CI run of b353355 (`make check` in a clean clone). signoff/buffer.toml, signoff/dct.toml and
+signoff/ota.toml run DRC, LVS and the capacitance extraction on the cells that they list, each with its layout
+and its finger-merged extraction; all three ended `SIGNOFF PASS`. The areas are each GDS's bounding box.
 
 | cell | area | size | DRC | LVS | checked in |
 |---|---|---|---|---|---|
-| imacal_buffer | 160,381 um2 | 797.4 x 201.1 um | pass | pass | buffer.toml, dct.toml |
-| imacal_bias | 11,745 um2 | 257.0 x 45.7 um | pass | pass | buffer.toml, dct.toml |
-| imacal_ota | 11,485 um2 | 152.3 x 75.4 um | pass | pass | dct.toml |
+| imacal_buffer | 160,381 um2 | 797.4 x 201.1 um | pass | pass | buffer.toml, dct.toml, ota.toml |
+| imacal_bias | 11,745 um2 | 257.0 x 45.7 um | pass | pass | buffer.toml, dct.toml, ota.toml |
+| imacal_ota | 11,485 um2 | 152.3 x 75.4 um | pass | pass | dct.toml, ota.toml |
 | imacal_lvlshift | 1,061 um2 | 43.8 x 24.2 um | pass | pass | dct.toml |
-| imacal_switches | 155,450 um2 | 722.5 x 215.2 um | pass | pass | dct.toml |
+| imacal_switches | 155,450 um2 | 722.5 x 215.2 um | pass | pass | dct.toml, ota.toml |
 
 - Coupling onto the VG side (vg and the eight bottom plates) from `make coupling` on the same drawing: every bit,
   gated net, top-plate phase and phase-logic net 0.0000 fF; the four bottom-plate phases 12.82 to 13.85 fF each,
   so 4 of 62 nets are over the plan's 0.05 fF a net (Switch array results above).
-- The planted faults of the drawn cells, an input half of the buffer swapped (buffer.toml) and unit 3's
-  bottom-plate strap on unit 4's track (dct.toml), each failed LVS as they should; the OTA's Miller capacitor
-  a third short (ota.toml) did not run in that CI.
+- The planted faults of the drawn cells each turned their check from pass to fail: an input half of the buffer
+  swapped (LVS, buffer.toml), unit 3's bottom-plate strap on unit 4's track (LVS, dct.toml), and the OTA's Miller
+  capacitor 13 um long instead of 33 um (ota_pm, ota.toml).
 - The rows that these configurations judge on the extracted cells: buffer_pm 59.12 deg at worst (buffer.toml),
-  settling 95.75 ns at worst, ss_hot (dct.toml). ota_pm read 58.36 deg at worst (ff_cold, slow) in
-  signoff/imacal.toml's run of the same bench on the same cells.
+  settling 95.75 ns at worst, ss_hot (dct.toml), ota_pm 58.36 deg at worst, ff_cold, slow (ota.toml and
+  imacal.toml).
